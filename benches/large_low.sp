@@ -1,0 +1,92 @@
+large_low: one transient per input level, low mode
+.include circuits/pa_top.sp
+xdut rfin rfout vdd 0 en mode iref pa_top
+
+* SUPPLY
+vsup vsup 0 {vdd}
+rsup vsup vdd_l 0.2
+lsup vdd_l vdd 0.2n
+
+* CONTROL PINS
+ven en_s 0 dc {vdd}
+ren en_s en 1k
+vmode mode_s 0 dc 0
+rmode mode_s mode 1k
+
+* BIAS REFERENCE
+iiref 0 iref dc 100u
+riref iref 0 1meg
+ciref iref 0 0.2p
+
+* RF
+vrf src 0 dc 0 sin(0 1m 24.125e9)
+rsrc src rfin 50
+rload rfout 0 50
+
+.option method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.col) v(xdut.xdriver.mid) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xstack.f2c) v(xdut.xstack.f2)
+
+* level stepping
+* 2 dB steps until the gain has fallen 0.05 dB, 0.5 dB steps to 1.2 dB of
+* compression, then four 2 dB steps past it; bounded at 32 levels.
+let pin = -28
+let n = 0
+let stage = 0
+let past = 0
+let gain0 = 0
+let period = 1/24.125e9
+let omega = 2*pi*24.125e9
+while n < 32
+  let amp = 2*sqrt(2*50*1e-3*10^(pin/10))
+  alter @vrf[sin] = [ 0 $&amp 24.125e9 ]
+  tran 1p 10n 8n 1p
+  let source = v(src)
+  let output = v(rfout)
+  let isup = -i(vsup)
+  let vsup = v(vsup)
+  let vsense = v(vdd) - v(xdut.vs)
+  let vce_q1 = v(xdut.xstack.n1)
+  let vce_q2 = v(xdut.xstack.n2) - v(xdut.xstack.n1)
+  let vce_q3 = v(xdut.out) - v(xdut.xstack.n2)
+  let vce_f2 = v(xdut.xstack.f2c) - v(xdut.xstack.f2)
+  let vce_d1 = v(xdut.xdriver.mid)
+  let vce_d2 = v(xdut.col) - v(xdut.xdriver.mid)
+  wrdata level_{$&n}.txt source output isup vsup vsense vce_q1 vce_q2 vce_q3 vce_f2 vce_d1 vce_d2
+  let oc = output*cos(omega*time)
+  let os = output*sin(omega*time)
+  meas tran occ avg oc from=9.00518n to=10n
+  meas tran oss avg os from=9.00518n to=10n
+  let gain = 10*log10((2*sqrt(occ^2+oss^2))^2/100/1e-3) - pin
+  echo "level $&n at $&pin dBm: gain $&gain dB"
+  if n = 0
+    let gain0 = gain
+  end
+  let compression = gain0 - gain
+  let n = n + 1
+  if stage = 0
+    if compression > 0.05
+      let stage = 1
+    end
+  end
+  if stage = 1
+    if compression > 1.2
+      let stage = 2
+    end
+  end
+  if stage = 2
+    let past = past + 1
+    if past > 4
+      break
+    end
+  end
+  if stage = 1
+    let pin = pin + 0.5
+  else
+    let pin = pin + 2
+  end
+end
+.endc
+.end

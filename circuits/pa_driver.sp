@@ -1,0 +1,37 @@
+.subckt pa_driver b vbd1 vbd2 col vfeed vdd gnd
+
+* INPUT
+
+* base stopper
+* The series resistor keeps Rollett K above one from 1 to 60 GHz; without it K falls to 0.83 near 24 GHz.
+xrstop b base1 gnd rppd w=20u l=0.5u b=0 ; 10 ohm: K near 1.8 for 2 dB of gain
+
+* mirror feed
+xrmirror vbd1 base1 gnd rppd w=1u l=3.6u b=0 ; 1 kohm: a twentieth of the reference base resistor
+cvbd1 vbd1 gnd 20f ; wire estimate
+
+* GAIN STAGE
+
+* common-emitter pair
+xqgain_a mid base1 gnd gnd npn13G2 Nx=10 ; 10 of 20 units: 225 uA a unit as in the reference
+xqgain_b mid base1 gnd gnd npn13G2 Nx=10 ; 10 of 20 units
+
+* cascode pair
+xqcascode_a col base2 mid gnd npn13G2 Nx=10 ; 10 of 20 units, as the gain pair
+xqcascode_b col base2 mid gnd npn13G2 Nx=10 ; 10 of 20 units
+
+* cascode base feed
+* The base current drops the cascode base most when hot and slow, which buys the collector the headroom it lacks at 3.0 V.
+* The base must stay a hard RF ground: a few ohms in series with its capacitor turn the collector negative-resistance.
+xrcascode vbd2 base2 gnd rppd w=1u l=57u b=0 ; 15 kohm: base-current level shift
+xccascode base2 gnd cap_cmim w=30u l=30u ; 1.35 pF: 5 ohm at 24 GHz
+cvbd2 vbd2 gnd 20f ; wire estimate
+
+* COLLECTOR FEED
+
+* supply drop
+xrfeed vdd vfeed gnd rppd w=10u l=10.3u b=0 ; 275 ohm: 1.2 V at 4.5 mA, 10u wide for current
+xcfeed vfeed gnd cap_cmim w=50u l=50u ; 3.75 pF: 2 ohm at 24 GHz
+ccol col gnd 5f ; wire estimate
+
+.ends pa_driver

@@ -1,0 +1,180 @@
+import glob
+import os
+import re
+import sys
+
+import numpy as np
+
+from measure import compression, rf, settle, stability
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return folder
+
+
+def emit(name, value):
+    if not np.isfinite(value):
+        raise SystemExit(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+# LARGE SIGNAL
+
+def level_files(folder):
+    files = glob.glob(os.path.join(folder, "level_*.txt"))
+    if not files:
+        raise SystemExit(f"no level_*.txt in {folder}")
+    return sorted(files, key=lambda path: int(re.search(r"level_(\d+)\.txt$", path).group(1)))
+
+
+def read_level(path, cycles=24):
+    with open(path) as handle:
+        header = handle.readline().split()
+    devices = [name for name in header if name.startswith("vce_")]
+    if not {"vce_q1", "vce_q2", "vce_q3"} <= set(devices):
+        raise SystemExit(f"{path}: stack devices missing from {header}")
+    columns = rf.load_columns(path, ["time", "source", "output", "isup", "vsup", "vsense"] + devices)
+    time = columns["time"]
+    start, stop = rf.cycle_window(time, cycles)
+    source = rf.phasor(time, columns["source"], start, stop)
+    output = rf.phasor(time, columns["output"], start, stop)
+    inside = (time >= start) & (time <= stop)
+    return {
+        "pin": rf.available_dbm(abs(source)),
+        "pout": rf.dbm(abs(output)),
+        "phase": float(np.degrees(np.angle(output / source))),
+        "supply": rf.average(time, columns["vsup"] * columns["isup"], start, stop),
+        "sense": rf.average(time, columns["vsense"], start, stop),
+        "peaks": {name: float(columns[name][inside].max()) for name in devices},
+        "dc": {name: rf.average(time, columns[name], start, stop) for name in devices},
+    }
+
+
+def large(folder, rise):
+    levels = [read_level(path) for path in level_files(folder)]
+    levels.sort(key=lambda level: level["pin"])
+    names = sorted(levels[0]["peaks"])
+    pin, gain = compression.gain_curve([l["pin"] for l in levels], [l["pout"] for l in levels])
+    pout = pin + gain
+    p1db_in = compression.p1db_input(pin, gain)
+    peaks = np.array([[l["peaks"][name] for name in names] for l in levels])
+    at = lambda values: float(compression.at_level(pin, values, p1db_in))
+    p1db = at(pout)
+    supply = at([l["supply"] for l in levels])
+    stack = [names.index(name) for name in ("vce_q1", "vce_q2", "vce_q3")]
+    stack_peaks = compression.at_level(pin, peaks[:, stack], p1db_in)
+    phase = np.unwrap(np.radians([l["phase"] for l in levels]))
+    emit("gain_ss_db", gain[0])
+    emit("p1db_in_dbm", p1db_in)
+    emit("p1db_dbm", p1db)
+    emit("pae_p1db_pct", compression.pae_pct(p1db, p1db_in, supply))
+    emit("spread_pct", compression.spread_pct(stack_peaks))
+    emit("vce_max_v", compression.vce_max(pin, peaks, p1db_in))
+    emit("psat_dbm", float(pout.max()))
+    emit("ampm_p1db_deg", abs(float(np.degrees(at(phase) - phase[0]))))
+    emit("levels", len(levels))
+    for index, name in enumerate(names):
+        emit(f"{name}_p1db_v", float(compression.at_level(pin, peaks[:, index], p1db_in)))
+        emit(f"{name}_dc_v", levels[0]["dc"][name])
+    if rise:
+        sense = [l["sense"] for l in levels]
+        emit("stack_rise_pct", (at(sense) / sense[0] - 1.0) * 100.0)
+
+
+# SMALL SIGNAL
+
+def small(folder, frequency=rf.CARRIER_HZ):
+    import skrf
+
+    path = os.path.join(folder, "sp.txt")
+    names = ["frequency"] + [f"{part}{i}{j}" for i in (1, 2) for j in (1, 2) for part in ("re", "im")]
+    columns = rf.load_columns(path, names)
+    s = np.empty((columns["frequency"].size, 2, 2), dtype=complex)
+    for i in (1, 2):
+        for j in (1, 2):
+            s[:, i - 1, j - 1] = columns[f"re{i}{j}"] + 1j * columns[f"im{i}{j}"]
+    network = skrf.Network(frequency=skrf.Frequency.from_f(columns["frequency"], unit="hz"), s=s, z0=50)
+    k, delta = stability.rollett(network.s)
+    at = lambda values: float(np.interp(frequency, network.f, values))
+    emit("gain_db", at(network.s_db[:, 1, 0]))
+    emit("s11_db", at(network.s_db[:, 0, 0]))
+    emit("s22_db", at(network.s_db[:, 1, 1]))
+    emit("k_min", float(k.min()))
+    emit("k_min_ghz", float(network.f[np.argmin(k)] / 1e9))
+    emit("delta_max", float(delta.max()))
+
+
+# BIAS LOOP
+
+def loop(folder):
+    for mode in ("high", "low"):
+        names = ["frequency", "vbv_re", "vbv_im", "ivv_re", "ivv_im", "vbi_re", "vbi_im", "ivi_re", "ivi_im"]
+        columns = rf.load_columns(os.path.join(folder, f"loop_{mode}.txt"), names)
+        part = lambda name: columns[f"{name}_re"] + 1j * columns[f"{name}_im"]
+        gain = stability.loop_gain(part("vbv"), part("ivv"), part("vbi"), part("ivi"))
+        ugf, margin = stability.margins(columns["frequency"], gain)
+        emit(f"pm_{mode}_deg", margin)
+        emit(f"ugf_{mode}_mhz", ugf / 1e6)
+        emit(f"dc_gain_{mode}_db", 20 * np.log10(abs(gain[0])))
+
+
+# WAKE-UP
+
+def wake(folder, settled_from=250e-9):
+    columns = rf.load_columns(os.path.join(folder, "wake.txt"), ["time", "en", "vsup", "isup", "istack", "idriver"])
+    time = columns["time"]
+    edge = settle.edge_time(time, columns["en"], 0.5 * columns["vsup"][-1])
+    window = time >= settled_from
+    if window.sum() < 10:
+        raise SystemExit("record too short for a settled value")
+    times = []
+    for name in ("istack", "idriver"):
+        final = float(np.mean(columns[name][window]))
+        times.append(settle.settling_time(time, columns[name], edge, final))
+        emit(f"t_{name}_ns", times[-1] * 1e9)
+    emit("t_wake_ns", max(times) * 1e9)
+    emit("idd_ma", float(np.mean(columns["isup"][window])) * 1e3)
+
+
+# ENABLE BURST
+
+def burst(folder, burst_start):
+    columns = rf.load_columns(os.path.join(folder, "burst.txt"), ["time", "source", "output"])
+    time = columns["time"]
+    start = burst_start
+    stop = start + 24 / rf.CARRIER_HZ
+    if stop > time[-1]:
+        raise SystemExit("record ends inside the burst window")
+    source = rf.phasor(time, columns["source"], start, stop)
+    output = rf.phasor(time, columns["output"], start, stop)
+    emit("pin_dbm", rf.available_dbm(abs(source)))
+    emit("gain_db", rf.dbm(abs(output)) - rf.available_dbm(abs(source)))
+
+
+def main(argv):
+    folder = run_dir()
+    bench = argv[1] if len(argv) > 1 else ""
+    if bench == "large":
+        large(folder, rise="--rise" in argv)
+    elif bench == "sp":
+        small(folder)
+    elif bench == "loop":
+        loop(folder)
+    elif bench == "wake":
+        wake(folder)
+    elif bench == "burst":
+        if "--start" not in argv or argv.index("--start") + 1 >= len(argv):
+            raise SystemExit("burst needs --start SECONDS")
+        burst(folder, float(argv[argv.index("--start") + 1]))
+    else:
+        raise SystemExit("usage: python3 -m measure.post large|sp|loop|wake|burst")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except ValueError as error:
+        raise SystemExit(f"measure: {error}")

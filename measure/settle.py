@@ -1,0 +1,35 @@
+import numpy as np
+
+
+def settling_time(time, value, edge, final, tolerance=0.05):
+    """Time from `edge` until `value` enters and stays within `tolerance` of `final`."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if final == 0:
+        raise ValueError("settled value is zero")
+    after = time >= edge
+    if not np.any(after):
+        raise ValueError("no samples after the edge")
+    outside = np.abs(value - final) > tolerance * abs(final)
+    outside &= after
+    if outside[-1]:
+        raise ValueError("not settled at the end of the record")
+    indices = np.nonzero(outside)[0]
+    if indices.size == 0:
+        return 0.0
+    last = indices[-1]
+    entry = time[last + 1]
+    return float(entry - edge)
+
+
+def edge_time(time, value, level, rising=True):
+    """First crossing of `level` in the given direction, interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value >= level if rising else value <= level
+    crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    if crossings.size == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level}")
+    index = crossings[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
