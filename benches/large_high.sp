@@ -30,24 +30,48 @@ set wr_vecnames
 save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.col) v(xdut.xdriver.mid) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xstack.f2c) v(xdut.xstack.f2)
 
 * level stepping
-* 2 dB steps until the gain has fallen 0.05 dB, 0.5 dB steps to 1.2 dB of
-* compression, then four 2 dB steps past it; bounded at 32 levels.
-let pin = -26
+* 2 dB steps until the gain has fallen 0.2 dB, 0.5 dB steps to 1.2 dB of
+* compression, then four 2 dB steps past it; bounded at 28 levels.
+let pin = -22
 let n = 0
 let stage = 0
 let past = 0
 let gain0 = 0
-let period = 1/24.125e9
 let omega = 2*pi*24.125e9
-while n < 32
+let window = 24/24.125e9
+while n < 28
+
+  * Each level runs until the stack current moves less than 0.5 % over its last
+  * 5 ns. The record is kept from 6 ns before the end, and the post script judges
+  * the settling again from it; a level still moving after 40 ns fails there.
   let amp = 2*sqrt(2*50*1e-3*10^(pin/10))
   alter @vrf[sin] = [ 0 $&amp 24.125e9 ]
-  tran 1p 10n 8n 1p
+  let length = 20n
+  let tries = 0
+  while tries < 2
+    let keep = length - 6n
+    tran 1p $&length $&keep 1p
+    let early_to = length - 5n
+    let early_from = early_to - window
+    let late_from = length - window
+    let vsense = v(vdd) - v(xdut.vs)
+    meas tran sense_early avg vsense from=$&early_from to=$&early_to
+    meas tran sense_late avg vsense from=$&late_from to=$&length
+    let moved = abs(sense_late/sense_early - 1)*100
+    if moved < 0.5
+      break
+    end
+    let tries = tries + 1
+    if tries < 2
+      let length = 2*length
+    end
+  end
+  echo "level $&n at $&pin dBm: $&length s, stack current moved $&moved % in the last 5 ns"
+
   let source = v(src)
   let output = v(rfout)
   let isup = -i(vsup)
   let vsup = v(vsup)
-  let vsense = v(vdd) - v(xdut.vs)
   let vce_q1 = v(xdut.xstack.n1)
   let vce_q2 = v(xdut.xstack.n2) - v(xdut.xstack.n1)
   let vce_q3 = v(xdut.out) - v(xdut.xstack.n2)
@@ -55,10 +79,11 @@ while n < 32
   let vce_d1 = v(xdut.xdriver.mid)
   let vce_d2 = v(xdut.col) - v(xdut.xdriver.mid)
   wrdata level_{$&n}.txt source output isup vsup vsense vce_q1 vce_q2 vce_q3 vce_f2 vce_d1 vce_d2
+
   let oc = output*cos(omega*time)
   let os = output*sin(omega*time)
-  meas tran occ avg oc from=9.00518n to=10n
-  meas tran oss avg os from=9.00518n to=10n
+  meas tran occ avg oc from=$&late_from to=$&length
+  meas tran oss avg os from=$&late_from to=$&length
   let gain = 10*log10((2*sqrt(occ^2+oss^2))^2/100/1e-3) - pin
   echo "level $&n at $&pin dBm: gain $&gain dB"
   if n = 0
@@ -67,7 +92,7 @@ while n < 32
   let compression = gain0 - gain
   let n = n + 1
   if stage = 0
-    if compression > 0.05
+    if compression > 0.2
       let stage = 1
     end
   end

@@ -1,4 +1,4 @@
-.subckt pa_stack b1 vb1 out lad gnd
+.subckt pa_stack b1 vb1 out lad foot gnd
 
 * Q1, COMMON EMITTER
 * The ballast is one segment a device, drawn beside it.

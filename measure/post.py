@@ -30,7 +30,7 @@ def level_files(folder):
     return sorted(files, key=lambda path: int(re.search(r"level_(\d+)\.txt$", path).group(1)))
 
 
-def read_level(path, cycles=24):
+def read_level(path, cycles=24, settle_span=5e-9):
     with open(path) as handle:
         header = handle.readline().split()
     devices = [name for name in header if name.startswith("vce_")]
@@ -39,6 +39,7 @@ def read_level(path, cycles=24):
     columns = rf.load_columns(path, ["time", "source", "output", "isup", "vsup", "vsense"] + devices)
     time = columns["time"]
     start, stop = rf.cycle_window(time, cycles)
+    early = rf.cycle_window(time, cycles, end=stop - settle_span)
     source = rf.phasor(time, columns["source"], start, stop)
     output = rf.phasor(time, columns["output"], start, stop)
     inside = (time >= start) & (time <= stop)
@@ -48,14 +49,21 @@ def read_level(path, cycles=24):
         "phase": float(np.degrees(np.angle(output / source))),
         "supply": rf.average(time, columns["vsup"] * columns["isup"], start, stop),
         "sense": rf.average(time, columns["vsense"], start, stop),
+        "settle": settle.moved_pct(rf.average(time, columns["vsense"], *early), rf.average(time, columns["vsense"], start, stop)),
         "peaks": {name: float(columns[name][inside].max()) for name in devices},
         "dc": {name: rf.average(time, columns[name], start, stop) for name in devices},
     }
 
 
-def large(folder, rise):
+def large(folder, rise, settle_limit_pct=0.5):
+    """Figures of a power sweep. A level still moving is named, and settle_max_pct carries it to its row."""
     levels = [read_level(path) for path in level_files(folder)]
     levels.sort(key=lambda level: level["pin"])
+    for level in levels:
+        print(f"level at {level['pin']:.2f} dBm: stack current moved {level['settle']:.3f} % in the last 5 ns")
+    unsettled = [level["pin"] for level in levels if level["settle"] >= settle_limit_pct]
+    if unsettled:
+        print(f"not settled to {settle_limit_pct} %: levels at {', '.join(f'{pin:.2f}' for pin in unsettled)} dBm")
     names = sorted(levels[0]["peaks"])
     pin, gain = compression.gain_curve([l["pin"] for l in levels], [l["pout"] for l in levels])
     pout = pin + gain
@@ -76,6 +84,7 @@ def large(folder, rise):
     emit("psat_dbm", float(pout.max()))
     emit("ampm_p1db_deg", abs(float(np.degrees(at(phase) - phase[0]))))
     emit("levels", len(levels))
+    emit("settle_max_pct", max(level["settle"] for level in levels))
     for index, name in enumerate(names):
         emit(f"{name}_p1db_v", float(compression.at_level(pin, peaks[:, index], p1db_in)))
         emit(f"{name}_dc_v", levels[0]["dc"][name])
@@ -130,9 +139,15 @@ def wake(folder, settled_from=250e-9):
     window = time >= settled_from
     if window.sum() < 10:
         raise SystemExit("record too short for a settled value")
+    before = time < edge - 2e-9
+    if before.sum() < 10:
+        raise SystemExit("record holds too little before the enable edge")
     times = []
     for name in ("istack", "idriver"):
         final = float(np.mean(columns[name][window]))
+        idle = float(np.max(np.abs(columns[name][before])))
+        if idle > 0.01 * abs(final):
+            raise SystemExit(f"{name} is {idle / abs(final) * 100:.1f} % of settled before the enable edge, so the macro was not off")
         times.append(settle.settling_time(time, columns[name], edge, final))
         emit(f"t_{name}_ns", times[-1] * 1e9)
     emit("t_wake_ns", max(times) * 1e9)

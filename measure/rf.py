@@ -33,20 +33,28 @@ def cycle_window(time, cycles, frequency=CARRIER_HZ, end=None):
     return start, stop
 
 
-def phasor(time, value, start, stop, frequency=CARRIER_HZ, samples=4096):
+def window_samples(time, value, start, stop):
+    """Samples inside [start, stop], with the two ends interpolated onto the window's edges."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return grid, np.interp(grid, time, value)
+
+
+def phasor(time, value, start, stop, frequency=CARRIER_HZ):
     """Complex amplitude of the fundamental over [start, stop], a whole number of cycles."""
     cycles = (stop - start) * frequency
     if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
         raise ValueError(f"window holds {cycles:.4f} cycles, not a whole number")
-    grid = np.linspace(start, stop, samples, endpoint=False)
-    uniform = np.interp(grid, time, value)
+    grid, samples = window_samples(time, value, start, stop)
     turn = np.exp(-2j * np.pi * frequency * grid)
-    return 2.0 * np.mean(uniform * turn)
+    return 2.0 * np.trapezoid(samples * turn, grid) / (stop - start)
 
 
-def average(time, value, start, stop, samples=4096):
-    grid = np.linspace(start, stop, samples, endpoint=False)
-    return float(np.mean(np.interp(grid, time, value)))
+def average(time, value, start, stop):
+    grid, samples = window_samples(time, value, start, stop)
+    return float(np.trapezoid(samples, grid) / (stop - start))
 
 
 def dbm(amplitude, resistance=50.0):

@@ -33,3 +33,10 @@ def edge_time(time, value, level, rising=True):
     index = crossings[0]
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def moved_pct(before, after):
+    """Relative change from `before` to `after`, in percent of `before`."""
+    if before == 0:
+        raise ValueError("reference value is zero")
+    return float(abs(after / before - 1.0) * 100.0)

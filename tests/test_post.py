@@ -13,9 +13,10 @@ def amplifier(source_amplitude):
     return LIMIT * np.tanh(GAIN * incident / LIMIT)
 
 
-def write_level(folder, index, pin_dbm, shift_deg=0.0):
+def write_level(folder, index, pin_dbm, shift_deg=0.0, drift=0.0):
+    """One level's record of 6.5 ns; `drift` is the sense drop's relative rise per ns."""
     source_amplitude = 2.0 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
-    time = np.arange(0, 2e-9, 1e-12) + 8e-9
+    time = np.arange(0, 6.5e-9, 1e-12) + 6e-9
     phase = 2 * np.pi * rf.CARRIER_HZ * time
     output_amplitude = amplifier(source_amplitude)
     columns = {
@@ -23,7 +24,7 @@ def write_level(folder, index, pin_dbm, shift_deg=0.0):
         "output": output_amplitude * np.cos(phase + np.radians(shift_deg)),
         "isup": np.full_like(time, 0.03),
         "vsup": np.full_like(time, 3.3),
-        "vsense": np.full_like(time, 0.19 * (1 + output_amplitude / 10)),
+        "vsense": 0.19 * (1 + output_amplitude / 10) * (1 + drift * (time - 6e-9) * 1e9),
         "vce_q1": 1.0 + output_amplitude / 3 * np.cos(phase),
         "vce_q2": 1.0 + 1.1 * output_amplitude / 3 * np.cos(phase),
         "vce_q3": 0.9 + output_amplitude / 3 * np.cos(phase),
@@ -44,13 +45,15 @@ def reference_p1db():
     return pin[index], rf.dbm(amplifier(source[index]))
 
 
+LEVELS = list(np.arange(-30.0, -12.0, 2.0)) + list(np.arange(-12.0, -4.0, 0.5)) + [-4.0, -2.0, 0.0]
+
+
 def run_large(folder, capsys, shifts=None):
-    levels = list(np.arange(-30.0, -12.0, 2.0)) + list(np.arange(-12.0, -4.0, 0.5)) + [-4.0, -2.0, 0.0]
-    for index, level in enumerate(levels):
+    for index, level in enumerate(LEVELS):
         write_level(folder, index, level, 0.0 if shifts is None else shifts(level))
     post.large(str(folder), rise=True)
     lines = capsys.readouterr().out.splitlines()
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
 
 
 def test_large_on_a_known_limiter(tmp_path, capsys):
@@ -88,3 +91,77 @@ def test_large_with_a_garbled_level_fails(tmp_path, capsys):
     (tmp_path / "level_3.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(ValueError):
         post.large(str(tmp_path), rise=False)
+
+
+def test_large_settled_levels_report_their_drift(tmp_path, capsys):
+    for index, level in enumerate(LEVELS):
+        write_level(tmp_path, index, level, drift=0.0004 if level == -6.0 else 0.0)
+    post.large(str(tmp_path), rise=False)
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if " = " in line}
+    assert figures["settle_max_pct"] == pytest.approx(0.2, rel=0.02)
+
+
+def unsettled_figures(folder, capsys, drift, level_dbm):
+    for index, level in enumerate(LEVELS):
+        write_level(folder, index, level, drift=drift if level == level_dbm else 0.0)
+    post.large(str(folder), rise=False)
+    out = capsys.readouterr().out
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    return out, figures
+
+
+def test_large_names_an_unsettled_level(tmp_path, capsys):
+    out, figures = unsettled_figures(tmp_path, capsys, 0.0012, -6.0)
+    assert "not settled to 0.5 %: levels at -6.00 dBm" in out
+    assert figures["settle_max_pct"] == pytest.approx(0.6, rel=0.02)
+
+
+def test_large_names_a_falling_unsettled_level(tmp_path, capsys):
+    out, figures = unsettled_figures(tmp_path, capsys, -0.0012, -30.0)
+    assert "not settled to 0.5 %: levels at -30.00 dBm" in out
+    assert figures["settle_max_pct"] == pytest.approx(0.6 / 0.994, rel=0.02)
+
+
+def write_wake(folder, tau_stack, tau_driver, idle=0.0):
+    time = np.arange(0, 320e-9, 50e-12)
+    edge = 20.5e-9
+    en = np.clip((time - 20e-9) / 1e-9, 0, 1) * 3.3
+    rise = lambda tau: np.where(time < edge, idle, 1.0 - np.exp(-np.clip(time - edge, 0, None) / tau))
+    columns = {
+        "en": en,
+        "vsup": np.full_like(time, 3.3),
+        "isup": 0.033 * rise(tau_stack),
+        "istack": 0.19 * rise(tau_stack),
+        "idriver": 1.2 * rise(tau_driver),
+    }
+    with open(folder / "wake.txt", "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for row in zip(time, *columns.values()):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def run_wake(folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    post.wake(str(folder))
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if " = " in line}
+
+
+def test_wake_takes_the_slower_stage_in_both_orders(tmp_path, capsys, monkeypatch):
+    write_wake(tmp_path, 10e-9, 4e-9)
+    figures = run_wake(tmp_path, capsys, monkeypatch)
+    assert figures["t_wake_ns"] == pytest.approx(10 * np.log(20), abs=0.1)
+    write_wake(tmp_path, 4e-9, 10e-9)
+    figures = run_wake(tmp_path, capsys, monkeypatch)
+    assert figures["t_wake_ns"] == pytest.approx(10 * np.log(20), abs=0.1)
+    assert figures["idd_ma"] == pytest.approx(33.0, rel=1e-3)
+
+
+def test_wake_fails_when_on_before_the_edge(tmp_path, capsys, monkeypatch):
+    write_wake(tmp_path, 10e-9, 4e-9, idle=0.5)
+    with pytest.raises(SystemExit, match="not off"):
+        run_wake(tmp_path, capsys, monkeypatch)
+
+
+def test_wake_without_a_record_fails(tmp_path, capsys, monkeypatch):
+    with pytest.raises((SystemExit, OSError)):
+        run_wake(tmp_path, capsys, monkeypatch)

@@ -63,3 +63,13 @@ def test_empty_file_fails(tmp_path):
     path.write_text(" time v\n")
     with pytest.raises(ValueError, match="no data"):
         rf.load_columns(str(path), ["time"])
+
+
+def test_phasor_at_the_bench_time_step():
+    time = np.arange(0, 3e-9, 1e-12)
+    value = 0.5 * np.cos(2 * np.pi * rf.CARRIER_HZ * time - 0.3)
+    start, stop = rf.cycle_window(time, 24)
+    result = rf.phasor(time, value, start, stop)
+    assert abs(result) == pytest.approx(0.5, rel=2e-4)
+    assert np.angle(result) == pytest.approx(-0.3, abs=1e-3)
+    assert rf.average(time, value + 0.2, start, stop) == pytest.approx(0.2, abs=1e-4)

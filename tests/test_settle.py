@@ -35,3 +35,10 @@ def test_edges():
     value = np.interp(time, [0, 2, 3, 6, 7, 10], [0, 0, 1, 1, 0, 0])
     assert settle.edge_time(time, value, 0.5) == pytest.approx(2.5)
     assert settle.edge_time(time, value, 0.5, rising=False) == pytest.approx(6.5)
+
+
+def test_moved_in_both_directions():
+    assert settle.moved_pct(0.19, 0.19 * 1.004) == pytest.approx(0.4)
+    assert settle.moved_pct(0.19 * 1.004, 0.19) == pytest.approx(0.4 / 1.004)
+    with pytest.raises(ValueError):
+        settle.moved_pct(0.0, 0.1)

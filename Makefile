@@ -1,0 +1,26 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: main test pytest signoff plots clean
+
+main:
+	signoff sim signoff/pa.toml large_high --corner tt --samples 0
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+		log=build/signoff-$$(basename $$config .toml).log; \
+		signoff run $$config > $$log 2>&1 || status=1; \
+		cat $$log; \
+	done; exit $$status
+
+plots:
+	$(PYTHON) -m measure.plots doc/plots
+
+clean:
+	rm -rf build

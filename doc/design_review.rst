@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the specification and the
+plan in hand. They worked concrete cases through it and reported faults that they could show.
+Findings 1 to 9 came from the first review, 10 to 12 from a second reading, and 13 and 14 from
+simulating the first landed stack. Each finding is fixed in the plan, and the table names the
+row, run or test that covers it. A covering row that is not met yet stands in
+``signoff/pending`` with its last figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A 0.5 to 1 kohm Q1 base ballast is only 0.4 of r_pi at fast_cold (beta near 2,300). The
+       DC current climbs 24 to 78 % before the gain falls 1 dB, so the stack compresses on
+       voltage and devices peak at 1.7 to 2.2 V.
+     - row cannot be met
+     - A stack current loop senses the drop on an rppd in the output feed against iref through
+       a scaled rppd and drives the Q1 ballast through an sg13_hv follower, with a wake one-shot.
+     - vce_high, p1db_high and their mismatch rows, loop_high and loop_low at every corner,
+       stack_rise_pct of large_high
+   * - 2
+     - A fixed rppd ladder tracks neither supply nor Vbe: Q1 sits at 1.51 V DC at fast_hot and
+       saturates at slow_cold.
+     - row cannot be met
+     - Three diode-connected npn13G2 at the ladder foot put the taps at vs/3 + 2Vbe and
+       2vs/3 + Vbe.
+     - balance_high, vce_high, vce_low at slow_cold and fast_hot; each device's DC Vce printed
+       by the large benches (vce_q1_dc_v and its twins)
+   * - 3
+     - At 3.6 V each device sits near 1.18 V DC, so a device 5 % above the mean peak exceeds
+       1.6 V, and Q3 takes 0.55 V of swing at fast_cold.
+     - row cannot be met as planned
+     - About 50 ohm at the top collector, Q3's DC 0.1 V below the others at 3.6 V, a 0.19 V
+       drop on the sense rppd, and a budget written for the highest device.
+     - vce_high at fast_cold and fast_hot, pae_high at every corner
+   * - 4
+     - Only Q1's current changes with the mode, so low mode loses 8 to 10 dB and damping set on
+       high mode leaves it at 0 to 2 dB.
+     - row at risk
+     - Damping stops at 16 dB of high-mode gain at slow_hot, with sp_low run at every corner
+       while it is set.
+     - gain_low, k_low at every corner
+   * - 5
+     - Q3's base current peaks at slow_hot (about 90 uA), and a 4.5 kohm feed leaves its base
+       0.18 V low.
+     - row at risk
+     - Q3's feed is at most 2 kohm and a one-unit base-current replica lifts its tap by the
+       same drop.
+     - balance_high at slow_hot, and the crossing runs before the corners close
+   * - 6
+     - The cascode base vbd2 hung from vdd through a resistor and was pulled to gnd in
+       power-down, 140 uA against 2 uA.
+     - row fails as written
+     - vbd2 is a tap of the ladder header, which opens in power-down.
+     - ipd at fast_hot
+   * - 7
+     - The power-down bench fixed only en. With mode held high a mode pull-down draws 20 uA
+       that a vdd-only reading misses.
+     - vacuous pass
+     - mode has no static pull-down and is gated by en. ipd sums the currents into vdd, en and
+       mode with mode high and iref present.
+     - ipd, and ipd_mode_open (the off bench's second macro with mode open)
+   * - 8
+     - vce_max_v counted only levels below P1dB, so the last level could sit 1 dB of output
+       below P1dB.
+     - measurement gap
+     - Each device's peak is interpolated at the P1dB input level, and the sweep steps 0.5 dB
+       near P1dB.
+     - ``test_vce_max_takes_the_interpolated_level``, ``test_vce_max_ignores_levels_past_p1db``
+   * - 9
+     - The CPU count missed the model's sweeps and the planted faults (about 6 hours of CPU).
+     - margin
+     - Short levels, 6 mismatch seeds, circuit faults aimed at short benches.
+     - CI time printed by ``.ci/run`` and recorded in the README
+   * - 10
+     - The ladder diodes and the Q3 replica stay at high-mode density in low mode. At slow_hot
+       and 3.0 V the replica lifts the Q3 tap by 0.18 V against a 0.04 V drop, and Q3 peaks over
+       20 % below the mean, with no row to show it.
+     - row missed with no row
+     - The foot current comes from pa_bias and follows the mode (0.9 mA high, 0.15 mA low), so
+       the replica and the foot junctions stay at the stack's density. balance_low was added.
+     - balance_low and vce_low at every corner
+   * - 11
+     - A 10 ns level ends before the loop settles, and up to 4 % excess current reads P1dB
+       about 0.35 dB high.
+     - vacuous pass near the limit
+     - Each level runs until the average stack current moves less than 0.5 % over its last
+       5 ns (12, 24 or 48 ns), and the post script fails any level that has not.
+     - settle_high and settle_low rows; ``test_large_with_an_unsettled_level_fails``
+   * - 12
+     - Nothing tied the extracted-transistor rows to the drawn core, so the schematic could
+       pass balance while the drawn core misses it.
+     - rows judged on the wrong netlist
+     - Once drawn, pa_stack gets its layout key, so every bench simulates the extracted core,
+       and a missing layout fails.
+     - not built yet: the core is not drawn, and ``signoff/pending`` lists it
+   * - 13
+     - At 21 mA the fundamental at 1 dB compression is 0.90 of the average current and the
+       landed match gave 38 + j20 ohm, so P1dB was 7.0 dBm at tt.
+     - row missed at tt
+     - The stack runs 27 mA and the output match presents a real 45 to 50 ohm.
+     - p1db_high, pae_high, vce_high at fast_hot and fast_cold
+   * - 14
+     - Open loop, the landed stack's current climbs from 22 to 29 mA by 13.7 dBm and Q1 peaks
+       at 1.77 V.
+     - confirms 1
+     - The loop holds the current.
+     - stack_rise_pct of large_high, loop_high
