@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test pytest signoff plots clean
+.PHONY: main test pytest signoff plots datasheet clean
 
 main:
 	signoff sim signoff/pa.toml large_high --corner tt --samples 0
@@ -21,6 +21,9 @@ signoff:
 
 plots:
 	$(PYTHON) -m measure.plots doc/plots
+
+datasheet:
+	$(PYTHON) -m measure.datasheet build/signoff/pa/spec/values.csv doc/datasheet.md
 
 clean:
 	rm -rf build

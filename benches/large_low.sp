@@ -30,23 +30,28 @@ set wr_vecnames
 save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.col) v(xdut.xdriver.mid) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xstack.f2c) v(xdut.xstack.f2)
 
 * level stepping
-* 2 dB steps until the gain has fallen 0.2 dB, 0.5 dB steps to 1.2 dB of
-* compression, then four 2 dB steps past it; bounded at 28 levels.
-let pin = -28
+* 2 dB steps until the gain has fallen 0.3 dB, 1 dB steps to 0.6 dB, 0.5 dB
+* steps to 1.2 dB of compression, then four 2 dB steps past it; bounded at 28 levels.
+let pin = -36
 let n = 0
 let stage = 0
 let past = 0
 let gain0 = 0
 let omega = 2*pi*24.125e9
 let window = 24/24.125e9
+let moved = 0
 while n < 28
 
   * Each level runs until the stack current moves less than 0.5 % over its last
-  * 5 ns. The record is kept from 6 ns before the end, and the post script judges
-  * the settling again from it; a level still moving after 40 ns fails there.
+  * 5 ns. A level starts at 12 ns while the one below it moved under 0.15 %, else
+  * at 24 ns, and doubles once. The record is kept from 6 ns before the end, and the
+  * post script judges the settling again from it.
   let amp = 2*sqrt(2*50*1e-3*10^(pin/10))
   alter @vrf[sin] = [ 0 $&amp 24.125e9 ]
-  let length = 20n
+  let length = 12n
+  if moved > 0.15
+    let length = 24n
+  end
   let tries = 0
   while tries < 2
     let keep = length - 6n
@@ -92,26 +97,34 @@ while n < 28
   let compression = gain0 - gain
   let n = n + 1
   if stage = 0
-    if compression > 0.2
+    if compression > 0.3
       let stage = 1
     end
   end
   if stage = 1
-    if compression > 1.2
+    if compression > 0.6
       let stage = 2
     end
   end
   if stage = 2
+    if compression > 1.2
+      let stage = 3
+    end
+  end
+  if stage = 3
     let past = past + 1
     if past > 4
       break
     end
   end
+  let step = 2
   if stage = 1
-    let pin = pin + 0.5
-  else
-    let pin = pin + 2
+    let step = 1
   end
+  if stage = 2
+    let step = 0.5
+  end
+  let pin = pin + step
 end
 .endc
 .end

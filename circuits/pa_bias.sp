@@ -18,7 +18,7 @@ xrdriver_base vbd1 driver_base gnd rppd w=1u l=76u b=0 ; 20 kohm: twenty times t
 xmdriver_off vbd1 on_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * LADDER HEADER
-xmheader lad on_b vs vdd sg13_hv_pmos w=200u l=0.45u ng=1 as=96p ad=96p ps=400.96u pd=400.96u ; 27 ohm: 8 mV at 0.3 mA
+xmheader lad on_b vs vdd sg13_hv_pmos w=400u l=0.45u ng=1 as=192p ad=192p ps=800.96u pd=800.96u ; 14 ohm, 25 ohm slow and hot: under 10 mV at 0.35 mA
 
 * cascode base divider
 xrcascode_top lad vbd2 gnd rppd w=0.5u l=51u b=0 ; 26.5 kohm
@@ -27,31 +27,31 @@ xrcascode_bottom vbd2 gnd gnd rppd w=0.5u l=94u b=0 ; 49 kohm: 2 V from 3.1 V, 1
 * foot current
 xmfoot_low foot pgate vdd vdd sg13_hv_pmos w=30u l=1u ng=1 as=14.4p ad=14.4p ps=60.96u pd=60.96u ; 1.5 units: 0.15 mA
 xmfoot_high foot_high pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=1 as=72p ad=72p ps=300.96u pd=300.96u ; 7.5 units: 0.75 mA more in high mode
-xmfoot_switch foot hi_b foot_high vdd sg13_hv_pmos w=20u l=0.45u ng=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u
+xmfoot_switch foot hi_b foot_high vdd sg13_hv_pmos w=60u l=0.45u ng=1 as=28.8p ad=28.8p ps=120.96u pd=120.96u ; wide: the foot sits high, so the copy has little headroom
 
 * STACK CURRENT LOOP
 
 * reference drop
 * The reference is built from segments of the sense's own length, so its contact share and temperature drift match the sense.
-* The segments run 1 % under 105 ohm, which adds the ladder and sense-amplifier currents that the sense also carries.
-xrreference_1 vdd reference_1 gnd rppd w=1.98u l=0.54u b=0 ; 106 ohm a segment: three for low mode, 45 times the sense
-xrreference_2 reference_1 reference_2 gnd rppd w=1.98u l=0.54u b=0
-xrreference_3 reference_2 reference_3 gnd rppd w=1.98u l=0.54u b=0
-xrreference_4 reference_3 reference_4 gnd rppd w=1.98u l=0.54u b=0 ; fifteen more for high mode, 270 times the sense
-xrreference_5 reference_4 reference_5 gnd rppd w=1.98u l=0.54u b=0
-xrreference_6 reference_5 reference_6 gnd rppd w=1.98u l=0.54u b=0
-xrreference_7 reference_6 reference_7 gnd rppd w=1.98u l=0.54u b=0
-xrreference_8 reference_7 reference_8 gnd rppd w=1.98u l=0.54u b=0
-xrreference_9 reference_8 reference_9 gnd rppd w=1.98u l=0.54u b=0
-xrreference_10 reference_9 reference_10 gnd rppd w=1.98u l=0.54u b=0
-xrreference_11 reference_10 reference_11 gnd rppd w=1.98u l=0.54u b=0
-xrreference_12 reference_11 reference_12 gnd rppd w=1.98u l=0.54u b=0
-xrreference_13 reference_12 reference_13 gnd rppd w=1.98u l=0.54u b=0
-xrreference_14 reference_13 reference_14 gnd rppd w=1.98u l=0.54u b=0
-xrreference_15 reference_14 reference_15 gnd rppd w=1.98u l=0.54u b=0
-xrreference_16 reference_15 reference_16 gnd rppd w=1.98u l=0.54u b=0
-xrreference_17 reference_16 reference_17 gnd rppd w=1.98u l=0.54u b=0
-xrreference_18 reference_17 reference gnd rppd w=1.98u l=0.54u b=0
+* The segments run 1 % over 105 ohm, because the sense also carries the ladder and sense-amplifier currents.
+xrreference_1 vdd reference_1 gnd rppd w=3.96u l=1.346u b=0 ; 106 ohm a segment: three for low mode, 45 times the sense
+xrreference_2 reference_1 reference_2 gnd rppd w=3.96u l=1.346u b=0
+xrreference_3 reference_2 reference_3 gnd rppd w=3.96u l=1.346u b=0
+xrreference_4 reference_3 reference_4 gnd rppd w=3.96u l=1.346u b=0 ; fifteen more for high mode, 270 times the sense
+xrreference_5 reference_4 reference_5 gnd rppd w=3.96u l=1.346u b=0
+xrreference_6 reference_5 reference_6 gnd rppd w=3.96u l=1.346u b=0
+xrreference_7 reference_6 reference_7 gnd rppd w=3.96u l=1.346u b=0
+xrreference_8 reference_7 reference_8 gnd rppd w=3.96u l=1.346u b=0
+xrreference_9 reference_8 reference_9 gnd rppd w=3.96u l=1.346u b=0
+xrreference_10 reference_9 reference_10 gnd rppd w=3.96u l=1.346u b=0
+xrreference_11 reference_10 reference_11 gnd rppd w=3.96u l=1.346u b=0
+xrreference_12 reference_11 reference_12 gnd rppd w=3.96u l=1.346u b=0
+xrreference_13 reference_12 reference_13 gnd rppd w=3.96u l=1.346u b=0
+xrreference_14 reference_13 reference_14 gnd rppd w=3.96u l=1.346u b=0
+xrreference_15 reference_14 reference_15 gnd rppd w=3.96u l=1.346u b=0
+xrreference_16 reference_15 reference_16 gnd rppd w=3.96u l=1.346u b=0
+xrreference_17 reference_16 reference_17 gnd rppd w=3.96u l=1.346u b=0
+xrreference_18 reference_17 reference gnd rppd w=3.96u l=1.346u b=0
 xmreference_switch reference hi reference_3 vdd sg13_hv_pmos w=600u l=0.45u ng=1 as=288p ad=288p ps=1200.96u pd=1200.96u ; 9 ohm, 3 % of the low-mode reference
 
 * common-gate pair
@@ -61,7 +61,7 @@ xmsense_reference_sink gate iref gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad
 xmsense_sink amplifier iref gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; one unit
 
 * compensation
-* Each capacitor takes a series zero near 40 MHz, which cancels the pole of the ballast and the Q1 base network.
+* Each capacitor takes a series zero at 30 to 40 MHz, which cancels the pole of the ballast and the Q1 base network.
 xccompensation_low amplifier compensation_low cap_cmim w=31u l=31u ; 1.5 pF: 35 MHz unity gain in low mode
 xrzero_low compensation_low gnd gnd rppd w=1u l=9.5u b=0 ; 2.5 kohm
 xccompensation_high amplifier compensation_high_zero cap_cmim w=37u l=37u ; 2.1 pF more in high mode
@@ -70,16 +70,18 @@ xmcompensation_switch compensation_high hi gnd gnd sg13_hv_nmos w=10u l=0.45u ng
 xmamplifier_off amplifier on_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * wake precharge
-* The wake pulse sets the follower gate to a replica of its settled level, Vgs plus Vbe, so the loop only trims it.
+* The follower gate starts from gnd, and at the amplifier's current the compensation capacitors take 60 to 170 ns to slew it up.
+* The wake pulse instead connects it to a replica of its settled level, Vgs plus Vbe without the ballast drop, so it lands a little low in low mode and about 0.2 V low in high mode.
 * The feed enters on the replica side of the switch, so the follower gate sees no feed once the pulse ends.
-* The replica runs at lower density than the follower and Q1, so it lands a little low in either mode and the stack current cannot overshoot.
 xmwake_inverter_p wake_b wake vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xmwake_inverter_n wake_b wake gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xmprecharge_switch precharge_feed wake_b vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xrprecharge precharge_feed replica_gate gnd rppd w=1u l=7.6u b=0 ; 2 kohm: 7 ns with the high-mode capacitors
+xrprecharge precharge_feed replica_gate gnd rppd w=1u l=7.6u b=0 ; 2 kohm: 0.7 mA, 7 ns with the high-mode capacitors
 xmreplica_switch amplifier wake replica_gate gnd sg13_hv_nmos w=8u l=0.45u ng=1 as=3.84p ad=3.84p ps=16.96u pd=16.96u ; small: little charge thrown onto the gate at the pulse end
-xmreplica_follower replica_gate replica_gate replica_base gnd sg13_hv_nmos w=200u l=0.45u ng=1 as=96p ad=96p ps=400.96u pd=400.96u ; 4 uA/um against 5 to 8 in the follower
-xqreplica replica_base replica_base gnd gnd npn13G2 Nx=4 ; 0.2 mA a unit, near Q1 in low mode
+xmreplica_follower replica_gate replica_gate replica_base gnd sg13_hv_nmos w=200u l=0.45u ng=1 as=96p ad=96p ps=400.96u pd=400.96u ; 3.5 uA/um, about the follower's
+xqreplica replica_base replica_base gnd gnd npn13G2 Nx=4 ; 0.18 mA a unit, near Q1 in low mode
+* A trickle keeps the replica off an exactly zero current between pulses; the kit's self-heating model fails the cold operating point without it.
+xrreplica_keep lad replica_gate gnd rppd w=0.5u l=480u b=0 ; 250 kohm: 7 uA, off in power-down with the header
 
 * follower
 xmfollower vdd amplifier vb1 gnd sg13_hv_nmos w=40u l=0.45u ng=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u ; 1/gm well under the ballast
