@@ -43,17 +43,17 @@ let moved = 0
 while n < 28
 
   * Each level runs until the stack current moves less than 0.5 % over its last
-  * 5 ns. A level starts at 12 ns while the one below it moved under 0.15 %, else
-  * at 24 ns, and doubles once. The record is kept from 6 ns before the end, and the
-  * post script judges the settling again from it.
+  * 5 ns, from 12 ns (24 ns when the level below moved 0.15 % or more), doubling up
+  * to 48 ns. The record is kept from 6 ns before the end, and the post script
+  * judges the settling again from it.
   let amp = 2*sqrt(2*50*1e-3*10^(pin/10))
   alter @vrf[sin] = [ 0 $&amp 24.125e9 ]
   let length = 12n
   if moved > 0.15
     let length = 24n
   end
-  let tries = 0
-  while tries < 2
+  let done = 0
+  while done = 0
     let keep = length - 6n
     tran 1p $&length $&keep 1p
     let early_to = length - 5n
@@ -64,10 +64,12 @@ while n < 28
     meas tran sense_late avg vsense from=$&late_from to=$&length
     let moved = abs(sense_late/sense_early - 1)*100
     if moved < 0.5
-      break
+      let done = 1
     end
-    let tries = tries + 1
-    if tries < 2
+    if length > 40n
+      let done = 1
+    end
+    if done = 0
       let length = 2*length
     end
   end

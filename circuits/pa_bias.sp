@@ -21,8 +21,8 @@ xmdriver_off vbd1 on_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p 
 xmheader lad on_b vs vdd sg13_hv_pmos w=400u l=0.45u ng=1 as=192p ad=192p ps=800.96u pd=800.96u ; 14 ohm, 25 ohm slow and hot: under 10 mV at 0.35 mA
 
 * cascode base divider
-xrcascode_top lad vbd2 gnd rppd w=0.5u l=51u b=0 ; 26.5 kohm
-xrcascode_bottom vbd2 gnd gnd rppd w=0.5u l=94u b=0 ; 49 kohm: 2 V from 3.1 V, 1.9 V under the cascode base current
+xrcascode_top lad vbd2 gnd rppd w=0.5u l=31.5u b=0 ; 16.4 kohm
+xrcascode_bottom vbd2 gnd gnd rppd w=0.5u l=49.2u b=0 ; 25.6 kohm: 0.61 of lad from 10 kohm, 74 uA
 
 * foot current
 xmfoot_low foot pgate vdd vdd sg13_hv_pmos w=30u l=1u ng=1 as=14.4p ad=14.4p ps=60.96u pd=60.96u ; 1.5 units: 0.15 mA

@@ -3,8 +3,9 @@
 * INPUT
 
 * base stopper
-* The series resistor keeps Rollett K above one from 1 to 60 GHz; without it K falls to 0.83 near 24 GHz.
-xrstop b base1 gnd rppd w=20u l=0.5u b=0 ; 10 ohm: K near 1.8 for 2 dB of gain
+* The stopper sets the amplifier's gain. Gain is given up here rather than in the interstage,
+* where more loss would make the driver compress before the stack.
+xrstop b base1 gnd rppd w=2u l=1.192u b=0 ; 190 ohm: 17 dB of gain at slow_hot, narrow for low substrate capacitance
 
 * mirror feed
 xrmirror vbd1 base1 gnd rppd w=1u l=3.6u b=0 ; 1 kohm: a twentieth of the reference base resistor

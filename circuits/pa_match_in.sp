@@ -1,12 +1,14 @@
 .subckt pa_match_in rfin b gnd
 
+* DC BLOCK
+xcblock rfin series cap_cmim w=30u l=30u ; 1.35 pF: -5 ohm at 24 GHz
+
 * L MATCH
 
-* shunt arm
-xcshunt rfin gnd cap_cmim w=10u l=10u ; 0.15 pF: 50 ohm down to the 16 ohm base
-
 * series arm
-xcblock rfin series cap_cmim w=30u l=30u ; 1.35 pF dc block: only -5 ohm at 24 GHz
-xlseries series b pa_coil l=0.44n ; 67 ohm: cancels the base capacitance and lifts the 16 ohm
+xlseries series b pa_coil l=0.6n ; 91 ohm: tunes out the Qd1 input capacitance
+
+* shunt arm
+xcshunt b gnd cap_cmim w=5.75u l=5.75u ; 50 fF: brings the stopper and Qd1 input down to 50 ohm
 
 .ends pa_match_in
