@@ -33,26 +33,26 @@ xmfoot_switch foot hi_b foot_high vdd sg13_hv_pmos w=60u l=0.45u ng=1 as=28.8p a
 
 * reference drop
 * The reference is built from segments of the sense's own length, so its contact share and temperature drift match the sense.
-* The segments run 1 % over 105 ohm, because the sense also carries the ladder and sense-amplifier currents.
-xrreference_1 vdd reference_1 gnd rppd w=3.96u l=1.346u b=0 ; 106 ohm a segment: three for low mode, 45 times the sense
-xrreference_2 reference_1 reference_2 gnd rppd w=3.96u l=1.346u b=0
-xrreference_3 reference_2 reference_3 gnd rppd w=3.96u l=1.346u b=0
-xrreference_4 reference_3 reference_4 gnd rppd w=3.96u l=1.346u b=0 ; fifteen more for high mode, 270 times the sense
-xrreference_5 reference_4 reference_5 gnd rppd w=3.96u l=1.346u b=0
-xrreference_6 reference_5 reference_6 gnd rppd w=3.96u l=1.346u b=0
-xrreference_7 reference_6 reference_7 gnd rppd w=3.96u l=1.346u b=0
-xrreference_8 reference_7 reference_8 gnd rppd w=3.96u l=1.346u b=0
-xrreference_9 reference_8 reference_9 gnd rppd w=3.96u l=1.346u b=0
-xrreference_10 reference_9 reference_10 gnd rppd w=3.96u l=1.346u b=0
-xrreference_11 reference_10 reference_11 gnd rppd w=3.96u l=1.346u b=0
-xrreference_12 reference_11 reference_12 gnd rppd w=3.96u l=1.346u b=0
-xrreference_13 reference_12 reference_13 gnd rppd w=3.96u l=1.346u b=0
-xrreference_14 reference_13 reference_14 gnd rppd w=3.96u l=1.346u b=0
-xrreference_15 reference_14 reference_15 gnd rppd w=3.96u l=1.346u b=0
-xrreference_16 reference_15 reference_16 gnd rppd w=3.96u l=1.346u b=0
-xrreference_17 reference_16 reference_17 gnd rppd w=3.96u l=1.346u b=0
-xrreference_18 reference_17 reference gnd rppd w=3.96u l=1.346u b=0
-xmreference_switch reference hi reference_3 vdd sg13_hv_pmos w=600u l=0.45u ng=1 as=288p ad=288p ps=1200.96u pd=1200.96u ; 9 ohm, 3 % of the low-mode reference
+* The ratios run 1 % over 270 and 45, because the sense also carries the ladder and sense-amplifier currents.
+xrreference_1 vdd reference_1 gnd rppd w=5.54u l=1.346u b=0 ; 76 ohm a segment: three for low mode, 45 times the sense
+xrreference_2 reference_1 reference_2 gnd rppd w=5.54u l=1.346u b=0
+xrreference_3 reference_2 reference_3 gnd rppd w=5.54u l=1.346u b=0
+xrreference_4 reference_3 reference_4 gnd rppd w=5.54u l=1.346u b=0 ; fifteen more for high mode, 270 times the sense
+xrreference_5 reference_4 reference_5 gnd rppd w=5.54u l=1.346u b=0
+xrreference_6 reference_5 reference_6 gnd rppd w=5.54u l=1.346u b=0
+xrreference_7 reference_6 reference_7 gnd rppd w=5.54u l=1.346u b=0
+xrreference_8 reference_7 reference_8 gnd rppd w=5.54u l=1.346u b=0
+xrreference_9 reference_8 reference_9 gnd rppd w=5.54u l=1.346u b=0
+xrreference_10 reference_9 reference_10 gnd rppd w=5.54u l=1.346u b=0
+xrreference_11 reference_10 reference_11 gnd rppd w=5.54u l=1.346u b=0
+xrreference_12 reference_11 reference_12 gnd rppd w=5.54u l=1.346u b=0
+xrreference_13 reference_12 reference_13 gnd rppd w=5.54u l=1.346u b=0
+xrreference_14 reference_13 reference_14 gnd rppd w=5.54u l=1.346u b=0
+xrreference_15 reference_14 reference_15 gnd rppd w=5.54u l=1.346u b=0
+xrreference_16 reference_15 reference_16 gnd rppd w=5.54u l=1.346u b=0
+xrreference_17 reference_16 reference_17 gnd rppd w=5.54u l=1.346u b=0
+xrreference_18 reference_17 reference gnd rppd w=5.54u l=1.346u b=0
+xmreference_switch reference hi reference_3 vdd sg13_hv_pmos w=600u l=0.45u ng=1 as=288p ad=288p ps=1200.96u pd=1200.96u ; 9 ohm, 4 % of the low-mode reference
 
 * common-gate pair
 xmsense_reference gate gate reference vdd sg13_hv_pmos w=80u l=1u ng=1 as=38.4p ad=38.4p ps=160.96u pd=160.96u ; matched pair at 100 uA each
@@ -61,11 +61,11 @@ xmsense_reference_sink gate iref gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad
 xmsense_sink amplifier iref gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; one unit
 
 * compensation
-* Each capacitor takes a series zero at 30 to 40 MHz, which cancels the pole of the ballast and the Q1 base network.
-xccompensation_low amplifier compensation_low cap_cmim w=31u l=31u ; 1.5 pF: 35 MHz unity gain in low mode
-xrzero_low compensation_low gnd gnd rppd w=1u l=9.5u b=0 ; 2.5 kohm
-xccompensation_high amplifier compensation_high_zero cap_cmim w=37u l=37u ; 2.1 pF more in high mode
-xrzero_high compensation_high_zero compensation_high gnd rppd w=1u l=9.5u b=0 ; 2.5 kohm
+* Each capacitor takes a series zero at 30 to 45 MHz, which cancels the pole of the ballast and the Q1 base network.
+xccompensation_low amplifier compensation_low cap_cmim w=26.2u l=26.2u ; 1.07 pF: 75 degrees or more in low mode
+xrzero_low compensation_low gnd gnd rppd w=1u l=13.3u b=0 ; 3.5 kohm
+xccompensation_high amplifier compensation_high_zero cap_cmim w=31.3u l=31.3u ; 1.5 pF more in high mode
+xrzero_high compensation_high_zero compensation_high gnd rppd w=1u l=13.3u b=0 ; 3.5 kohm
 xmcompensation_switch compensation_high hi gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xmamplifier_off amplifier on_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 

@@ -22,9 +22,8 @@ xqcascode_a col base2 mid gnd npn13G2 Nx=10 ; 10 of 20 units, as the gain pair
 xqcascode_b col base2 mid gnd npn13G2 Nx=10 ; 10 of 20 units
 
 * cascode base feed
-* The base current drops the cascode base most when hot and slow, which buys the collector the headroom it lacks at 3.0 V.
 * The base must stay a hard RF ground: a few ohms in series with its capacitor turn the collector negative-resistance.
-xrcascode vbd2 base2 gnd rppd w=1u l=57u b=0 ; 15 kohm: base-current level shift
+xrcascode vbd2 base2 gnd rppd w=1u l=11.4u b=0 ; 3 kohm: keeps Qd1 at 0.7 V Vce at slow_hot
 xccascode base2 gnd cap_cmim w=30u l=30u ; 1.35 pF: 5 ohm at 24 GHz
 cvbd2 vbd2 gnd 20f ; wire estimate
 

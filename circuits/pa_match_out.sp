@@ -1,7 +1,7 @@
 .subckt pa_match_out out vdd vs rfout gnd
 
 * SENSE
-xrsense vdd vs gnd rppd w=60u l=1.346u b=0 ; 7 ohm: 0.19 V at 27 mA
+xrsense vdd vs gnd rppd w=84u l=1.346u b=0 ; 5 ohm: 0.135 V at 27 mA, headroom at 3.0 V against Q3's peak at 3.6 V
 xcvs vs gnd cap_cmim w=60u l=60u ; 5.4 pF: supply resonance damped by the sense
 
 * L-MATCH

@@ -24,13 +24,14 @@ xc3 b3 c3d cap_cmim w=7u l=7u ; 75 fF: Q3 peak equal to Q2 at P1dB
 xrd3 c3d gnd gnd rppd w=6u l=0.655u b=0 ; 40 ohm damping
 
 * Q2 FOLLOWER
-* The follower runs near a ninth of the stack's density, so its Vbe is short by about
-* 80 mV. Its standing current through the emitter segment takes most of that back.
-xqf2 f2c t2 f2 gnd npn13G2 Nx=1 ; 0.1 mA and Q2's base current
+* The follower runs well under the stack's density, so its Vbe is short by about 80 mV.
+* Its standing current through the emitter segment takes most of that back. The emitter
+* segment and feed are kept low because Q2's base current crosses both, 0.08 V at slow_hot.
+xqf2 f2c t2 f2 gnd npn13G2 Nx=1 ; 0.2 mA and Q2's base current
 xrf2c lad f2c gnd rppd w=0.5u l=1.674u b=0 ; 1 kohm collector drop: Vce below 1.6 V
-xrf2e f2 f2e gnd rppd w=0.5u l=1.479u b=0 ; 900 ohm: standing-current drop
-xrf2 f2e b2 gnd rppd w=0.5u l=0.895u b=0 ; 600 ohm feed, with 900 ohm twice the Q3 feed plus one segment
-xrf2pd f2e gnd gnd rppd w=0.5u l=37.7u b=0 ; 19.5 kohm: 0.1 mA standing current
+xrf2e f2 f2e gnd rppd w=1u l=1.479u b=0 ; 450 ohm: standing-current drop
+xrf2 f2e b2 gnd rppd w=1u l=0.895u b=0 ; 300 ohm feed, over 10 times X(C2)
+xrf2pd f2e gnd gnd rppd w=0.5u l=17.8u b=0 ; 9.3 kohm: 0.2 mA standing current
 xct2 t2 gnd cap_cmim w=20u l=20u ; 0.6 pF: keeps the RF of b3 off the follower base
 
 * Q3 FEED

@@ -7,15 +7,44 @@ Driver stability
 ----------------
 
 Rollett K fell to 0.83 near 24 GHz with the driver's base fed straight from the input match.
-The cascode's input showed a negative real part through the Qd2 base network. A 10 ohm rppd
-base stopper in series with the Qd1 bases brought K above 1 from 1 to 60 GHz for about 2 dB
-of gain.
+A 10 ohm rppd base stopper in series with the Qd1 bases brought K above 1 for about 2 dB of
+gain. The stopper later became the gain-setting element (see below).
 
 Cascode base ground
 -------------------
 
 A few ohms in series with the cascode base capacitor turned the driver collector's impedance
-negative. The cascode base capacitor now sits directly on the base with no series resistor.
+negative. The cascode base capacitor sits directly on the base with no series resistor.
+
+Negative input resistance at the Q1 bases
+-----------------------------------------
+
+With the first interstage (coil, series cmim and a 10 ohm, 4.5 pF shunt at b1), K was -6 at
+19.8 GHz at tt and S22 was +0.9 dB at fast_cold in high mode. The 27 mA stack's Q1 bases show
+-2.4 ohm (tt) to -4.2 ohm (fast_cold) of input resistance near the carrier, and a low shunt
+resistance at b1 left the stack's output negative-resistance. A 20 ohm series rppd at b1
+replaces the shunt.
+
+Mistuned interstage coil
+------------------------
+
+The 0.25 nH interstage coil with the first series capacitor put a 40 dB gain peak at 18.8 GHz.
+The interstage was retuned (0.245 nH, 0.19 pF) to peak at the carrier.
+
+Driver compression in a lossy interstage
+----------------------------------------
+
+A design with 62 ohm series and 266 ohm parallel damping in the interstage loaded the driver
+with about 30 ohm. It needed 11 mA of fundamental at the stack's P1dB, so its average current
+rectified up to 9.5 mA, the 275 ohm feed dropped vfeed and Qd2 saturated. The loss now sits in
+a 190 ohm base stopper, and the driver's collector load stays above 100 ohm.
+
+Stopper capacitance in the input match
+--------------------------------------
+
+A 20 um wide stopper carried about 35 fF of substrate capacitance that the input match relied
+on, and narrowing it took S11 to -3 dB. An explicit 50 fF cmim at the driver base now holds the
+match.
 
 Stack P1dB at 21 mA
 -------------------
@@ -122,3 +151,45 @@ the current moved less than 0.5 % in the last 5 ns. The settling rule can pass a
 drifts slowly. The block bench's servo gain was raised threefold. In the whole amplifier the
 loop's own figures (loop_high, loop_low) and stack_rise_pct show how far the current sits from
 its target.
+
+PAE at slow_hot
+---------------
+
+The first joined amplifier met every row but PAE at slow_hot: 6.38 % at 8.03 dBm of P1dB
+(limit 7 %). At 3.0 V and 105 C the stack compresses on voltage before current. Q1 sat at
+0.83 V DC against 0.98 V for Q2, because the foot current copy delivers only about 0.4 mA there,
+so the replica's lift did not make up Q2's base-current drop across its 1.5 kohm feed. Each
+attempt below was a `signoff sim` of large_high at slow_hot on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - P1dB at slow_hot
+     - PAE at slow_hot
+   * - 1
+     - cascode base feed 15 to 3 kohm (Qd1 Vce 0.54 to 0.73 V)
+     - 8.17 dBm
+     - 6.59 %
+   * - 2
+     - attempt 1, sense 7 to 3.5 ohm with the reference and compensation scaled
+     - about 8.4 dBm (sweep read to 1 dB of compression)
+     - not run to the end
+   * - 3
+     - attempt 2, Q2 follower emitter segment 900 to 450 ohm at 0.2 mA and its feed 600 to
+       300 ohm, which brings Q1 to 0.94 V DC
+     - 8.65 dBm
+     - 7.35 %
+
+Attempt 3 pushed the fast_cold peak of Q3 to 1.608 V, over the 1.6 V row. With the sense at
+7 ohm it gave 6.96 % at slow_hot and 1.571 V at fast_cold, and with the sense at 5 ohm 7.20 %
+and 1.591 V. The design keeps the 5 ohm sense, the 3 kohm cascode feed and the lower-impedance
+Q2 feed. Both rows then hold, with 0.2 % and 9 mV of margin.
+
+Loop operating point at fast_cold
+---------------------------------
+
+The loop bench's operating point of three macros failed at fast_cold ("timestep too small")
+after the Q2 feed change, while every single-macro bench converged. A 1 Tohm shunt on every
+node (rshunt) lets it converge; it leaks a few pA.

@@ -49,6 +49,28 @@ pa_stack has one port more than the first plan: `foot`, the ladder foot, into wh
 sources a mode-switched copy of iref (0.9 mA high, 0.15 mA low). The replica and the foot
 junctions then stay at the stack's density in both modes.
 
+## Design notes
+
+The first cut follows the plan with these differences, each found in simulation.
+
+- The output match presents 47.4 to 47.8 ohm to the top collector with a 0.33 nH shunt coil,
+  because the 27 mA stack shows about 106 fF at its top collector. The sense rppd is 5 ohm
+  (84 by 1.346 um, 0.135 V at 27 mA), and the loop's reference is made of 18 segments of the
+  same length. 7 ohm left PAE at slow_hot under 7 %, and 3.5 ohm put Q3 over 1.6 V at fast_cold.
+- The Q1 bases show a negative input resistance near the carrier in high mode, so the
+  interstage ends in a 20 ohm series rppd instead of a shunt damper. A shunt at b1 left the
+  stack's output negative-resistance at fast_cold.
+- The driver's gain is set by a 190 ohm base stopper, so that the loss sits ahead of the driver
+  and the driver does not compress before the stack.
+- The Q3 replica's base resistor is 90 times the resistance that Q3's base current sees (feed
+  and tap), since a lift at the ladder foot reaches the Q3 tap as one third of itself. The Q2
+  follower's feed is twice Q3's, so the Q2 tap's two-thirds lift cancels Q2's own drop.
+- The wake pulse presets the follower gate to a replica of its settled level instead of
+  shorting the ballast. pa_stack has no wake port, and a ballast short alone gained little in
+  a trial because the upper ladder settles on its own time constant.
+- The foot current source is a pmos copy from vdd. At the slow corners the foot sits within
+  0.1 to 0.2 V of vdd, so the copy gives about 0.4 mA of its 0.9 mA there.
+
 ## Results
 
 The table below comes from the last whole `signoff run signoff/pa.toml`. Every figure is from
