@@ -95,17 +95,22 @@ def large(folder, rise, settle_limit_pct=0.5):
 
 # SMALL SIGNAL
 
-def small(folder, frequency=rf.CARRIER_HZ):
-    import skrf
-
-    path = os.path.join(folder, "sp.txt")
+def read_sp(path):
+    """Frequency and two-port S-parameters (points, 2, 2) from the sp benches' record."""
     names = ["frequency"] + [f"{part}{i}{j}" for i in (1, 2) for j in (1, 2) for part in ("re", "im")]
     columns = rf.load_columns(path, names)
     s = np.empty((columns["frequency"].size, 2, 2), dtype=complex)
     for i in (1, 2):
         for j in (1, 2):
             s[:, i - 1, j - 1] = columns[f"re{i}{j}"] + 1j * columns[f"im{i}{j}"]
-    network = skrf.Network(frequency=skrf.Frequency.from_f(columns["frequency"], unit="hz"), s=s, z0=50)
+    return columns["frequency"], s
+
+
+def small(folder, frequency=rf.CARRIER_HZ):
+    import skrf
+
+    hertz, s = read_sp(os.path.join(folder, "sp.txt"))
+    network = skrf.Network(frequency=skrf.Frequency.from_f(hertz, unit="hz"), s=s, z0=50)
     k, delta = stability.rollett(network.s)
     at = lambda values: float(np.interp(frequency, network.f, values))
     emit("gain_db", at(network.s_db[:, 1, 0]))

@@ -64,7 +64,10 @@ The first cut follows the plan with these differences, each found in simulation.
   and the driver does not compress before the stack.
 - The Q3 replica's base resistor is 90 times the resistance that Q3's base current sees (feed
   and tap), since a lift at the ladder foot reaches the Q3 tap as one third of itself. The Q2
-  follower's feed is twice Q3's, so the Q2 tap's two-thirds lift cancels Q2's own drop.
+  tap takes two thirds of the lift, more than Q2's own drop across its 750 ohm path. That
+  excess is small at the fast corners, where beta is high, and at the slow corners it makes up
+  for the foot current that the pmos copy cannot deliver, so Q1 sits within 0.01 V of Q2 at
+  slow_hot.
 - The wake pulse presets the follower gate to a replica of its settled level instead of
   shorting the ballast. pa_stack has no wake port, and a ballast short alone gained little in
   a trial because the upper ladder settles on its own time constant.
@@ -73,13 +76,48 @@ The first cut follows the plan with these differences, each found in simulation.
 
 ## Results
 
-The table below comes from the last whole `signoff run signoff/pa.toml`. Every figure is from
-the schematic (no block is drawn yet), at the corner named.
+The table is signoff's own summary (build/signoff/pa/spec/table.md) of the `.ci/run` on a clean
+clone of commit c0babac, run on 2026-12-22. Every figure is from the schematic, since no block
+is drawn yet, and names the corner that gave the worst value. Mismatch rows take 6 fixed seeds
+at tt. doc/datasheet.md holds every corner's figure from the same run, and doc/plots/ its tt
+curves; both are generated (`make datasheet`, `make plots`).
 
-No whole signoff run of the joined amplifier has finished yet, so no figure is quoted here.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| small-signal gain at 24.125 GHz, high mode | at least 9 | 18.954 | dB | slow_hot | 18.954 | 35.692 | met on the schematic |
+| small-signal gain at 24.125 GHz, low mode | at least 6 | 11.124 | dB | slow_hot | 11.124 | 27.611 | met on the schematic |
+| least Rollett K from 1 to 60 GHz, high mode | at least 1 | 19.095 |  | fast_cold | 19.095 | 93.806 | met on the schematic |
+| largest \|delta\| from 1 to 60 GHz, high mode | at most 1 | 0.90431 |  | fast_hot | 0.88766 | 0.90431 | met on the schematic |
+| least Rollett K from 1 to 60 GHz, low mode | at least 1 | 45.25 |  | fast_cold | 45.25 | 216.66 | met on the schematic |
+| largest \|delta\| from 1 to 60 GHz, low mode | at most 1 | 0.90653 |  | fast_hot | 0.88992 | 0.90653 | met on the schematic |
+| output P1dB, high mode | at least 8 | 8.5596 | dBm | slow_hot | 8.5596 | 11.398 | met on the schematic |
+| PAE at P1dB, high mode | at least 7 | 7.1967 | % | slow_hot | 7.1967 | 11.354 | met on the schematic |
+| largest deviation of a stacked device's peak Vce from the three-device mean at P1dB, high mode | at most 15 | 7.0823 | % | fast_cold | 0.82755 | 7.0823 | met on the schematic |
+| highest peak Vce of any HBT up to P1dB, high mode | at most 1.6 | 1.5908 | V | fast_cold | 1.26 | 1.5908 | met on the schematic |
+| highest peak Vce of any HBT up to P1dB, low mode | at most 1.6 | 1.3819 | V | fast_hot | 1.1031 | 1.3819 | met on the schematic |
+| largest deviation of a stacked device's peak Vce from the three-device mean at P1dB, low mode | at most 15 | 9.2605 | % | slow_hot | 5.3424 | 9.2605 | met on the schematic |
+| saturated output power, high mode | at least 13 | 12.222 | dBm | slow_hot | 12.222 | 14.034 | missed on the schematic (stretch) |
+| AM-PM at P1dB, high mode | at most 5 | 2.717 | deg | fast_cold | 0.65127 | 2.717 | met on the schematic (stretch) |
+| output P1dB, high mode, every mismatch sample | at least 8 | 10.616 | dBm | tt sample 6 | 10.616 | 10.999 | met on the schematic |
+| stack balance at P1dB, high mode, every mismatch sample | at most 15 | 2.0268 | % | tt sample 4 | 0.44022 | 2.0268 | met on the schematic |
+| highest peak Vce up to P1dB, high mode, every mismatch sample | at most 1.6 | 1.4275 | V | tt sample 4 | 1.3994 | 1.4275 | met on the schematic |
+| phase margin of the stack current loop, high mode | at least 45 | 83.948 | deg | fast_cold | 83.948 | 122.83 | met on the schematic |
+| phase margin of the stack current loop, low mode | at least 45 | 74.77 | deg | fast_cold | 74.77 | 115.64 | met on the schematic |
+| enable edge to every collector current within 5 % of settled, high mode | at most 100 | 60.746 | ns | slow_hot | 26.617 | 60.746 | met on the schematic |
+| enable edge to every collector current within 5 % of settled, low mode | at most 100 | 41.412 | ns | slow_cold | 35.153 | 41.412 | met on the schematic |
+| supply current, high mode, no RF | at most 40 | 33.441 | mA | tt | 33.441 | 33.441 | met on the schematic |
+| supply current, low mode, no RF | at most 12 | 10.294 | mA | tt | 10.294 | 10.294 | met on the schematic |
+| power-down current into vdd, en and mode, with mode high and iref present | at most 2 | 0.029701 | uA | fast_hot | 0.029701 | 0.029701 | met on the schematic |
+| gain of a -20 dBm burst that starts 100 ns after the enable edge, high mode | at least 9 | 26.258 | dB | tt | 26.258 | 26.258 | met on the schematic |
+| gain of a -20 dBm burst that starts 100 ns after the enable edge, high mode | at least 9 | 17.639 | dB | slow_hot | 17.639 | 32.841 | met on the schematic |
+| model P1dB against the transistor P1dB, high mode | at most 1 |  | dB |  |  |  | not measured |
+| power-down current into vdd and en with the mode pin open | at most 2 | 0.029461 | uA | fast_hot | 0.029461 | 0.029461 | met on the schematic |
+| largest move of the stack current over the last 5 ns of any large-signal level, high mode | at most 0.5 | 0.46514 | % | fast_hot | 0.17927 | 0.46514 | met on the schematic |
+| largest move of the stack current over the last 5 ns of any large-signal level, low mode | at most 0.5 | 0.46761 | % | slow_hot | 0.26237 | 0.46761 | met on the schematic |
 
-Rows not yet met stand in `signoff/pending` with their last figure and reason, and CI prints
-that list.
+Every binding row is met on the schematic except model_p1db, whose bench is not built. The
+stretch row psat_high misses at slow_hot (12.2 dBm). Open items stand in `signoff/pending`,
+which CI prints.
 
 ## Build and test
 
@@ -96,4 +134,7 @@ The project needs `signoff`, the group's sign-off command, on the PATH, with ngs
 IHP SG13G2 kit under `$PDK_ROOT`. The last line that `signoff run` prints is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-
+The last `.ci/run` on a clean clone took 1,522 s (25 minutes) on 8 cores, almost all of it
+the signoff run. The large-signal sweeps dominate: 16 sweeps (5 corners in each mode and 6
+mismatch seeds) of 15 to 24 levels, each level run until the stack current settles (12 to
+48 ns), about 190 minutes of CPU in all.
