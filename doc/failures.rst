@@ -89,8 +89,8 @@ Low-mode current drift with temperature
 The low-mode stack current rose 7 % at slow_hot. A long narrow reference did not share the short
 sense resistor's contact resistance, and a 27 to 35 ohm mode switch made up about 10 % of the
 low-mode reference. The reference is now built from segments of the sense's own length, and
-the switch is 600 um wide (about 9 ohm). When the sense was widened to 60 um for 27 mA, the
-segments followed to 3.96 by 1.346 um.
+the switch is 600 um wide (about 9 ohm). When the sense became 84 by 1.346 um (5 ohm) for 27 mA,
+the segments followed to 5.54 by 1.346 um.
 
 Loop margin at the Q1 base pole
 -------------------------------
