@@ -93,8 +93,8 @@ row, run or test that covers it. A covering row that is not met yet stands in
        about 0.35 dB high.
      - vacuous pass near the limit
      - Each level runs until the average stack current moves less than 0.5 % over its last
-       5 ns (12, 24 or 48 ns), and the post script fails any level that has not.
-     - settle_high and settle_low rows; ``test_large_with_an_unsettled_level_fails``
+       5 ns (12 to 48 ns), and the post script names any level that has not.
+     - settle_high and settle_low rows; ``test_large_names_an_unsettled_level``
    * - 12
      - Nothing tied the extracted-transistor rows to the drawn core, so the schematic could
        pass balance while the drawn core misses it.
