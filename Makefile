@@ -20,7 +20,7 @@ signoff:
 	done; exit $$status
 
 plots:
-	$(PYTHON) -m measure.plots doc/plots
+	$(PYTHON) -m measure.plots doc/plots build/signoff/pa/spec
 
 datasheet:
 	$(PYTHON) -m measure.datasheet build/signoff/pa/spec/values.csv doc/datasheet.md

@@ -10,7 +10,6 @@ import numpy as np
 from measure import post, rf, stability
 
 
-
 def finish(axis, xlabel, ylabel, limit=None, fontsize=None):
     if limit is not None:
         axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
@@ -30,7 +29,7 @@ def compression_curves(runs, out):
     figure, (gain_axis, vce_axis) = plt.subplots(1, 2, figsize=(8, 3.2))
     for mode in ("high", "low"):
         folder = os.path.join(runs, f"large_{mode}", "tt")
-        levels = sorted((post.read_level(path) for path in post.level_files(folder)), key=lambda level: level["pin"])
+        levels = post.read_levels(folder)
         pin = np.array([level["pin"] for level in levels])
         pout = np.array([level["pout"] for level in levels])
         gain_axis.plot(pout, pout - pin, marker=".", label=f"{mode} mode")

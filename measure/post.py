@@ -43,22 +43,27 @@ def read_level(path, cycles=24, settle_span=5e-9):
     source = rf.phasor(time, columns["source"], start, stop)
     output = rf.phasor(time, columns["output"], start, stop)
     inside = (time >= start) & (time <= stop)
+    sense = rf.average(time, columns["vsense"], start, stop)
     return {
         "pin": rf.available_dbm(abs(source)),
         "pout": rf.dbm(abs(output)),
         "phase": float(np.degrees(np.angle(output / source))),
         "supply": rf.average(time, columns["vsup"] * columns["isup"], start, stop),
-        "sense": rf.average(time, columns["vsense"], start, stop),
-        "settle": settle.moved_pct(rf.average(time, columns["vsense"], *early), rf.average(time, columns["vsense"], start, stop)),
+        "sense": sense,
+        "settle": settle.moved_pct(rf.average(time, columns["vsense"], *early), sense),
         "peaks": {name: float(columns[name][inside].max()) for name in devices},
         "dc": {name: rf.average(time, columns[name], start, stop) for name in devices},
     }
 
 
+def read_levels(folder):
+    """Every level of a sweep, in order of available input power."""
+    return sorted((read_level(path) for path in level_files(folder)), key=lambda level: level["pin"])
+
+
 def large(folder, rise, settle_limit_pct=0.5):
     """Figures of a power sweep. A level still moving is named, and settle_max_pct carries it to its row."""
-    levels = [read_level(path) for path in level_files(folder)]
-    levels.sort(key=lambda level: level["pin"])
+    levels = read_levels(folder)
     for level in levels:
         print(f"level at {level['pin']:.2f} dBm: stack current moved {level['settle']:.3f} % in the last 5 ns")
     unsettled = [level["pin"] for level in levels if level["settle"] >= settle_limit_pct]
