@@ -3,8 +3,9 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the specification and the
 plan in hand. They worked concrete cases through it and reported faults that they could show.
-Findings 1 to 9 came from the first review, 10 to 12 from a second reading, and 13 and 14 from
-simulating the first landed stack. Each finding is fixed in the plan, and the table names the
+Findings 1 to 9 came from the first review, 10 to 12 from a second reading, 13 and 14 from
+simulating the first landed stack, 15 to 19 from the netlists and waveforms of the whole first-cut
+amplifier, and 20 to 22 from a review of the revised plan. Each finding is fixed in the plan, and the table names the
 row, run or test that covers it. A covering row that is not met yet stands in
 ``signoff/pending`` with its last figure.
 
@@ -114,3 +115,67 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - confirms 1
      - The loop holds the current.
      - stack_rise_pct of large_high, loop_high
+   * - 15
+     - The stack divides its swing unequally and out of phase. At tt and P1dB the Vce
+       fundamentals of Q1, Q2 and Q3 are 0.357, 0.408 and 0.481 V, and Q2 and Q3 lag Q1 by 47
+       and 48 degrees. The peak row passes only because Q3 sits 0.09 V lower in DC.
+     - margin of p1db_high, pae_high, vce_high
+     - FIX15
+     - each device's Vce fundamental, its deviation from the mean and its phase against Q1,
+       printed by large_high and large_low at every corner (``vce_q2_fund_dev_pct``,
+       ``vce_q2_phase_deg`` and their twins), then p1db_high, pae_high and vce_high on the
+       extracted core
+   * - 16
+     - PAE at P1dB is 7.20 % at slow_hot and the highest peak 1.591 V at fast_cold on the
+       schematic, and the sense rppd trades one against the other. Wiring capacitance of the
+       drawn core moves the division and the output match.
+     - rows at risk on the extracted core
+     - FIX16
+     - pae_high, vce_high and p1db_high at every corner with pa_stack extracted
+   * - 17
+     - No bench shows that the amplifier is quiet with no input. K and delta assume a two-port
+       that is stable in itself, and the Q1 bases show -2.4 to -4.2 ohm near the carrier, an
+       internal loop that the two-port cannot see.
+     - possible oscillation passing every small-signal row
+     - A short kicked transient from the enabled operating point judges the growth of the rfout
+       envelope.
+     - quiet_high and quiet_low at every corner, and at the crossings
+   * - 18
+     - The loop bench carries a hand copy of pa_top with the loop broken at vb1, tied to the
+       macro only by the vb1 operating point, so a change to pa_top that leaves that point alone
+       would not reach the copy.
+     - stale fixture
+     - A test compares the copy with circuits/pa_top.sp but for the break, and the loop post
+       fails when the two vb1 values differ by more than 1 mV.
+     - FIX18
+   * - 19
+     - At slow_hot the stack compresses early (1 dB at 0.67 of its average current, 0.85 at tt),
+       and P1dB is 8.56 dBm against 10.75 at tt. Probes pointed at headroom at 3.0 V and the
+       impedance that drives the Q1 bases, not at the driver.
+     - margin of p1db_high and pae_high at the worst corner
+     - FIX19
+     - each device's DC and least Vce at P1dB printed by the large benches
+       (``vce_q1_dc_p1db_v``, ``vce_q1_min_p1db_v`` and their twins) at slow_hot and slow_cold,
+       p1db_high and pae_high at every corner
+   * - 20
+     - The wake benches step at 50 ps with gear integration, which damps any mode near the
+       carrier, so an RF-off check on them would pass whether the amplifier oscillates or not.
+     - vacuous pass of finding 17
+     - Oscillation is judged in its own transient with trapezoidal integration and at most
+       0.5 ps steps.
+     - quiet_high and quiet_low
+   * - 21
+     - P1dB is read against the first level's gain, and in low mode at fast_cold the gain
+       already fell 0.36 dB between -36 and -34 dBm, so low mode's figures were read at about
+       1.6 dB of compression.
+     - rows read at the wrong level
+     - High mode starts at -36 dBm and low mode at -46 dBm, and the post fails a sweep whose
+       first two levels differ in gain by more than 0.05 dB.
+     - FIX21
+   * - 22
+     - The planned stack bench, model bench and model fault would take CI to about 65 minutes,
+       and the slowest model run would near the 30 minutes given to one run.
+     - CI budget
+     - The stack bench brackets P1dB with a coarse pre-scan and a few fine levels and stops one
+       level past it. The CPU budget is written before the runs are built.
+     - CI time printed by ``.ci/run`` and recorded in the README
