@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test pytest signoff plots datasheet clean
+.PHONY: main test pytest signoff crossings-large plots datasheet clean
 
 main:
 	signoff sim signoff/pa.toml large_high --corner tt --samples 0
@@ -18,6 +18,9 @@ signoff:
 		signoff run $$config > $$log 2>&1 || status=1; \
 		cat $$log; \
 	done; exit $$status
+
+crossings-large:
+	signoff sim runs/crossings_large.toml large_high --corner fast_hot_low,passives_slow,passives_fast --samples 0 -j 3
 
 plots:
 	$(PYTHON) -m measure.plots doc/plots build/signoff/pa/spec
