@@ -1,7 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test pytest signoff plots datasheet clean
+.PHONY: main test pytest signoff layout layout-plot plots datasheet clean
 
 main:
 	signoff sim signoff/pa.toml large_high --corner tt --samples 0
@@ -11,7 +13,14 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# The drawn core is rebuilt every time, since it reads its sizes from the schematic.
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/pa_stack.py build/gds/pa_stack.gds
+
+layout-plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/gds/pa_stack.gds doc/plots/pa_stack_layout.png
+
+signoff: layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 		log=build/signoff-$$(basename $$config .toml).log; \
