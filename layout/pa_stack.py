@@ -200,7 +200,7 @@ for level, names in enumerate(levels):
     box(M2, SHEET_X[0], y0 + 1.5, SHEET_X[1], top_y)
 
     # base bus, out to the cap tab above Q1
-    bus_end = SHEET_X[1] + 2.4 if level > 0 else SHEET_X[1]
+    bus_end = DEVICE_X[2] + NPN_RIGHT + 1.8 if level > 0 else SHEET_X[1]
     box(M1, SHEET_X[0] - 0.05, y0 - 2.6, bus_end, y0 + BASE_Y[1])
 
 # ground sheet over the Q1 emitters
@@ -235,7 +235,7 @@ OUT_Y = (LEVEL_Y[2] + 1.5, LEVEL_Y[2] + 5.0)
 # C2 AND C3 BESIDE THEIR BASES
 # The top plate (TopMetal1) reaches the base bus through a tab and a via stack left of
 # the cap; the bottom plate (Metal5) leaves on the right for the damper and the ground.
-TAB_X = SHEET_X[1] + 1.2
+TAB_X = DEVICE_X[2] + NPN_RIGHT + 0.6
 CAP_X = TAB_X + 3.2
 DAMPER_X = CAP_X + max(size("xc2", "w"), size("xc3", "w")) + 0.6 + 2.5
 
@@ -288,6 +288,40 @@ c3_bottom = b3_bus[0] - 0.33 - 0.2
 c3_plate, c3_ground = base_cap("xc3", "xrd3", b3_bus, c3_bottom)
 c2_bottom = min(b2_bus[0] - 0.33 - 0.2, c3_plate[1] - 0.8 - 0.6 - size("xc2", "l"))
 c2_plate, c2_ground = base_cap("xc2", "xrd2", b2_bus, c2_bottom)
+
+# BASE FEEDS
+# Each feed stands in the tab column next to its cap, so the long route to the ladder
+# carries the far side of the feed and not the base.
+
+
+def base_feed(name, base, middle, above):
+    """Draw a feed from a base tab's stack; return the far end's Metal3 spot and net."""
+    width, length = size(name, "w"), size(name, "l")
+    nodes = device(name, "rppd")["nodes"][:2]
+    if base not in nodes:
+        raise SystemExit(f"{SCHEMATIC}: {name} is wired {nodes}, expected one end on {base}")
+    far = nodes[1] if nodes[0] == base else nodes[0]
+    x = TAB_X + 0.45 - width / 2
+    if above:
+        bottom = middle + 1.2
+        place(rppd(name), x, bottom)
+        box(M1, TAB_X, middle, TAB_X + 0.9, bottom - 0.13)
+        contact = bottom + length + 0.13
+        box(M1, TAB_X, contact, TAB_X + 0.9, contact + 1.2)
+        stack(TAB_X, contact + 0.3, TAB_X + 0.9, contact + 1.2, M1, M3)
+        return TAB_X + 0.45, contact + 0.75, far
+    top_ = middle - 1.2
+    bottom = top_ - length
+    place(rppd(name), x, bottom)
+    box(M1, TAB_X, top_ + 0.13, TAB_X + 0.9, middle)
+    contact = bottom - 0.13
+    box(M1, TAB_X, contact - 1.2, TAB_X + 0.9, contact)
+    stack(TAB_X, contact - 1.2, TAB_X + 0.9, contact - 0.3, M1, M3)
+    return TAB_X + 0.45, contact - 0.75, far
+
+
+feed2 = base_feed("xrf2", "b2", (b2_bus[0] + b2_bus[1]) / 2, False)
+feed3 = base_feed("xrf3", "b3", (b3_bus[0] + b3_bus[1]) / 2, True)
 
 # GROUND SPINE
 # Metal2 from the ground sheet up the right of the dampers, the short return of C2 and C3.
@@ -376,7 +410,7 @@ def side_cap(name, x):
 
 
 x = SIDE_X
-side = ["xrf2", "xrf3", "xrf2e", "xrf2pd", "xqf2", "xrf2c", "xrla", "xrlb", "xrlc", "xqr", "xrlift", "xqd2", "xqd1", "xct2"]
+side = ["xrf2e", "xrf2pd", "xqf2", "xrf2c", "xrla", "xrlb", "xrlc", "xqr", "xrlift", "xqd2", "xqd1", "xct2"]
 for name in side:
     model = device(name, devices[name]["model"])["model"]
     if model == "npn13G2":
@@ -399,24 +433,19 @@ for name, spots in pins.items():
         box(M4, x - 0.3, track[name] - 0.25, x + 0.3, track[name] + 0.25)
         cuts(M3, x - 0.3, track[name] - 0.25, x + 0.3, track[name] + 0.25)
 
-# stack nets into the tracks
+# feeds into the tracks
 ends = {name: [x for x, _ in spots] for name, spots in pins.items()}
-b2_route = min(c2_plate[1], LEVEL_Y[0] + NPN_BOTTOM) - 1.2
-b3_route = max(track.values()) + 1.5
-b2_middle = (b2_bus[0] + b2_bus[1]) / 2
-b3_middle = (b3_bus[0] + b3_bus[1]) / 2
-box(M3, TAB_X + 0.25, b2_route - 0.2, TAB_X + 0.65, b2_middle)
-box(M3, TAB_X + 0.25, b2_route - 0.2, SIDE_X - 1.0, b2_route + 0.2)
-box(M3, SIDE_X - 1.4, b2_route - 0.2, SIDE_X - 1.0, track["b2"] + 0.25)
-box(M4, SIDE_X - 1.5, track["b2"] - 0.25, SIDE_X - 0.9, track["b2"] + 0.25)
-cuts(M3, SIDE_X - 1.5, track["b2"] - 0.25, SIDE_X - 0.9, track["b2"] + 0.25)
-ends["b2"].append(SIDE_X - 1.2)
-box(M3, TAB_X + 0.25, b3_middle, TAB_X + 0.65, b3_route + 0.2)
-box(M3, TAB_X + 0.25, b3_route - 0.2, SIDE_X - 2.2, b3_route + 0.2)
-box(M3, SIDE_X - 2.6, track["b3"] - 0.25, SIDE_X - 2.2, b3_route + 0.2)
-box(M4, SIDE_X - 2.7, track["b3"] - 0.25, SIDE_X - 2.1, track["b3"] + 0.25)
-cuts(M3, SIDE_X - 2.7, track["b3"] - 0.25, SIDE_X - 2.1, track["b3"] + 0.25)
-ends["b3"].append(SIDE_X - 2.4)
+low_route = min(c2_plate[1], LEVEL_Y[0] + NPN_BOTTOM) - 1.2
+high_route = max(track.values()) + 1.5
+for (x, y, far), route, column in ((feed2, low_route, SIDE_X - 1.2), (feed3, high_route, SIDE_X - 2.4)):
+    if far not in track:
+        raise SystemExit(f"{SCHEMATIC}: no device of the row is on {far}")
+    box(M3, x - 0.2, y, x + 0.2, route)
+    box(M3, x - 0.2, route - 0.2, column + 0.2, route + 0.2)
+    box(M3, column - 0.2, route, column + 0.2, track[far] + (0.25 if route < track[far] else -0.25))
+    box(M4, column - 0.3, track[far] - 0.25, column + 0.3, track[far] + 0.25)
+    cuts(M3, column - 0.3, track[far] - 0.25, column + 0.3, track[far] + 0.25)
+    ends[far].append(column)
 
 # ground track down the spine
 box(M2, SPINE_X, GROUND_Y[0], SPINE_X + 2.0, track["gnd"] + 0.45)
