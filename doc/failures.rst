@@ -193,3 +193,78 @@ Loop operating point at fast_cold
 The loop bench's operating point of three macros failed at fast_cold ("timestep too small")
 after the Q2 feed change, while every single-macro bench converged. A 1 Tohm shunt on every
 node (rshunt) lets it converge; it leaks a few pA.
+
+Drawn core: Via1 outside the ground strap
+-----------------------------------------
+
+The first DRC of the drawn pa_stack gave four V1.c1 errors on the ground spine. The Metal1
+strap from each damper stopped 0.5 um short of the far side of the spine's Via1 array. The
+strap now runs the spine's full width, and DRC is clean.
+
+Drawn core: base feeds on the device's substrate ring
+-----------------------------------------------------
+
+With the Q2 and Q3 feed resistors moved into the column of the cap tabs, DRC failed pSD.i,
+Sal.c and the CntB rules there, and LVS failed. The npn13G2 PCell reaches 2.4 um past its
+strips with Activ and pSD, and the column began inside it. The column now starts 0.6 um past
+the last device's cell. The same run caught two V3.c1 errors where a Metal3 route stopped at
+the centre of its Via3. The route now runs past the cut.
+
+Stack bench: too many fine levels
+---------------------------------
+
+With fine 0.5 dB steps from 0.5 dB of compression to one level past 1 dB, the stack bench at
+tt on the schematic took 13 levels, 7 of them fine, since the compression grew only from 0.52
+to 1.07 dB over 2.5 dB of input. The bench now predicts the P1dB input from the last two
+coarse levels, taking the compression as growing geometrically with the input level, and
+starts the fine steps 1 dB below that. It took 11 levels at tt (4 fine) and gave the same
+figures (P1dB 10.747 dBm, spread 0.83 %). A linear prediction would have put the first fine
+level past P1dB.
+
+Drawn core: wiring at the upper bases
+-------------------------------------
+
+The first extraction put 30 fF of wiring on b2 and 29 fF on b3, 10 fF of it to gnd on each.
+Most of that came from the routes from the cap tabs to the ladder row, which carried the
+bases. On b3 that is 13 % more than C3. The base feeds now stand next to the cap tabs, so the
+routes carry the far side of each feed, and b2 and b3 see 6 and 5 fF to gnd. About 14 fF to
+the emitter below remains on each, where the collector sheet of the level below crosses the
+base bus. The stack bench, on the schematic and extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - figure
+     - schematic
+     - first extraction
+     - feeds at the tabs
+   * - tt
+     - spread at P1dB
+     - 0.83 %
+     - 3.38 %
+     - 2.03 %
+   * - tt
+     - highest peak Vce up to P1dB
+     - 1.403 V
+     - 1.449 V
+     - 1.431 V
+   * - slow_hot
+     - spread at P1dB
+     - 2.35 %
+     - 3.23 %
+     - 2.08 %
+   * - fast_cold
+     - spread at P1dB
+     - 7.08 %
+     - 7.69 %
+     - 7.54 %
+   * - fast_cold
+     - highest peak Vce up to P1dB
+     - 1.591 V
+     - 1.652 V
+     - 1.633 V
+
+The spread holds the 15 % of the specification at every corner. Q3's peak at fast_cold stays
+over 1.6 V on the extracted core, 1.633 V against Q2's 1.554 V and Q1's 1.420 V, so the
+vce_high row is expected to miss there until C2 and C3 are set again on the extracted core.

@@ -225,23 +225,20 @@ for column, name in enumerate(["xrball_a", "xrball_b", "xrball_c"]):
     box(M1, right.left, right.top, right.right, VB1_Y[0])
 box(M1, SHEET_X[0] - 0.05, VB1_Y[0], DEVICE_X[2] + 3.5 + 15, VB1_Y[1])
 
-# SUBSTRATE TIES
-tie = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
-tie_x = []
-
-# OUTPUT
-OUT_Y = (LEVEL_Y[2] + 1.5, LEVEL_Y[2] + 5.0)
-
 # C2 AND C3 BESIDE THEIR BASES
 # The top plate (TopMetal1) reaches the base bus through a tab and a via stack left of
 # the cap; the bottom plate (Metal5) leaves on the right for the damper and the ground.
+device("xc2", "cap_cmim")
+device("xc3", "cap_cmim")
+if net("xc2", 0) != "b2" or net("xc3", 0) != "b3":
+    raise SystemExit(f"{SCHEMATIC}: the base caps' top plates must be b2 and b3")
 TAB_X = DEVICE_X[2] + NPN_RIGHT + 0.6
 CAP_X = TAB_X + 3.2
 DAMPER_X = CAP_X + max(size("xc2", "w"), size("xc3", "w")) + 0.6 + 2.5
 
 
 def base_cap(cap, damper, bus_y, bottom):
-    """Draw a base cap with its bottom plate edge at `bottom`; return its Metal5 box."""
+    """Draw a base cap with its bottom plate edge at `bottom`; return its Metal5 box and its ground strap."""
     width, length = size(cap, "w"), size(cap, "l")
     x0 = CAP_X
     place(cmim(cap), x0, bottom)
@@ -278,10 +275,6 @@ def base_cap(cap, damper, bus_y, bottom):
     return plate, (x_damper + 1.0, low, low + 0.9)
 
 
-device("xc2", "cap_cmim")
-device("xc3", "cap_cmim")
-if net("xc2", 0) != "b2" or net("xc3", 0) != "b3":
-    raise SystemExit(f"{SCHEMATIC}: the base caps' top plates must be b2 and b3")
 b2_bus = (LEVEL_Y[1] - 2.6, LEVEL_Y[1] + BASE_Y[1])
 b3_bus = (LEVEL_Y[2] - 2.6, LEVEL_Y[2] + BASE_Y[1])
 c3_bottom = b3_bus[0] - 0.33 - 0.2
@@ -456,6 +449,7 @@ for name, xs in ends.items():
     box(M4, min(xs) - 0.3, track[name] - 0.25, max(xs) + 0.3, track[name] + 0.25)
 
 # GROUND BUS AND TIES
+tie = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
 box(M2, SHEET_X[0], GROUND_Y[0], right_edge, GROUND_Y[1])
 for x in [SHEET_X[0] + 1.0 + 6.0 * index for index in range(int((right_edge - SHEET_X[0] - 2.0) // 6.0) + 1)]:
     place(tie, x, GROUND_Y[0] + 0.5)
@@ -463,6 +457,7 @@ for x in [SHEET_X[0] + 1.0 + 6.0 * index for index in range(int((right_edge - SH
     cuts(M1, x + 0.08, GROUND_Y[0] + 0.58, x + 0.92, GROUND_Y[0] + 1.42)
 
 # PORTS
+OUT_Y = (LEVEL_Y[2] + 1.5, LEVEL_Y[2] + 5.0)
 label(M1, "b1", SHEET_X[0] + 0.5, (LEVEL_Y[0] - 2.6 + LEVEL_Y[0] + BASE_Y[1]) / 2)
 label(M1, "vb1", SHEET_X[0] + 0.5, (VB1_Y[0] + VB1_Y[1]) / 2)
 label(M2, "out", SHEET_X[0] + 0.5, (OUT_Y[0] + OUT_Y[1]) / 2)

@@ -74,6 +74,47 @@ The first cut follows the plan with these differences, each found in simulation.
 - The foot current source is a pmos copy from vdd. At the slow corners the foot sits within
   0.1 to 0.2 V of vdd, so the copy gives about 0.4 mA of its 0.9 mA there.
 
+## Drawn core
+
+pa_stack is drawn by `layout/pa_stack.py` from the kit's PCells (`make layout` writes
+build/gds/pa_stack.gds, `make layout-plot` the picture doc/plots/pa_stack_layout.png). The
+script reads every size from circuits/pa_stack.sp by instance name, so a new value needs no
+layout edit. It stops on a device that the floorplan has no place for, and on a stack device
+wired other than the floorplan expects.
+
+| part | how it is drawn |
+|---|---|
+| Q1, Q2, Q3 | three Nx = 10 devices a level, in one column from Q1 up. Each level's collector sheet (Metal1, then Metal2, 70 um wide) runs over the next level's base bus straight onto its emitter strips, so every device has the same wiring and the 27 mA crosses 0.4 mA per um of Metal2 |
+| ballast | one horizontal segment under each Q1, from the b1 bus down to the vb1 bus |
+| C2, C3 | right of their bases. The top plate reaches the base bus through a TopMetal1 tab, and the bottom plate leaves through its damper to a Metal2 ground spine that joins the Q1 emitter sheet |
+| Q2 and Q3 feeds | beside the cap tabs, so the route to the ladder carries the far side of each feed |
+| follower, ladder, replica, foot diodes, tap cap | one row right of the spine, each pin on a Metal3 stub to a Metal4 track of its net |
+| long resistors | equal series segments of at most 20 um (the 157 um lift resistor is 8 of 19.63 um) |
+
+The core is 188.1 by 38.6 um (7,249 um2). In `signoff run signoff/pa_stack.toml` it has no
+DRC error, LVS matches, and the extraction (capacitance only) puts 45 fF of wiring on n1 and
+on n2, 23 fF on b2 and 22 fF on b3, and 23 fF on out. About 14 fF of the base wiring goes to
+the emitter below, where the collector sheet of the level below crosses the base bus. The
+lift resistor's segments add their contact resistance, about 1 % over the schematic's
+single resistor.
+
+pa_stack.toml runs one bench, `stack`: the whole amplifier in high mode, with the extracted
+core and the other blocks from their schematics. Its first level is -36 dBm. Coarse 3 dB
+steps run until the gain has fallen 0.5 dB, then 0.5 dB steps start 1 dB below a P1dB input
+predicted from the last two coarse levels and stop one level past 1 dB of compression. The
+three corners took 9 to 12 levels each, and the run about 4 minutes with the corners side by
+side. The figures are extracted.
+
+| corner | levels | gain at -36 dBm (dB) | P1dB (dBm) | PAE at P1dB (%) | peak Vce of Q1, Q2, Q3 at P1dB (V) | spread (%) |
+|---|---|---|---|---|---|---|
+| tt | 10 | 26.79 | 10.97 | 11.19 | 1.400, 1.377, 1.431 | 2.03 |
+| slow_hot | 12 | 18.15 | 8.59 | 7.22 | 1.253, 1.209, 1.242 | 2.08 |
+| fast_cold | 9 | 34.80 | 11.77 | 12.12 | 1.420, 1.554, 1.633 | 7.54 |
+
+The spread holds the specification's 15 % at every corner. At fast_cold Q3 peaks at 1.633 V,
+over the specification's 1.6 V for every HBT, so C2 and C3 are to be set again on the
+extracted core (design review, row 16).
+
 ## Results
 
 The table is signoff's own summary (build/signoff/pa/spec/table.md) of the `.ci/run` on a clean
@@ -115,6 +156,9 @@ curves; both are generated (`make datasheet`, `make plots`).
 | largest move of the stack current over the last 5 ns of any large-signal level, high mode | at most 0.5 | 0.46514 | % | fast_hot | 0.17927 | 0.46514 | met on the schematic |
 | largest move of the stack current over the last 5 ns of any large-signal level, low mode | at most 0.5 | 0.46761 | % | slow_hot | 0.26237 | 0.46761 | met on the schematic |
 
+The table predates the drawn core. Since then every bench of pa.toml simulates the extracted
+pa_stack, and the section Drawn core holds its first figures.
+
 Every binding row is met on the schematic except model_p1db, whose bench is not built. The
 stretch row psat_high misses at slow_hot (12.2 dBm). Open items stand in `signoff/pending`,
 which CI prints.
@@ -124,7 +168,9 @@ which CI prints.
 | command | what it does |
 |---|---|
 | `make` | runs the main bench, large_high at tt, and prints its figures |
-| `make test` | runs the measurement tests (pytest), then `signoff run` whole on each configuration in signoff/ |
+| `make test` | runs the measurement tests (pytest), draws the core, then `signoff run` whole on each configuration in signoff/ |
+| `make layout` | draws pa_stack into build/gds/pa_stack.gds |
+| `make layout-plot` | draws pa_stack and renders doc/plots/pa_stack_layout.png |
 
 CI runs `.ci/run`, which installs the pinned Python packages of `requirements.txt` into its own
 environment and calls `make test`. It passes when the tests pass and signoff ends in SIGNOFF
