@@ -303,10 +303,10 @@ def base_feed(name, base, middle, above):
         box(M1, TAB_X, contact, TAB_X + 0.9, contact + 1.2)
         stack(TAB_X, contact + 0.3, TAB_X + 0.9, contact + 1.2, M1, M3)
         return TAB_X + 0.45, contact + 0.75, far
-    top_ = middle - 1.2
-    bottom = top_ - length
+    upper = middle - 1.2
+    bottom = upper - length
     place(rppd(name), x, bottom)
-    box(M1, TAB_X, top_ + 0.13, TAB_X + 0.9, middle)
+    box(M1, TAB_X, upper + 0.13, TAB_X + 0.9, middle)
     contact = bottom - 0.13
     box(M1, TAB_X, contact - 1.2, TAB_X + 0.9, contact)
     stack(TAB_X, contact - 1.2, TAB_X + 0.9, contact - 0.3, M1, M3)
@@ -325,8 +325,8 @@ for ground in (c2_ground, c3_ground):
     cuts(M1, SPINE_X, ground[1], SPINE_X + 2.0, ground[2])
 
 # SIDE NETWORK
-# The follower, the feeds, the ladder, the replica and the foot diodes stand in one row.
-# Each pin rises on a Metal3 stub to a Metal4 track of its net above the row.
+# The follower and its resistors, the ladder, the replica, the foot diodes and the tap cap
+# stand in one row. Each pin rises on a Metal3 stub to a Metal4 track of its net above it.
 SIDE_X = SPINE_X + 6.0
 ROW_Y = 5.0
 NPN_Y = ROW_Y + 2.5
@@ -340,7 +340,7 @@ def pin(name, x, y, layer):
 
 
 def side_npn(name, x):
-    transform = place(npn(name, 1), x, NPN_Y)
+    place(npn(name, 1), x, NPN_Y)
     collector, base, emitter = devices[name]["nodes"][:3]
     box(M1, x - 1.6, NPN_Y + 1.01, x + 0.925, NPN_Y + 1.25)
     box(M1, x - 1.6, NPN_Y + 1.2, x - 0.8, NPN_Y + 2.0)
@@ -349,7 +349,6 @@ def side_npn(name, x):
     box(M1, x + 0.8, NPN_Y - 2.3, x + 1.6, NPN_Y - 1.02)
     pin(base, x + 1.2, NPN_Y - 1.9, M1)
     pin(emitter, x, NPN_Y, M2)
-    return transform
 
 
 def side_resistor(name, x):
@@ -405,7 +404,9 @@ def side_cap(name, x):
 x = SIDE_X
 side = ["xrf2e", "xrf2pd", "xqf2", "xrf2c", "xrla", "xrlb", "xrlc", "xqr", "xrlift", "xqd2", "xqd1", "xct2"]
 for name in side:
-    model = device(name, devices[name]["model"])["model"]
+    if name not in devices:
+        raise SystemExit(f"{SCHEMATIC}: no instance {name}")
+    model = devices[name]["model"]
     if model == "npn13G2":
         side_npn(name, x + 3.35)
         x += 6.7 + 0.6
@@ -413,6 +414,8 @@ for name in side:
         x = side_resistor(name, x + 1.4) + 0.6
     elif model == "cap_cmim":
         x = side_cap(name, x + 0.6) + 0.6
+    else:
+        raise SystemExit(f"{SCHEMATIC}: the row has no place for a {model}")
 right_edge = x
 
 # TRACKS

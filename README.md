@@ -103,7 +103,7 @@ core and the other blocks from their schematics. Its first level is -36 dBm. Coa
 steps run until the gain has fallen 0.5 dB, then 0.5 dB steps start 1 dB below a P1dB input
 predicted from the last two coarse levels and stop one level past 1 dB of compression. The
 three corners took 9 to 12 levels each, and the run about 4 minutes with the corners side by
-side. The figures are extracted.
+side, so at most 12 minutes of CPU against the 15 of the budget. The figures are extracted.
 
 | corner | levels | gain at -36 dBm (dB) | P1dB (dBm) | PAE at P1dB (%) | peak Vce of Q1, Q2, Q3 at P1dB (V) | spread (%) |
 |---|---|---|---|---|---|---|
@@ -114,6 +114,24 @@ side. The figures are extracted.
 The spread holds the specification's 15 % at every corner. At fast_cold Q3 peaks at 1.633 V,
 over the specification's 1.6 V for every HBT, so C2 and C3 are to be set again on the
 extracted core (design review, row 16).
+
+At tt the main benches of pa.toml give these figures with the extracted core. The schematic
+figures are the datasheet's, and S11 and S22 come from a schematic run of sp_high. signoff's
+own table calls both "on the schematic", since the other blocks stay schematic, and the run
+folder's netlists show which core was used.
+
+| bench at tt | figure | schematic | extracted core |
+|---|---|---|---|
+| sp_high | gain at 24.125 GHz | 27.70 dB | 27.03 dB |
+| sp_high | S11, S22 | -24.99, -6.53 dB | -25.07, -6.09 dB |
+| sp_high | least K, largest \|delta\| | 39.30, 0.8961 | 40.89, 0.8963 |
+| large_high | P1dB | 10.75 dBm | 10.97 dBm |
+| large_high | PAE at P1dB | 10.65 % | 11.19 % |
+| large_high | spread at P1dB | 0.83 % | 2.03 % |
+| large_high | highest peak Vce up to P1dB | 1.403 V | 1.431 V |
+| large_high | saturated output power | 13.59 dBm | 13.87 dBm |
+| large_high | AM-PM at P1dB | 1.48 deg | 0.72 deg |
+| large_high | largest move of the stack current in the last 5 ns | 0.43 % | 0.46 % |
 
 ## Results
 
