@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from measure import compression, rf, settle, stability
+from measure import compression, rf, ringdown, settle, stability
 
 
 def run_dir():
@@ -179,6 +179,33 @@ def burst(folder, burst_start):
     emit("gain_db", rf.dbm(abs(output)) - rf.available_dbm(abs(source)))
 
 
+# RING-DOWN
+
+def quiet(folder, kick=(1e-9, 2e-9), early=(2.5e-9, 4.5e-9), late=(13e-9, 15e-9), largest_step=0.5e-12):
+    """Growth of the rfout envelope after the kicks of the quiet benches (benches/quiet_kick.inc)."""
+    path = os.path.join(folder, "quiet.txt")
+    if not os.path.isfile(path):
+        raise SystemExit(f"no ring-down record {path}")
+    columns = rf.load_columns(path, ["time", "output"])
+    time = columns["time"]
+    if time[-1] < late[1] * (1 - 1e-6):
+        raise SystemExit(f"record ends at {time[-1] * 1e9:.3g} ns, before the late window's end at {late[1] * 1e9:.3g} ns")
+    if time[0] > kick[0]:
+        raise SystemExit(f"record starts at {time[0] * 1e9:.3g} ns, after the first kick")
+    step = float(np.max(np.diff(time)))
+    if step > largest_step * 1.01:
+        raise SystemExit(f"record steps up to {step * 1e12:.3g} ps, over {largest_step * 1e12:.3g} ps, so a mode near the carrier may be damped")
+    during = (time >= kick[0]) & (time <= kick[1])
+    kicked = float(np.max(np.abs(columns["output"][during]))) if during.any() else 0.0
+    if kicked < 1e-3:
+        raise SystemExit(f"rfout moves {kicked * 1e3:.3g} mV during the kicks, under 1 mV, so the kicks did not reach it")
+    ratio, first, last = ringdown.growth(time, columns["output"], early, late)
+    emit("kick_mv", kicked * 1e3)
+    emit("early_uv", first * 1e6)
+    emit("late_uv", last * 1e6)
+    emit("growth", ratio)
+
+
 def main(argv):
     folder = run_dir()
     bench = argv[1] if len(argv) > 1 else ""
@@ -190,12 +217,14 @@ def main(argv):
         loop(folder)
     elif bench == "wake":
         wake(folder)
+    elif bench == "quiet":
+        quiet(folder)
     elif bench == "burst":
         if "--start" not in argv or argv.index("--start") + 1 >= len(argv):
             raise SystemExit("burst needs --start SECONDS")
         burst(folder, float(argv[argv.index("--start") + 1]))
     else:
-        raise SystemExit("usage: python3 -m measure.post large|sp|loop|wake|burst")
+        raise SystemExit("usage: python3 -m measure.post large|sp|loop|wake|burst|quiet")
 
 
 if __name__ == "__main__":

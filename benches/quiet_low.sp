@@ -1,0 +1,8 @@
+quiet_low: ring-down after current kicks with no RF, low mode
+.include circuits/pa_top.sp
+
+* MODE
+vmode mode_s 0 dc 0
+
+.include benches/quiet_kick.inc
+.end
