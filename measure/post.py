@@ -128,7 +128,27 @@ def small(folder, frequency=rf.CARRIER_HZ):
 
 # BIAS LOOP
 
+def vb1_gap(folder, limit_mv=1.0):
+    """The loop deck's two vb1 points, from its log. A stale copy of pa_top shows here."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise SystemExit(f"no log {path}")
+    with open(path) as handle:
+        text = handle.read()
+    values = {}
+    for name in ("vb1_macro_mv", "vb1_probed_mv"):
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise SystemExit(f"{path}: {name} printed {len(found)} times, not once")
+        values[name] = float(found[0])
+    gap = abs(values["vb1_probed_mv"] - values["vb1_macro_mv"])
+    if not gap <= limit_mv:
+        raise SystemExit(f"vb1 of the probed copy is {values['vb1_probed_mv']:.2f} mV against {values['vb1_macro_mv']:.2f} mV in the macro, more than {limit_mv} mV apart")
+    emit("vb1_gap_mv", gap)
+
+
 def loop(folder):
+    vb1_gap(folder)
     for mode in ("high", "low"):
         names = ["frequency", "vbv_re", "vbv_im", "ivv_re", "ivv_im", "vbi_re", "vbi_im", "ivi_re", "ivi_im"]
         columns = rf.load_columns(os.path.join(folder, f"loop_{mode}.txt"), names)
