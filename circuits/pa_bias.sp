@@ -7,27 +7,30 @@ xmiref iref iref gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u 
 xmiref_off iref on_b gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u ; sinks iref and stops every copy
 
 * pmos mirror
+* The pmos mirror and its copies use 5 um fingers, and the other wide devices 10 um fingers.
+* Junctions of ng fingers: end diffusions 0.48 um long as in a single finger, shared inner ones 0.38 um,
+* both ends on the source for even ng and one end a side for odd ng; PS and PD take each region's whole outline.
 xmpmirror_feed pgate iref gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; one unit: 100 uA
-xmpmirror pgate pgate vdd vdd sg13_hv_pmos w=20u l=1u ng=1 as=9.6p ad=9.6p ps=40.96u pd=40.96u ; 100 uA unit
+xmpmirror pgate pgate vdd vdd sg13_hv_pmos w=20u l=1u ng=4 as=6.7p ad=3.8p ps=32.68u pd=21.52u ; 100 uA unit
 xmpmirror_off pgate on vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * DRIVER MIRROR REFERENCE
-xmdriver_feed vbd1 pgate vdd vdd sg13_hv_pmos w=45u l=1u ng=1 as=21.6p ad=21.6p ps=90.96u pd=90.96u ; 2.25 units: 225 uA
+xmdriver_feed vbd1 pgate vdd vdd sg13_hv_pmos w=45u l=1u ng=9 as=10p ad=10p ps=54u pd=54u ; 2.25 units: 225 uA
 xqdriver_reference vbd1 driver_base gnd gnd npn13G2 Nx=1 ; one unit of the driver's twenty
 xrdriver_base vbd1 driver_base gnd rppd w=1u l=76u b=0 ; 20 kohm: twenty times the driver's 1 kohm
 xmdriver_off vbd1 on_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
 * LADDER HEADER
-xmheader lad on_b vs vdd sg13_hv_pmos w=400u l=0.45u ng=1 as=192p ad=192p ps=800.96u pd=800.96u ; 14 ohm, 25 ohm slow and hot: under 10 mV at 0.35 mA
+xmheader lad on_b vs vdd sg13_hv_pmos w=400u l=0.45u ng=40 as=81.8p ad=76p ps=436.4u pd=415.2u ; 14 ohm, 25 ohm slow and hot: under 10 mV at 0.35 mA
 
 * cascode base divider
 xrcascode_top lad vbd2 gnd rppd w=0.5u l=31.5u b=0 ; 16.4 kohm
 xrcascode_bottom vbd2 gnd gnd rppd w=0.5u l=49.2u b=0 ; 25.6 kohm: 0.61 of lad from 10 kohm, 74 uA
 
 * foot current
-xmfoot_low foot pgate vdd vdd sg13_hv_pmos w=30u l=1u ng=1 as=14.4p ad=14.4p ps=60.96u pd=60.96u ; 1.5 units: 0.15 mA
-xmfoot_high foot_high pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=1 as=72p ad=72p ps=300.96u pd=300.96u ; 7.5 units: 0.75 mA more in high mode
-xmfoot_switch foot hi_b foot_high vdd sg13_hv_pmos w=60u l=0.45u ng=1 as=28.8p ad=28.8p ps=120.96u pd=120.96u ; wide: the foot sits high, so the copy has little headroom
+xmfoot_low foot pgate vdd vdd sg13_hv_pmos w=30u l=1u ng=6 as=8.6p ad=5.7p ps=43.44u pd=32.28u ; 1.5 units: 0.15 mA
+xmfoot_high foot_high pgate vdd vdd sg13_hv_pmos w=150u l=1u ng=30 as=31.4p ad=28.5p ps=172.6u pd=161.4u ; 7.5 units: 0.75 mA more in high mode
+xmfoot_switch foot hi_b foot_high vdd sg13_hv_pmos w=60u l=0.45u ng=6 as=17.2p ad=11.4p ps=83.44u pd=62.28u ; wide: the foot sits high, so the copy has little headroom
 
 * STACK CURRENT LOOP
 
@@ -52,11 +55,11 @@ xrreference_15 reference_14 reference_15 gnd rppd w=5.54u l=1.346u b=0
 xrreference_16 reference_15 reference_16 gnd rppd w=5.54u l=1.346u b=0
 xrreference_17 reference_16 reference_17 gnd rppd w=5.54u l=1.346u b=0
 xrreference_18 reference_17 reference gnd rppd w=5.54u l=1.346u b=0
-xmreference_switch reference hi reference_3 vdd sg13_hv_pmos w=600u l=0.45u ng=1 as=288p ad=288p ps=1200.96u pd=1200.96u ; 9 ohm, 4 % of the low-mode reference
+xmreference_switch reference hi reference_3 vdd sg13_hv_pmos w=600u l=0.45u ng=60 as=119.8p ad=114p ps=644u pd=622.8u ; 9 ohm, 4 % of the low-mode reference
 
 * common-gate pair
-xmsense_reference gate gate reference vdd sg13_hv_pmos w=80u l=1u ng=1 as=38.4p ad=38.4p ps=160.96u pd=160.96u ; matched pair at 100 uA each
-xmsense amplifier gate vs vdd sg13_hv_pmos w=80u l=1u ng=1 as=38.4p ad=38.4p ps=160.96u pd=160.96u
+xmsense_reference gate gate reference vdd sg13_hv_pmos w=80u l=1u ng=8 as=21p ad=15.2p ps=104.2u pd=83.04u ; matched pair at 100 uA each
+xmsense amplifier gate vs vdd sg13_hv_pmos w=80u l=1u ng=8 as=21p ad=15.2p ps=104.2u pd=83.04u
 xmsense_reference_sink gate iref gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; one unit
 xmsense_sink amplifier iref gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; one unit
 
@@ -78,13 +81,13 @@ xmwake_inverter_n wake_b wake gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad
 xmprecharge_switch precharge_feed wake_b vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xrprecharge precharge_feed replica_gate gnd rppd w=1u l=7.6u b=0 ; 2 kohm: 0.7 mA, 7 ns with the high-mode capacitors
 xmreplica_switch amplifier wake replica_gate gnd sg13_hv_nmos w=8u l=0.45u ng=1 as=3.84p ad=3.84p ps=16.96u pd=16.96u ; small: little charge thrown onto the gate at the pulse end
-xmreplica_follower replica_gate replica_gate replica_base gnd sg13_hv_nmos w=200u l=0.45u ng=1 as=96p ad=96p ps=400.96u pd=400.96u ; 3.5 uA/um, about the follower's
+xmreplica_follower replica_gate replica_gate replica_base gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=43.8p ad=38p ps=228.8u pd=207.6u ; 3.5 uA/um, about the follower's
 xqreplica replica_base replica_base gnd gnd npn13G2 Nx=4 ; 0.18 mA a unit, near Q1 in low mode
 * A trickle keeps the replica off an exactly zero current between pulses; the kit's self-heating model fails the cold operating point without it.
 xrreplica_keep lad replica_gate gnd rppd w=0.5u l=480u b=0 ; 250 kohm: 7 uA, off in power-down with the header
 
 * follower
-xmfollower vdd amplifier vb1 gnd sg13_hv_nmos w=40u l=0.45u ng=1 as=19.2p ad=19.2p ps=80.96u pd=80.96u ; 1/gm well under the ballast
+xmfollower vdd amplifier vb1 gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=13.4p ad=7.6p ps=62.68u pd=41.52u ; 1/gm well under the ballast
 xmfollower_sink vb1 iref gnd gnd sg13_hv_nmos w=10u l=2u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; one unit: 100 uA besides the Q1 base current
 xmfollower_off vb1 on_b gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u
 

@@ -56,7 +56,8 @@ xmwake_b_n_enable wake_b enable wake_series gnd sg13_hv_nmos w=4u l=0.45u ng=1 a
 xmwake_b_n_delay wake_series delay_b gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u ; twice 2u for two in series
 
 * wake driver
-xmwake_p wake wake_b vdd vdd sg13_hv_pmos w=12u l=0.45u ng=1 as=5.76p ad=5.76p ps=24.96u pd=24.96u ; 0.5 pF under 2 ns
+* Two 6 um fingers, with junctions by the same rule as the wide devices of pa_bias.
+xmwake_p wake wake_b vdd vdd sg13_hv_pmos w=12u l=0.45u ng=2 as=5.76p ad=2.28p ps=25.92u pd=12.76u ; 0.5 pF under 2 ns
 xmwake_n wake wake_b gnd gnd sg13_hv_nmos w=6u l=0.45u ng=1 as=2.88p ad=2.88p ps=12.96u pd=12.96u ; 0.5 pF under 2 ns
 
 .ends pa_ctrl
