@@ -3,8 +3,8 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the specification and the
 plan in hand. They worked concrete cases through it and reported faults that they could show.
-Findings 1 to 9 came from the first review, 10 to 12 from a second reading, and 13 and 14 from
-simulating the first landed stack. Each finding is fixed in the plan, and the table names the
+Findings 1 to 9 came from the first review, 10 to 12 from a second reading, 13 and 14 from
+simulating the first landed stack, and 15 to 17 from a review of the benches. Each finding is fixed in the plan, and the table names the
 row, run or test that covers it. A covering row that is not met yet stands in
 ``signoff/pending`` with its last figure.
 
@@ -114,3 +114,31 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - confirms 1
      - The loop holds the current.
      - stack_rise_pct of large_high, loop_high
+   * - 15
+     - No bench showed that the amplifier is quiet with no input. Rollett K and delta assume a
+       two-port that is stable in itself, and the Q1 bases show -2.4 to -4.2 ohm near the
+       carrier, held by a 20 ohm series rppd inside the two-port. The wake benches step at 50 ps
+       with gear integration, which damps any mode near the carrier.
+     - oscillation passing every small-signal row
+     - A 15 ns ring-down from the enabled operating point, with 20 ps current kicks at the Q1
+       bases and at the output, trapezoidal integration and 0.5 ps steps. The post prints the
+       growth of the rfout envelope above 2 GHz from 2.5 to 4.5 ns to 13 to 15 ns.
+     - quiet_high and quiet_low at every corner; ``tests/test_ringdown.py``
+   * - 16
+     - The loop bench carries a hand copy of pa_top broken at vb1, compared with the macro
+       only through the vb1 operating point, so a decoupling capacitor or an interstage change
+       would not reach it.
+     - stale fixture
+     - A test compares the copy's instances with pa_top once the two sides of the break are
+       mapped back onto vb1, and the loop post fails when the two vb1 points differ by more
+       than 1 mV.
+     - ``test_loop_copy_equals_pa_top_but_for_the_break``, vb1_gap_mv of the loop bench
+   * - 17
+     - P1dB is read 1 dB below the first level's gain. In low mode at fast_cold the gain fell
+       0.36 dB between -36 and -34 dBm, so low mode's P1dB, balance and peaks were read at
+       about 1.6 dB of compression.
+     - balance_low and vce_low read at the wrong level
+     - Low mode starts at -46 dBm and high mode stays at -36 dBm, each at least 12 dB below
+       its lowest P1dB input. The post fails a sweep whose first two levels differ in gain by
+       more than 0.05 dB.
+     - large_high and large_low at every corner; ``test_large_starting_in_compression_fails``

@@ -193,3 +193,45 @@ Loop operating point at fast_cold
 The loop bench's operating point of three macros failed at fast_cold ("timestep too small")
 after the Q2 feed change, while every single-macro bench converged. A 1 Tohm shunt on every
 node (rshunt) lets it converge; it leaks a few pA.
+
+Low-mode sweep start
+--------------------
+
+P1dB is read 1 dB below the first level's gain, and both sweeps started at -36 dBm. In low mode
+at fast_cold the gain already fell 0.36 dB between -36 and -34 dBm (27.03 and 26.67 dB, against
+27.61 dB from sp_low), so low mode's P1dB, balance and peaks were read at about 1.6 dB of
+compression. Low mode now starts at -46 dBm, 12.5 dB below its P1dB input there, and the post
+fails a sweep whose first two levels differ in gain by more than 0.05 dB. Both runs below are
+`signoff sim` of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - large_low at fast_cold
+     - start at -36 dBm
+     - start at -46 dBm
+   * - gain of the first level
+     - 27.03 dB
+     - 27.58 dB
+   * - first two levels apart
+     - 0.36 dB
+     - 0.037 dB
+   * - P1dB input
+     - not printed
+     - -33.5 dBm
+   * - balance_low
+     - 5.34 %
+     - 5.61 %
+   * - vce_low
+     - 1.306 V
+     - 1.301 V
+   * - settle_low
+     - 0.26 %
+     - 0.46 %
+   * - levels
+     - not printed
+     - 17
+
+The first two levels agree to 0.037 dB against the 0.05 dB check, so the start has little
+room at fast_cold. large_high at tt gave the same figures as before the decks shared one
+sweep (P1dB 10.747 dBm, PAE 10.655 %, 20 levels).

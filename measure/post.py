@@ -61,9 +61,21 @@ def read_levels(folder):
     return sorted((read_level(path) for path in level_files(folder)), key=lambda level: level["pin"])
 
 
+def flat_start(levels, limit_db=0.05):
+    """P1dB is read against the first level's gain, so the first two levels must agree."""
+    if len(levels) < 2:
+        raise SystemExit(f"{len(levels)} level in the sweep, not enough to judge its start")
+    gains = [level["pout"] - level["pin"] for level in levels[:2]]
+    if abs(gains[1] - gains[0]) > limit_db:
+        raise SystemExit(
+            f"gain moves {gains[1] - gains[0]:+.3f} dB from {levels[0]['pin']:.2f} to {levels[1]['pin']:.2f} dBm, "
+            f"more than {limit_db} dB, so the sweep starts in compression; start it lower")
+
+
 def large(folder, rise, settle_limit_pct=0.5):
     """Figures of a power sweep. A level still moving is named, and settle_max_pct carries it to its row."""
     levels = read_levels(folder)
+    flat_start(levels)
     for level in levels:
         print(f"level at {level['pin']:.2f} dBm: stack current moved {level['settle']:.3f} % in the last 5 ns")
     unsettled = [level["pin"] for level in levels if level["settle"] >= settle_limit_pct]

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -165,3 +167,23 @@ def test_wake_fails_when_on_before_the_edge(tmp_path, capsys, monkeypatch):
 def test_wake_without_a_record_fails(tmp_path, capsys, monkeypatch):
     with pytest.raises((SystemExit, OSError)):
         run_wake(tmp_path, capsys, monkeypatch)
+
+
+def test_large_starting_in_compression_fails(tmp_path):
+    for index, level in enumerate(np.arange(-16.0, 0.0, 2.0)):
+        write_level(tmp_path, index, level)
+    with pytest.raises(SystemExit, match="starts in compression"):
+        post.large(str(tmp_path), rise=False)
+
+
+def test_large_start_limit_is_tight():
+    flat = [{"pin": -36.0, "pout": -10.0}, {"pin": -34.0, "pout": -8.04}]
+    post.flat_start(flat)
+    for moved in (0.06, -0.06):
+        with pytest.raises(SystemExit, match=re.escape(f"{moved:+.3f} dB")):
+            post.flat_start([{"pin": -36.0, "pout": -10.0}, {"pin": -34.0, "pout": -8.0 + moved}])
+
+
+def test_large_with_one_level_fails():
+    with pytest.raises(SystemExit, match="not enough"):
+        post.flat_start([{"pin": -36.0, "pout": -10.0}])

@@ -1,0 +1,130 @@
+* The deck that includes this file drives mode_s and sets start_dbm, the first level.
+xdut rfin rfout vdd 0 en mode iref pa_top
+
+* SUPPLY
+vsup vsup 0 {vdd}
+rsup vsup vdd_l 0.2
+lsup vdd_l vdd 0.2n
+
+* CONTROL PINS
+ven en_s 0 dc {vdd}
+ren en_s en 1k
+rmode mode_s mode 1k
+
+* BIAS REFERENCE
+iiref 0 iref dc 100u
+riref iref 0 1meg
+ciref iref 0 0.2p
+
+* RF
+vrf src 0 dc 0 sin(0 1m 24.125e9)
+rsrc src rfin 50
+rload rfout 0 50
+
+.option method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.col) v(xdut.xdriver.mid) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xstack.f2c) v(xdut.xstack.f2)
+
+* level stepping
+* 2 dB steps until the gain has fallen 0.3 dB, 1 dB steps to 0.6 dB, 0.5 dB
+* steps to 1.2 dB of compression, then four 2 dB steps past it; bounded at 32 levels.
+* The deck sets the first level, start_dbm, at least 12 dB below the lowest P1dB input of its mode.
+let pin = start_dbm
+let n = 0
+let stage = 0
+let past = 0
+let gain0 = 0
+let omega = 2*pi*24.125e9
+let window = 24/24.125e9
+let moved = 0
+while n < 32
+
+  * Each level runs until the stack current moves less than 0.5 % over its last
+  * 5 ns, from 12 ns (24 ns when the level below moved 0.15 % or more), doubling up
+  * to 48 ns. The record is kept from 6 ns before the end, and the post script
+  * judges the settling again from it.
+  let amp = 2*sqrt(2*50*1e-3*10^(pin/10))
+  alter @vrf[sin] = [ 0 $&amp 24.125e9 ]
+  let length = 12n
+  if moved > 0.15
+    let length = 24n
+  end
+  let done = 0
+  while done = 0
+    let keep = length - 6n
+    tran 1p $&length $&keep 1p
+    let early_to = length - 5n
+    let early_from = early_to - window
+    let late_from = length - window
+    let vsense = v(vdd) - v(xdut.vs)
+    meas tran sense_early avg vsense from=$&early_from to=$&early_to
+    meas tran sense_late avg vsense from=$&late_from to=$&length
+    let moved = abs(sense_late/sense_early - 1)*100
+    if moved < 0.5
+      let done = 1
+    end
+    if length > 40n
+      let done = 1
+    end
+    if done = 0
+      let length = 2*length
+    end
+  end
+  echo "level $&n at $&pin dBm: $&length s, stack current moved $&moved % in the last 5 ns"
+
+  let source = v(src)
+  let output = v(rfout)
+  let isup = -i(vsup)
+  let vsup = v(vsup)
+  let vce_q1 = v(xdut.xstack.n1)
+  let vce_q2 = v(xdut.xstack.n2) - v(xdut.xstack.n1)
+  let vce_q3 = v(xdut.out) - v(xdut.xstack.n2)
+  let vce_f2 = v(xdut.xstack.f2c) - v(xdut.xstack.f2)
+  let vce_d1 = v(xdut.xdriver.mid)
+  let vce_d2 = v(xdut.col) - v(xdut.xdriver.mid)
+  wrdata level_{$&n}.txt source output isup vsup vsense vce_q1 vce_q2 vce_q3 vce_f2 vce_d1 vce_d2
+
+  let oc = output*cos(omega*time)
+  let os = output*sin(omega*time)
+  meas tran occ avg oc from=$&late_from to=$&length
+  meas tran oss avg os from=$&late_from to=$&length
+  let gain = 10*log10((2*sqrt(occ^2+oss^2))^2/100/1e-3) - pin
+  echo "level $&n at $&pin dBm: gain $&gain dB"
+  if n = 0
+    let gain0 = gain
+  end
+  let compression = gain0 - gain
+  let n = n + 1
+  if stage = 0
+    if compression > 0.3
+      let stage = 1
+    end
+  end
+  if stage = 1
+    if compression > 0.6
+      let stage = 2
+    end
+  end
+  if stage = 2
+    if compression > 1.2
+      let stage = 3
+    end
+  end
+  if stage = 3
+    let past = past + 1
+    if past > 4
+      break
+    end
+  end
+  let step = 2
+  if stage = 1
+    let step = 1
+  end
+  if stage = 2
+    let step = 0.5
+  end
+  let pin = pin + step
+end
+.endc

@@ -1,0 +1,35 @@
+* The deck that includes this file drives mode_s.
+xdut rfin rfout vdd 0 en mode iref pa_top
+
+* SUPPLY
+vsup vsup 0 {vdd}
+rsup vsup vdd_l 0.2
+lsup vdd_l vdd 0.2n
+
+* CONTROL PINS
+ven en_s 0 pulse(0 {vdd} 20n 1n 1n 1 2)
+ren en_s en 1k
+rmode mode_s mode 1k
+
+* BIAS REFERENCE
+iiref 0 iref dc 100u
+riref iref 0 1meg
+ciref iref 0 0.2p
+
+* RF PORTS, IDLE
+rsrc rfin 0 50
+rload rfout 0 50
+
+.option method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(vsup) i(vsup) v(vdd) v(xdut.vs) v(xdut.vfeed)
+tran 50p 320n 0 50p
+let vsup = v(vsup)
+let isup = -i(vsup)
+let istack = v(vdd) - v(xdut.vs)
+let idriver = v(vdd) - v(xdut.vfeed)
+let en = v(en)
+wrdata wake.txt en vsup isup istack idriver
+.endc
