@@ -201,8 +201,8 @@ P1dB is read 1 dB below the first level's gain, and both sweeps started at -36 d
 at fast_cold the gain already fell 0.36 dB between -36 and -34 dBm (27.03 and 26.67 dB, against
 27.61 dB from sp_low), so low mode's P1dB, balance and peaks were read at about 1.6 dB of
 compression. Low mode now starts at -46 dBm, 12.5 dB below its P1dB input there, and the post
-fails a sweep whose first two levels differ in gain by more than 0.05 dB. Both runs below are
-`signoff sim` of the schematic.
+fails a sweep whose first two levels differ in gain by more than 0.05 dB. The first column is
+the last whole `signoff run`, the second a `signoff sim`, both on the schematic.
 
 .. list-table::
    :header-rows: 1
