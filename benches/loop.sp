@@ -62,6 +62,11 @@ rload_h rfout_h 0 50
 rsrc_l rfin_l 0 50
 rload_l rfout_l 0 50
 
+* OPERATING POINT
+* The starting values reach only the macro xdut, in high mode.
+.param high_mode=1
+.include benches/operating_point.inc
+
 * The operating point of the three macros fails at fast_cold without a shunt on
 * every node; 1 Tohm leaks a few pA, far below any bias current here.
 .option method=gear rshunt=1e12

@@ -22,6 +22,10 @@ ciref iref 0 0.2p
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
+* OPERATING POINT
+.param high_mode=1
+.include benches/operating_point.inc
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -235,3 +235,45 @@ the last whole `signoff run`, the second a `signoff sim`, both on the schematic.
 The first two levels agree to 0.037 dB against the 0.05 dB check, so the start has little
 room at fast_cold. large_high at tt gave the same figures as before the decks shared one
 sweep (P1dB 10.747 dBm, PAE 10.655 %, 20 levels).
+
+Operating point from zero
+-------------------------
+
+Newton from an all-zero start drives the kit's HBT self-heating to a NaN temperature at every
+corner in both modes, and each operating point was then found by dynamic gmin stepping alone. A
+trial set of starting values on 21 bias nets broke that fallback at tt in sp_high (dynamic and
+true gmin stepping, source stepping and the transient start all failed, "timestep too small" at
+the driver reference npn), which is the fragility a collector-feed edit had shown at fast_cold.
+
+The enabled benches now pull in starting values on 45 nets of the macro, taken from the typical
+operating point of each mode and written relative to vdd where a net hangs from it. The table
+gives what sp_high and sp_low needed in `signoff sim` on the schematic. Every figure is the same
+as without the starting values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - high mode
+     - low mode
+   * - tt
+     - Newton alone
+     - gmin stepping
+   * - slow_cold
+     - Newton alone
+     - Newton alone
+   * - fast_cold
+     - Newton alone
+     - Newton alone
+   * - slow_hot
+     - gmin stepping
+     - gmin stepping
+   * - fast_hot
+     - gmin stepping
+     - gmin stepping
+
+With the driver's collector feed cut from 275 to 150 ohm as a temporary probe, sp_high at
+fast_cold and at tt converged by Newton alone (gain 35.65 and 27.71 dB), where without the
+starting values both needed gmin stepping. At the hot corners the HBTs' Vbe sits about 70 mV
+under the typical values, which is enough to send Newton back to gmin stepping. The loop bench's
+two probed copies have no starting values and still rest on gmin stepping.
