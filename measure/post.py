@@ -69,7 +69,7 @@ def flat_start(levels, limit_db=0.05):
     if abs(gains[1] - gains[0]) > limit_db:
         raise SystemExit(
             f"gain moves {gains[1] - gains[0]:+.3f} dB from {levels[0]['pin']:.2f} to {levels[1]['pin']:.2f} dBm, "
-            f"more than {limit_db} dB, so the sweep starts in compression; start it lower")
+            f"more than {limit_db} dB, so the sweep does not start where the gain is flat; start it lower")
 
 
 def large(folder, rise, settle_limit_pct=0.5):

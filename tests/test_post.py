@@ -172,7 +172,7 @@ def test_wake_without_a_record_fails(tmp_path, capsys, monkeypatch):
 def test_large_starting_in_compression_fails(tmp_path):
     for index, level in enumerate(np.arange(-16.0, 0.0, 2.0)):
         write_level(tmp_path, index, level)
-    with pytest.raises(SystemExit, match="starts in compression"):
+    with pytest.raises(SystemExit, match="does not start where the gain is flat"):
         post.large(str(tmp_path), rise=False)
 
 
