@@ -137,9 +137,10 @@ row, run or test that covers it. A covering row that is not met yet stands in
        that is stable in itself, and the Q1 bases show -2.4 to -4.2 ohm near the carrier, an
        internal loop that the two-port cannot see.
      - possible oscillation passing every small-signal row
-     - A short kicked transient from the enabled operating point judges the growth of the rfout
-       envelope.
-     - quiet_high and quiet_low at every corner, and at the crossings
+     - A 15 ns ring-down from the enabled operating point, with 20 ps current kicks at the Q1
+       bases and at the output, trapezoidal integration and 0.5 ps steps. The post prints the
+       growth of the rfout envelope above 2 GHz from 2.5 to 4.5 ns to 13 to 15 ns.
+     - quiet_high and quiet_low at every corner and at the crossings, ``tests/test_ringdown.py``
    * - 18
      - The loop bench carries a hand copy of pa_top with the loop broken at vb1, tied to the
        macro only by the vb1 operating point, so a change to pa_top that leaves that point alone
@@ -147,7 +148,7 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - stale fixture
      - A test compares the copy with circuits/pa_top.sp but for the break, and the loop post
        fails when the two vb1 values differ by more than 1 mV.
-     - FIX18
+     - ``test_loop_copy_equals_pa_top_but_for_the_break``, vb1_gap_mv of the loop bench
    * - 19
      - At slow_hot the stack compresses early (1 dB at 0.67 of its average current, 0.85 at tt),
        and P1dB is 8.56 dBm against 10.75 at tt. Probes pointed at headroom at 3.0 V and the
@@ -171,7 +172,7 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - rows read at the wrong level
      - High mode starts at -36 dBm and low mode at -46 dBm, and the post fails a sweep whose
        first two levels differ in gain by more than 0.05 dB.
-     - FIX21
+     - large_high and large_low at every corner, ``test_large_starting_in_compression_fails``
    * - 22
      - The planned stack bench, model bench and model fault would take CI to about 65 minutes,
        and the slowest model run would near the 30 minutes given to one run.

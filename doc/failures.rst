@@ -268,3 +268,88 @@ base bus. The stack bench, on the schematic and extracted:
 The spread holds the 15 % of the specification at every corner. Q3's peak at fast_cold stays
 over 1.6 V on the extracted core, 1.633 V against Q2's 1.554 V and Q1's 1.420 V, so the
 vce_high row is expected to miss there until C2 and C3 are set again on the extracted core.
+
+
+Low-mode sweep start
+--------------------
+
+P1dB is read 1 dB below the first level's gain, and both sweeps started at -36 dBm. In low mode
+at fast_cold the gain already fell 0.36 dB between -36 and -34 dBm (27.03 and 26.67 dB, against
+27.61 dB from sp_low), so low mode's P1dB, balance and peaks were read at about 1.6 dB of
+compression. Low mode now starts at -46 dBm, 12.5 dB below its P1dB input there, and the post
+fails a sweep whose first two levels differ in gain by more than 0.05 dB. The first column is
+the last whole `signoff run`, the second a `signoff sim`, both on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - large_low at fast_cold
+     - start at -36 dBm
+     - start at -46 dBm
+   * - gain of the first level
+     - 27.03 dB
+     - 27.58 dB
+   * - first two levels apart
+     - 0.36 dB
+     - 0.037 dB
+   * - P1dB input
+     - not printed
+     - -33.5 dBm
+   * - balance_low
+     - 5.34 %
+     - 5.61 %
+   * - vce_low
+     - 1.306 V
+     - 1.301 V
+   * - settle_low
+     - 0.26 %
+     - 0.46 %
+   * - levels
+     - not printed
+     - 17
+
+The first two levels agree to 0.037 dB against the 0.05 dB check, so the start has little
+room at fast_cold. large_high at tt gave the same figures as before the decks shared one
+sweep (P1dB 10.747 dBm, PAE 10.655 %, 20 levels).
+
+Operating point from zero
+-------------------------
+
+Newton from an all-zero start drives the kit's HBT self-heating to a NaN temperature at every
+corner in both modes, and each operating point was then found by dynamic gmin stepping alone. A
+trial set of starting values on 21 bias nets broke that fallback at tt in sp_high (dynamic and
+true gmin stepping, source stepping and the transient start all failed, "timestep too small" at
+the driver reference npn), which is the fragility a collector-feed edit had shown at fast_cold.
+
+The enabled benches now pull in starting values on 45 nets of the macro, taken from the typical
+operating point of each mode and written relative to vdd where a net hangs from it. The table
+gives what sp_high and sp_low needed in `signoff sim` on the schematic. Every figure is the same
+as without the starting values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - high mode
+     - low mode
+   * - tt
+     - Newton alone
+     - gmin stepping
+   * - slow_cold
+     - Newton alone
+     - Newton alone
+   * - fast_cold
+     - Newton alone
+     - Newton alone
+   * - slow_hot
+     - gmin stepping
+     - gmin stepping
+   * - fast_hot
+     - gmin stepping
+     - gmin stepping
+
+With the driver's collector feed cut from 275 to 150 ohm as a temporary probe, sp_high at
+fast_cold and at tt converged by Newton alone (gain 35.65 and 27.71 dB), where without the
+starting values both needed gmin stepping. At the hot corners the HBTs' Vbe sits about 70 mV
+under the typical values, which is enough to send Newton back to gmin stepping. The loop bench's
+two probed copies have no starting values and still rest on gmin stepping.

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from measure import compression, rf, settle, stability
+from measure import compression, rf, ringdown, settle, stability
 
 
 def run_dir():
@@ -61,9 +61,21 @@ def read_levels(folder):
     return sorted((read_level(path) for path in level_files(folder)), key=lambda level: level["pin"])
 
 
+def flat_start(levels, limit_db=0.05):
+    """P1dB is read against the first level's gain, so the first two levels must agree."""
+    if len(levels) < 2:
+        raise SystemExit(f"{len(levels)} level in the sweep, not enough to judge its start")
+    gains = [level["pout"] - level["pin"] for level in levels[:2]]
+    if abs(gains[1] - gains[0]) > limit_db:
+        raise SystemExit(
+            f"gain moves {gains[1] - gains[0]:+.3f} dB from {levels[0]['pin']:.2f} to {levels[1]['pin']:.2f} dBm, "
+            f"more than {limit_db} dB, so the sweep does not start where the gain is flat; start it lower")
+
+
 def large(folder, rise, settle_limit_pct=0.5):
     """Figures of a power sweep. A level still moving is named, and settle_max_pct carries it to its row."""
     levels = read_levels(folder)
+    flat_start(levels)
     for level in levels:
         print(f"level at {level['pin']:.2f} dBm: stack current moved {level['settle']:.3f} % in the last 5 ns")
     unsettled = [level["pin"] for level in levels if level["settle"] >= settle_limit_pct]
@@ -128,7 +140,27 @@ def small(folder, frequency=rf.CARRIER_HZ):
 
 # BIAS LOOP
 
+def vb1_gap(folder, limit_mv=1.0):
+    """The loop deck's two vb1 points, from its log. A stale copy of pa_top shows here."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise SystemExit(f"no log {path}")
+    with open(path) as handle:
+        text = handle.read()
+    values = {}
+    for name in ("vb1_macro_mv", "vb1_probed_mv"):
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise SystemExit(f"{path}: {name} printed {len(found)} times, not once")
+        values[name] = float(found[0])
+    gap = abs(values["vb1_probed_mv"] - values["vb1_macro_mv"])
+    if not gap <= limit_mv:
+        raise SystemExit(f"vb1 of the probed copy is {values['vb1_probed_mv']:.2f} mV against {values['vb1_macro_mv']:.2f} mV in the macro, more than {limit_mv} mV apart")
+    emit("vb1_gap_mv", gap)
+
+
 def loop(folder):
+    vb1_gap(folder)
     for mode in ("high", "low"):
         names = ["frequency", "vbv_re", "vbv_im", "ivv_re", "ivv_im", "vbi_re", "vbi_im", "ivi_re", "ivi_im"]
         columns = rf.load_columns(os.path.join(folder, f"loop_{mode}.txt"), names)
@@ -179,6 +211,33 @@ def burst(folder, burst_start):
     emit("gain_db", rf.dbm(abs(output)) - rf.available_dbm(abs(source)))
 
 
+# RING-DOWN
+
+def quiet(folder, kick=(1e-9, 2e-9), early=(2.5e-9, 4.5e-9), late=(13e-9, 15e-9), largest_step=0.5e-12):
+    """Growth of the rfout envelope after the kicks of the quiet benches (benches/quiet_kick.inc)."""
+    path = os.path.join(folder, "quiet.txt")
+    if not os.path.isfile(path):
+        raise SystemExit(f"no ring-down record {path}")
+    columns = rf.load_columns(path, ["time", "output"])
+    time = columns["time"]
+    if time[-1] < late[1] * (1 - 1e-6):
+        raise SystemExit(f"record ends at {time[-1] * 1e9:.3g} ns, before the late window's end at {late[1] * 1e9:.3g} ns")
+    if time[0] > kick[0]:
+        raise SystemExit(f"record starts at {time[0] * 1e9:.3g} ns, after the first kick")
+    step = float(np.max(np.diff(time)))
+    if step > largest_step * 1.01:
+        raise SystemExit(f"record steps up to {step * 1e12:.3g} ps, over {largest_step * 1e12:.3g} ps, so a mode near the carrier may be damped")
+    during = (time >= kick[0]) & (time <= kick[1])
+    kicked = float(np.max(np.abs(columns["output"][during]))) if during.any() else 0.0
+    if kicked < 1e-3:
+        raise SystemExit(f"rfout moves {kicked * 1e3:.3g} mV during the kicks, under 1 mV, so the kicks did not reach it")
+    ratio, first, last = ringdown.growth(time, columns["output"], early, late)
+    emit("kick_mv", kicked * 1e3)
+    emit("early_uv", first * 1e6)
+    emit("late_uv", last * 1e6)
+    emit("growth", ratio)
+
+
 def main(argv):
     folder = run_dir()
     bench = argv[1] if len(argv) > 1 else ""
@@ -190,12 +249,14 @@ def main(argv):
         loop(folder)
     elif bench == "wake":
         wake(folder)
+    elif bench == "quiet":
+        quiet(folder)
     elif bench == "burst":
         if "--start" not in argv or argv.index("--start") + 1 >= len(argv):
             raise SystemExit("burst needs --start SECONDS")
         burst(folder, float(argv[argv.index("--start") + 1]))
     else:
-        raise SystemExit("usage: python3 -m measure.post large|sp|loop|wake|burst")
+        raise SystemExit("usage: python3 -m measure.post large|sp|loop|wake|burst|quiet")
 
 
 if __name__ == "__main__":
