@@ -253,12 +253,12 @@ base bus. The stack bench, on the schematic and extracted:
      - spread at P1dB
      - 2.35 %
      - 3.23 %
-     - 2.08 %
+     - 2.05 %
    * - fast_cold
      - spread at P1dB
      - 7.08 %
      - 7.69 %
-     - 7.54 %
+     - 7.57 %
    * - fast_cold
      - highest peak Vce up to P1dB
      - 1.591 V
@@ -266,5 +266,6 @@ base bus. The stack bench, on the schematic and extracted:
      - 1.633 V
 
 The spread holds the 15 % of the specification at every corner. Q3's peak at fast_cold stays
-over 1.6 V on the extracted core, 1.633 V against Q2's 1.554 V and Q1's 1.420 V, so the
-vce_high row is expected to miss there until C2 and C3 are set again on the extracted core.
+over 1.6 V on the extracted core, 1.633 V against Q2's 1.554 V and Q1's 1.420 V. large_high at
+fast_cold on the extracted core gives the same 1.6325 V, so vce_high misses there until C2
+and C3 are set again on the extracted core.

@@ -454,6 +454,8 @@ for name, xs in ends.items():
 # GROUND BUS AND TIES
 tie = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
 box(M2, SHEET_X[0], GROUND_Y[0], right_edge, GROUND_Y[1])
+# wide under the caps, for the return of C2 and C3
+box(M2, SHEET_X[1], GROUND_Y[0], SPINE_X + 2.0, low_route - 0.6)
 for x in [SHEET_X[0] + 1.0 + 6.0 * index for index in range(int((right_edge - SHEET_X[0] - 2.0) // 6.0) + 1)]:
     place(tie, x, GROUND_Y[0] + 0.5)
     box(M1, x + 0.08, GROUND_Y[0] + 0.58, x + 0.92, GROUND_Y[0] + 1.42)

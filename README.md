@@ -107,18 +107,21 @@ side, so at most 12 minutes of CPU against the 15 of the budget. The figures are
 
 | corner | levels | gain at -36 dBm (dB) | P1dB (dBm) | PAE at P1dB (%) | peak Vce of Q1, Q2, Q3 at P1dB (V) | spread (%) |
 |---|---|---|---|---|---|---|
-| tt | 10 | 26.79 | 10.97 | 11.19 | 1.400, 1.377, 1.431 | 2.03 |
-| slow_hot | 12 | 18.15 | 8.59 | 7.22 | 1.253, 1.209, 1.242 | 2.08 |
-| fast_cold | 9 | 34.80 | 11.77 | 12.12 | 1.420, 1.554, 1.633 | 7.54 |
+| tt | 10 | 26.80 | 10.97 | 11.20 | 1.399, 1.378, 1.431 | 2.03 |
+| slow_hot | 12 | 18.16 | 8.59 | 7.22 | 1.253, 1.209, 1.242 | 2.05 |
+| fast_cold | 9 | 34.80 | 11.77 | 12.13 | 1.419, 1.555, 1.633 | 7.57 |
 
 The spread holds the specification's 15 % at every corner. At fast_cold Q3 peaks at 1.633 V,
-over the specification's 1.6 V for every HBT, so C2 and C3 are to be set again on the
-extracted core (design review, row 16).
+over the specification's 1.6 V for every HBT. large_high at fast_cold on the extracted core
+gives the same 1.6325 V (1.5908 V on the schematic), so vce_high misses there and stands in
+`signoff/pending` until C2 and C3 are set again on the extracted core (design review, row 16).
 
 At tt the main benches of pa.toml give these figures with the extracted core. The schematic
 figures are the datasheet's, and S11 and S22 come from a schematic run of sp_high. signoff's
 own table calls both "on the schematic", since the other blocks stay schematic, and the run
-folder's netlists show which core was used.
+folder's netlists show which core was used. These runs came before the ground under the caps
+was widened, the last change to the drawn core, which moved the stack bench's figures in the
+third digit at most.
 
 | bench at tt | figure | schematic | extracted core |
 |---|---|---|---|
