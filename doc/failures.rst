@@ -194,15 +194,15 @@ The loop bench's operating point of three macros failed at fast_cold ("timestep 
 after the Q2 feed change, while every single-macro bench converged. A 1 Tohm shunt on every
 node (rshunt) lets it converge; it leaks a few pA.
 
-Drawn core: Via1 outside the ground strap
------------------------------------------
+Via1 outside the ground strap of the drawn core
+-----------------------------------------------
 
 The first DRC of the drawn pa_stack gave four V1.c1 errors on the ground spine. The Metal1
 strap from each damper stopped 0.5 um short of the far side of the spine's Via1 array. The
 strap now runs the spine's full width, and DRC is clean.
 
-Drawn core: base feeds on the device's substrate ring
------------------------------------------------------
+Base feeds on a device's substrate ring
+--------------------------------------
 
 With the Q2 and Q3 feed resistors moved into the column of the cap tabs, DRC failed pSD.i,
 Sal.c and the CntB rules there, and LVS failed. The npn13G2 PCell reaches 2.4 um past its
@@ -210,8 +210,8 @@ strips with Activ and pSD, and the column began inside it. The column now starts
 the last device's cell. The same run caught two V3.c1 errors where a Metal3 route stopped at
 the centre of its Via3. The route now runs past the cut.
 
-Stack bench: too many fine levels
----------------------------------
+Too many fine levels in the stack bench
+---------------------------------------
 
 With fine 0.5 dB steps from 0.5 dB of compression to one level past 1 dB, the stack bench at
 tt on the schematic took 13 levels, 7 of them fine, since the compression grew only from 0.52
@@ -221,8 +221,8 @@ starts the fine steps 1 dB below that. It took 11 levels at tt (4 fine) and gave
 figures (P1dB 10.747 dBm, spread 0.83 %). A linear prediction would have put the first fine
 level past P1dB.
 
-Drawn core: wiring at the upper bases
--------------------------------------
+Wiring at the upper bases of the drawn core
+-------------------------------------------
 
 The first extraction put 30 fF of wiring on b2 and 29 fF on b3, 10 fF of it to gnd on each.
 Most of that came from the routes from the cap tabs to the ladder row, which carried the
