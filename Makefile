@@ -34,8 +34,9 @@ crossings-large: layout
 plots:
 	$(PYTHON) -m measure.plots doc/plots build/signoff/pa/spec
 
+# Whole runs only. --partial, with other folders, shows what a partial run gives.
 datasheet:
-	$(PYTHON) -m measure.datasheet build/signoff/pa/spec/values.csv doc/datasheet.md
+	$(PYTHON) -m measure.datasheet --pa build/signoff/pa --stack build/signoff/pa_stack --crossings build/signoff/crossings --out doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -1,37 +1,200 @@
+import os
+import shutil
+
 import pytest
 
-from measure import datasheet
+from measure import datasheet, runs
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PICTURE = os.path.join(os.path.dirname(CASES), "..", "doc", "plots", "pa_stack_layout.png")
 
 
-def write(path, lines):
-    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+def copy_runs(tmp_path):
+    shutil.copytree(os.path.join(CASES, "runs"), tmp_path / "runs")
+    return tmp_path / "runs"
 
 
-def test_table_orders_corners_and_ranges_samples(tmp_path):
-    source = tmp_path / "values.csv"
-    write(source, [
-        "gain_high,fast_cold,17.5,dB,schematic",
-        "gain_high,tt,16.0,dB,schematic",
-        "p1db_high_mismatch,tt,9.8,dBm,schematic",
-        "p1db_high_mismatch,tt,9.2,dBm,schematic",
-    ])
-    out = tmp_path / "datasheet.md"
-    datasheet.main(str(source), str(out))
-    text = out.read_text()
-    assert "| row | unit | tt | fast_cold | source |" in text
-    assert "| gain_high | dB | 16 | 17.5 | schematic |" in text
-    assert "| p1db_high_mismatch | dBm | 9.2 to 9.8 |  | schematic |" in text
+def generate(root, *extra, pa=None):
+    out = root / "datasheet.md"
+    datasheet.main(["--pa", *(pa or [str(root / "pa")]), "--stack", str(root / "pa_stack"), "--crossings", str(root / "crossings"),
+                    "--configs", str(root / "signoff"), "--picture", PICTURE, "--out", str(out), *extra])
+    return out.read_text()
 
 
-def test_missing_or_empty_source_fails(tmp_path):
-    with pytest.raises(SystemExit):
-        datasheet.main(str(tmp_path / "none.csv"), str(tmp_path / "out.md"))
-    write(tmp_path / "empty.csv", [])
-    with pytest.raises(SystemExit):
-        datasheet.main(str(tmp_path / "empty.csv"), str(tmp_path / "out.md"))
+# NETLIST MARK
+
+def test_marks_of_extracted_and_schematic_folders(tmp_path):
+    for name, mark in (("extracted", "extracted"), ("schematic", "schematic")):
+        folder = tmp_path / name
+        folder.mkdir()
+        shutil.copy(os.path.join(CASES, "netlists", f"{name}.spice"), folder / "cells.spice")
+        assert runs.netlist_mark(str(folder)) == mark
 
 
-def test_garbled_value_fails(tmp_path):
-    write(tmp_path / "bad.csv", ["gain_high,tt,sixteen,dB,schematic"])
-    with pytest.raises(ValueError):
-        datasheet.main(str(tmp_path / "bad.csv"), str(tmp_path / "out.md"))
+@pytest.mark.parametrize("name, message", [("neither", "says neither"), ("both", "both extracted and from the schematic")])
+def test_garbled_cells_fail(tmp_path, name, message):
+    shutil.copy(os.path.join(CASES, "netlists", f"{name}.spice"), tmp_path / "cells.spice")
+    with pytest.raises(SystemExit, match=message):
+        runs.netlist_mark(str(tmp_path))
+
+
+def test_missing_cells_or_folder_fails(tmp_path):
+    with pytest.raises(SystemExit, match="cells.spice is missing"):
+        runs.netlist_mark(str(tmp_path))
+    with pytest.raises(SystemExit, match="no run folder"):
+        runs.netlist_mark(str(tmp_path / "none"))
+
+
+# WORST
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    figures = [{"where": "tt", "value": 1.403}, {"where": "slow_hot", "value": 1.26}][::order]
+    assert runs.worst(figures, {"name": "vce_high", "max": 1.6})["where"] == "tt"
+    assert runs.worst(figures, {"name": "gain_high", "min": 1.0})["where"] == "slow_hot"
+    assert runs.worst(figures, {"name": "window", "min": 1.3, "max": 1.6})["where"] == "slow_hot"
+
+
+# WHOLE RUNS
+
+def test_datasheet_of_whole_runs(tmp_path):
+    root = copy_runs(tmp_path)
+    text = generate(root)
+    assert "partial" not in text
+    assert f"| {root / 'signoff' / 'pa.toml'} | {root / 'pa'} | OPEN | {root / 'pa' / 'spec' / 'values.csv'} |" in text
+    assert "| row | limit | unit | tt | slow_hot | tt sample 1 | tt sample 2 | worst | netlist |" in text
+    assert "| gain_high | at least 9 | dB | 27.7 | 18.95 |  |  | 18.95 at slow_hot | extracted at tt; schematic at slow_hot |" in text
+    assert "| vce_high | at most 1.6 | V | 1.403 | 1.26 |  |  | 1.403 at tt | extracted |" in text
+    assert "| p1db_high_mismatch | at least 8 | dBm |  |  | 10.99 | 10.62 | 10.62 at tt sample 2 | extracted |" in text
+    assert "| model_p1db | at most 1 | dB |  |  |  |  | not measured | |" in text
+    assert "| function | burst gain, high mode | 17.64 | dB | slow_hot | extracted |" in text
+    assert "Mismatch rows take 2 fixed seeds at tt." in text
+
+    # stack division and headroom from post.log
+    assert "| tt | extracted | 10.75 | 10.67 | 0.341, 0.336, 0.339 | 0.7, -0.8, 0.1 | 1.2, -2.5 | 0.8 | 3.7 | 1.403, 1.384, 1.402 |" in text
+    assert "| slow_hot | extracted | 0.98, 0.97, 0.9 | 0.66, 0.67, 0.5 | 0.93, 0.55, 0.95 | 0.96, 0.44, 1.08 | 0.91, 0.86, 0.89, 0.6, 0.73 |" in text
+
+    # crossings, drawn core and area
+    assert "| gain_high | at least 9 | dB | 28.13 | 33.91 | 28.13 at fast_hot_low | extracted |" in text
+    assert "| passives_slow | ff | wcs | bcs | 3.6 V | -40 C |" in text
+    assert "| stack_balance | at most 15 | % | 2.034 | 2.034 at tt | extracted |" in text
+    assert "The drawn pa_stack core is 7,249 um2" in text
+    assert "pa_stack_layout.png)" in text
+
+
+def test_run_without_report_is_not_whole(tmp_path):
+    root = copy_runs(tmp_path)
+    os.remove(root / "pa" / "report.json")
+    with pytest.raises(SystemExit, match="not a whole signoff run"):
+        generate(root)
+
+
+def test_missing_corner_fails_a_whole_run(tmp_path):
+    root = copy_runs(tmp_path)
+    path = root / "crossings" / "spec"
+    (path / "values.csv").write_text("row,where,value,unit,netlist\ngain_high,fast_hot_low,28.13,dB,schematic\n")
+    (path / "table.md").write_text((path / "table.md").read_text().replace("| 28.13 | 33.91 |", "| 28.13 | 28.13 |"))
+    with pytest.raises(SystemExit, match="no figure at passives_slow"):
+        generate(root)
+
+
+def test_swapped_folders_fail(tmp_path):
+    root = copy_runs(tmp_path)
+    with pytest.raises(SystemExit, match="is not a run of"):
+        generate(root, pa=[str(root / "crossings")])
+
+
+# MISSING AND GARBLED INPUTS
+
+@pytest.mark.parametrize("folder", ["pa/spec/sp_high/tt", "pa/spec/large_high/tt_sample_2", "crossings/spec/sp_high/passives_slow", "pa_stack/spec/stack/tt"])
+def test_missing_cells_fails(tmp_path, folder):
+    root = copy_runs(tmp_path)
+    os.remove(root / folder / "cells.spice")
+    with pytest.raises(SystemExit, match="cells.spice is missing"):
+        generate(root)
+
+
+def test_missing_run_folder_fails(tmp_path):
+    root = copy_runs(tmp_path)
+    shutil.rmtree(root / "pa" / "spec" / "off")
+    with pytest.raises(SystemExit, match="no run folder"):
+        generate(root)
+
+
+def test_garbled_cells_fails_the_datasheet(tmp_path):
+    root = copy_runs(tmp_path)
+    shutil.copy(os.path.join(CASES, "netlists", "neither.spice"), root / "pa" / "spec" / "wake_low" / "slow_hot" / "cells.spice")
+    with pytest.raises(SystemExit, match="says neither"):
+        generate(root)
+
+
+@pytest.mark.parametrize("name, message", [("values_garbled.csv", "'eighteen' is not a number"), ("values_short.csv", "4 fields, not 5")])
+def test_garbled_values_fail(tmp_path, name, message):
+    root = copy_runs(tmp_path)
+    shutil.copy(os.path.join(CASES, name), root / "pa" / "spec" / "values.csv")
+    with pytest.raises(SystemExit, match=message):
+        generate(root)
+
+
+def test_missing_values_fails(tmp_path):
+    root = copy_runs(tmp_path)
+    os.remove(root / "crossings" / "spec" / "values.csv")
+    with pytest.raises(SystemExit, match="values.csv is missing"):
+        generate(root)
+
+
+def test_table_with_the_wrong_worst_fails(tmp_path):
+    root = copy_runs(tmp_path)
+    shutil.copy(os.path.join(CASES, "table_wrong_worst.md"), root / "pa" / "spec" / "table.md")
+    with pytest.raises(SystemExit, match="worst of gain_high is 27.7"):
+        generate(root)
+
+
+def test_missing_area_fails(tmp_path):
+    root = copy_runs(tmp_path)
+    (root / "pa_stack" / "report.json").write_text('{"verdict": "PASS", "not_run": [], "figures": {}}\n')
+    with pytest.raises(SystemExit, match="no figure pa_stack.area_um2"):
+        generate(root)
+
+
+# POST LOG
+
+@pytest.mark.parametrize("name, message", [
+    ("post_garbled.log", "not a figure: p1db_dbm = 10.75 dBm"),
+    ("post_half_division.log", "but not vce_q3_fund_dev_pct"),
+    ("post_stale.log", "p1db_dbm = 11.75, values.csv gives 10.75"),
+    ("post_before_division.log", "predates them"),
+])
+def test_garbled_or_old_post_log_fails(tmp_path, name, message):
+    root = copy_runs(tmp_path)
+    shutil.copy(os.path.join(CASES, name), root / "pa" / "spec" / "large_high" / "tt" / "post.log")
+    with pytest.raises(SystemExit, match=message):
+        generate(root)
+
+
+def test_missing_post_log_fails(tmp_path):
+    root = copy_runs(tmp_path)
+    os.remove(root / "pa" / "spec" / "large_high" / "slow_hot" / "post.log")
+    with pytest.raises(SystemExit, match="post.log is missing"):
+        generate(root)
+
+
+# PARTIAL RUNS
+
+def test_partial_runs_say_so(tmp_path):
+    root = copy_runs(tmp_path)
+    shutil.copy(os.path.join(CASES, "post_before_division.log"), root / "pa" / "spec" / "large_high" / "tt" / "post.log")
+    os.remove(root / "pa" / "report.json")
+    text = generate(root, "--partial")
+    assert "This datasheet is partial." in text
+    assert f"| {root / 'pa'} | no report.json |" in text
+    assert "| tt | extracted | 10.75 | 10.67 | not printed | not printed | not printed | not printed | not printed | 1.403, 1.384, 1.402 |" in text
+    assert "their cells read not printed" in text
+
+
+def test_several_folders_need_partial(tmp_path):
+    root = copy_runs(tmp_path)
+    with pytest.raises(SystemExit, match="several need --partial"):
+        generate(root, pa=[str(root / "pa"), str(root / "pa")])
+    with pytest.raises(SystemExit, match="in both"):
+        generate(root, "--partial", pa=[str(root / "pa"), str(root / "pa")])

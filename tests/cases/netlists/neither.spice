@@ -1,0 +1,5 @@
+* The cells of bench sp_high
+* pa_stack, extracted by nokit
+.subckt pa_stack b1 vb1 out lad foot gnd
+C0 b1 gnd 12f
+.ends
