@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test pytest signoff layout layout-plot crossings-large plots datasheet clean
+.PHONY: main test pytest signoff layout layout-plot crossings-large plots datasheet results clean
 
 main:
 	signoff sim signoff/pa.toml large_high --corner tt --samples 0
@@ -34,9 +34,12 @@ crossings-large: layout
 plots:
 	$(PYTHON) -m measure.plots doc/plots build/signoff/pa/spec
 
-# Whole runs only. --partial, with other folders, shows what a partial run gives.
+# Both read whole runs only. --partial, with other folders, shows what a partial run gives.
 datasheet:
 	$(PYTHON) -m measure.datasheet --pa build/signoff/pa --stack build/signoff/pa_stack --crossings build/signoff/crossings --out doc/datasheet.md
+
+results:
+	$(PYTHON) -m measure.results --run build/signoff/pa --config signoff/pa.toml --readme README.md
 
 clean:
 	rm -rf build

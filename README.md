@@ -144,6 +144,7 @@ is drawn yet, and names the corner that gave the worst value. Mismatch rows take
 at tt. doc/datasheet.md holds every corner's figure from the same run, and doc/plots/ its tt
 curves; both are generated (`make datasheet`, `make plots`).
 
+<!-- results begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | small-signal gain at 24.125 GHz, high mode | at least 9 | 18.954 | dB | slow_hot | 18.954 | 35.692 | met on the schematic |
@@ -176,6 +177,8 @@ curves; both are generated (`make datasheet`, `make plots`).
 | power-down current into vdd and en with the mode pin open | at most 2 | 0.029461 | uA | fast_hot | 0.029461 | 0.029461 | met on the schematic |
 | largest move of the stack current over the last 5 ns of any large-signal level, high mode | at most 0.5 | 0.46514 | % | fast_hot | 0.17927 | 0.46514 | met on the schematic |
 | largest move of the stack current over the last 5 ns of any large-signal level, low mode | at most 0.5 | 0.46761 | % | slow_hot | 0.26237 | 0.46761 | met on the schematic |
+
+<!-- results end -->
 
 The table predates the drawn core. Since then every bench of pa.toml simulates the extracted
 pa_stack, and the section Drawn core holds its first figures.
