@@ -64,6 +64,45 @@ def vce_max(pin_dbm, peaks, level_dbm):
     return float(candidates.max())
 
 
+def deviation_pct(values):
+    """Each value's signed deviation from the mean of all, in percent of the mean."""
+    data = np.asarray(values, dtype=float)
+    if data.ndim != 1 or data.size < 2:
+        raise ValueError("a deviation needs two or more values in a row")
+    if not np.all(np.isfinite(data)):
+        raise ValueError("a value is not finite")
+    mean = data.mean()
+    if mean <= 0:
+        raise ValueError("mean is not positive")
+    return (data - mean) / mean * 100.0
+
+
+def phase_against_deg(phasors, reference):
+    """Phase of each phasor against `reference` (a phasor, or one that broadcasts against them) in
+    degrees, within -180 to 180; a lagging phasor reads negative."""
+    values = np.asarray(phasors, dtype=complex)
+    ref = np.asarray(reference, dtype=complex)
+    scale = max(np.max(np.abs(values)), np.max(np.abs(ref)))
+    if not np.isfinite(scale) or np.min(np.abs(ref)) <= 1e-3 * scale or np.min(np.abs(values)) <= 1e-3 * scale:
+        raise ValueError("a phasor without swing has no phase")
+    return wrap_deg(np.degrees(np.angle(values / ref)))
+
+
+def phase_at_level(pin_dbm, phase_deg, level_dbm):
+    """A phase (levels first, degrees) interpolated at an input level, unwrapped across levels."""
+    turned = np.degrees(np.unwrap(np.radians(np.asarray(phase_deg, dtype=float)), axis=0))
+    return wrap_deg(at_level(pin_dbm, turned, level_dbm))
+
+
+def phase_spread_deg(phase_deg):
+    """Largest phase difference between any two devices, in degrees, each pair taken the short way."""
+    values = np.asarray(phase_deg, dtype=float).ravel()
+    if values.size < 2:
+        raise ValueError("a phase spread needs two or more devices")
+    pairs = values[:, None] - values[None, :]
+    return float(np.max(np.abs(wrap_deg(pairs))))
+
+
 def pae_pct(pout_dbm, pin_dbm, supply_w):
     if supply_w <= 0:
         raise ValueError("supply power is not positive")

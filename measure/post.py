@@ -52,7 +52,9 @@ def read_level(path, cycles=24, settle_span=5e-9):
         "sense": sense,
         "settle": settle.moved_pct(rf.average(time, columns["vsense"], *early), sense),
         "peaks": {name: float(columns[name][inside].max()) for name in devices},
+        "mins": {name: float(columns[name][inside].min()) for name in devices},
         "dc": {name: rf.average(time, columns[name], start, stop) for name in devices},
+        "fund": {name: complex(rf.phasor(time, columns[name], start, stop)) for name in devices},
     }
 
 
@@ -93,9 +95,32 @@ def large(folder, rise, settle_limit_pct=0.5):
     for index, name in enumerate(names):
         emit(f"{name}_p1db_v", float(compression.at_level(pin, peaks[:, index], p1db_in)))
         emit(f"{name}_dc_v", levels[0]["dc"][name])
+    stack_division(pin, levels, p1db_in)
+    for name in names:
+        emit(f"{name}_dc_p1db_v", at([l["dc"][name] for l in levels]))
+        emit(f"{name}_min_p1db_v", at([l["mins"][name] for l in levels]))
     if rise:
         sense = [l["sense"] for l in levels]
         emit("stack_rise_pct", (at(sense) / sense[0] - 1.0) * 100.0)
+
+
+STACK = ("vce_q1", "vce_q2", "vce_q3")
+
+
+def stack_division(pin, levels, p1db_in):
+    """Each stacked device's Vce fundamental at P1dB, its deviation from the three-device mean and
+    its phase against Q1; the summaries are the largest deviation and the largest phase difference
+    between any two of the three."""
+    fund = np.array([[l["fund"][name] for name in STACK] for l in levels])
+    amplitude = compression.at_level(pin, np.abs(fund), p1db_in)
+    deviation = compression.deviation_pct(amplitude)
+    phase = compression.phase_at_level(pin, compression.phase_against_deg(fund, fund[:, :1]), p1db_in)
+    for index, name in enumerate(STACK):
+        emit(f"{name}_fund_v", float(amplitude[index]))
+        emit(f"{name}_fund_dev_pct", float(deviation[index]))
+        emit(f"{name}_phase_deg", float(phase[index]))
+    emit("stack_fund_dev_max_pct", float(np.max(np.abs(deviation))))
+    emit("stack_phase_max_deg", compression.phase_spread_deg(phase))
 
 
 # SMALL SIGNAL

@@ -68,3 +68,42 @@ def test_pae():
     assert compression.pae_pct(10.0, 0.0, 0.09) == pytest.approx(10.0)
     with pytest.raises(ValueError):
         compression.pae_pct(10.0, 0.0, 0.0)
+
+
+def test_deviation_in_both_orders():
+    assert compression.deviation_pct([0.357, 0.408, 0.481]) == pytest.approx(
+        [(v / 0.41533333 - 1) * 100 for v in (0.357, 0.408, 0.481)], abs=1e-4)
+    assert compression.deviation_pct([0.481, 0.408, 0.357])[0] == pytest.approx((0.481 / 0.41533333 - 1) * 100, abs=1e-4)
+    with pytest.raises(ValueError):
+        compression.deviation_pct([1.0])
+    with pytest.raises(ValueError):
+        compression.deviation_pct([1.0, np.nan, 1.0])
+    with pytest.raises(ValueError):
+        compression.deviation_pct([-1.0, 0.5, 0.2])
+
+
+def test_phase_against_a_reference_in_both_orders():
+    q1 = 0.36 * np.exp(1j * np.radians(10.0))
+    lagging = [q1, 0.41 * np.exp(1j * np.radians(-37.0)), 0.48 * np.exp(1j * np.radians(-38.0))]
+    assert compression.phase_against_deg(lagging, q1) == pytest.approx([0.0, -47.0, -48.0])
+    leading = [0.41 * np.exp(1j * np.radians(57.0)), q1]
+    assert compression.phase_against_deg(leading, q1) == pytest.approx([47.0, 0.0])
+    assert compression.phase_against_deg([np.exp(1j * np.radians(-170.0))], np.exp(1j * np.radians(170.0))) == pytest.approx([20.0])
+    with pytest.raises(ValueError):
+        compression.phase_against_deg([1.0, 0.0], 1.0)
+
+
+def test_phase_at_level_unwraps_across_levels():
+    pin = np.array([-10.0, -8.0])
+    phase = np.array([[0.0, 170.0], [0.0, -170.0]])
+    assert compression.phase_at_level(pin, phase, -9.0) == pytest.approx([0.0, 180.0]) or \
+        compression.phase_at_level(pin, phase, -9.0) == pytest.approx([0.0, -180.0])
+    assert compression.phase_at_level(pin, phase, -8.5)[1] == pytest.approx(-175.0)
+
+
+def test_phase_spread_takes_every_pair():
+    assert compression.phase_spread_deg([0.0, -47.0, -48.0]) == pytest.approx(48.0)
+    assert compression.phase_spread_deg([0.0, 8.0, -8.0]) == pytest.approx(16.0)
+    assert compression.phase_spread_deg([0.0, 175.0, -175.0]) == pytest.approx(175.0)
+    with pytest.raises(ValueError):
+        compression.phase_spread_deg([3.0])

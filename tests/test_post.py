@@ -165,3 +165,78 @@ def test_wake_fails_when_on_before_the_edge(tmp_path, capsys, monkeypatch):
 def test_wake_without_a_record_fails(tmp_path, capsys, monkeypatch):
     with pytest.raises((SystemExit, OSError)):
         run_wake(tmp_path, capsys, monkeypatch)
+
+
+def write_stack_level(folder, index, pin_dbm, shares, lags_deg, flat_q1=False, nan_at=None):
+    """A level whose stacked devices swing `shares` of the output amplitude at `lags_deg` behind Q1,
+    with a driver, cascode and follower of known least Vce."""
+    source_amplitude = 2.0 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+    time = np.arange(0, 6.5e-9, 1e-12) + 6e-9
+    phase = 2 * np.pi * rf.CARRIER_HZ * time
+    output_amplitude = amplifier(source_amplitude)
+    columns = {
+        "source": source_amplitude * np.cos(phase),
+        "output": output_amplitude * np.cos(phase),
+        "isup": np.full_like(time, 0.03),
+        "vsup": np.full_like(time, 3.3),
+        "vsense": np.full_like(time, 0.135),
+    }
+    for number, (dc, share, lag) in enumerate(zip((1.0, 1.05, 0.95), shares, lags_deg), start=1):
+        swing = share * output_amplitude * np.cos(phase - np.radians(lag))
+        columns[f"vce_q{number}"] = dc + (0.0 * swing if (flat_q1 and number == 1) else swing)
+    columns["vce_f2"] = 1.2 + 0.5 * output_amplitude * np.cos(phase)
+    columns["vce_d1"] = 0.8 + 0.2 * output_amplitude * np.cos(phase)
+    columns["vce_d2"] = 1.1 + 0.4 * output_amplitude * np.cos(phase) + 0.1 * output_amplitude * np.cos(2 * phase)
+    if nan_at is not None:
+        columns[nan_at][100] = np.nan
+    with open(folder / f"level_{index}.txt", "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for row in zip(time, *columns.values()):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    return output_amplitude
+
+
+def run_stack(folder, capsys, shares, lags_deg, **garble):
+    amplitudes = {}
+    for index, level in enumerate(LEVELS):
+        amplitudes[level] = write_stack_level(folder, index, level, shares, lags_deg, **(garble if level == -6.0 else {}))
+    post.large(str(folder), rise=False)
+    lines = capsys.readouterr().out.splitlines()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+    return figures, np.sqrt(2 * 50 * 1e-3 * 10 ** (figures["p1db_dbm"] / 10))
+
+
+@pytest.mark.parametrize("shares, lags", [((0.30, 0.33, 0.37), (0.0, 20.0, 45.0)), ((0.37, 0.33, 0.30), (0.0, -45.0, -20.0))])
+def test_stack_division_in_both_orders(tmp_path, capsys, shares, lags):
+    figures, amplitude = run_stack(tmp_path, capsys, shares, lags)
+    mean = np.mean(shares)
+    for number, (share, lag) in enumerate(zip(shares, lags), start=1):
+        assert figures[f"vce_q{number}_fund_v"] == pytest.approx(share * amplitude, rel=2e-3)
+        assert figures[f"vce_q{number}_fund_dev_pct"] == pytest.approx((share / mean - 1) * 100, abs=0.05)
+        assert figures[f"vce_q{number}_phase_deg"] == pytest.approx(-lag, abs=0.05)
+        dc = (1.0, 1.05, 0.95)[number - 1]
+        assert figures[f"vce_q{number}_dc_p1db_v"] == pytest.approx(dc, abs=1e-3)
+        assert figures[f"vce_q{number}_min_p1db_v"] == pytest.approx(dc - share * amplitude, abs=3e-3)
+    assert figures["stack_fund_dev_max_pct"] == pytest.approx((0.37 / mean - 1) * 100, abs=0.05)
+    assert figures["stack_phase_max_deg"] == pytest.approx(45.0, abs=0.05)
+    assert figures["vce_f2_min_p1db_v"] == pytest.approx(1.2 - 0.5 * amplitude, abs=3e-3)
+    assert figures["vce_d1_min_p1db_v"] == pytest.approx(0.8 - 0.2 * amplitude, abs=3e-3)
+    assert figures["vce_d2_min_p1db_v"] == pytest.approx(1.1 - 0.3 * amplitude, abs=3e-3)
+    assert figures["vce_d2_dc_p1db_v"] == pytest.approx(1.1, abs=1e-3)
+
+
+def test_stack_phase_spread_across_the_wrap(tmp_path, capsys):
+    figures, _ = run_stack(tmp_path, capsys, (0.33, 0.33, 0.34), (0.0, 175.0, -175.0))
+    assert figures["vce_q2_phase_deg"] == pytest.approx(-175.0, abs=0.05)
+    assert figures["vce_q3_phase_deg"] == pytest.approx(175.0, abs=0.05)
+    assert figures["stack_phase_max_deg"] == pytest.approx(175.0, abs=0.05)
+
+
+def test_stack_division_without_a_q1_swing_fails(tmp_path, capsys):
+    with pytest.raises(ValueError):
+        run_stack(tmp_path, capsys, (0.33, 0.33, 0.34), (0.0, 0.0, 0.0), flat_q1=True)
+
+
+def test_stack_division_with_a_nan_fails(tmp_path, capsys):
+    with pytest.raises(ValueError):
+        run_stack(tmp_path, capsys, (0.33, 0.33, 0.34), (0.0, 0.0, 0.0), nan_at="vce_q2")
