@@ -13,15 +13,15 @@ xrball_c vb1 b1 gnd rppd w=0.5u l=8.485u b=0
 xq2a n2 b2 n1 gnd npn13G2 Nx=10 ; same density as Q1
 xq2b n2 b2 n1 gnd npn13G2 Nx=10
 xq2c n2 b2 n1 gnd npn13G2 Nx=10
-xc2 b2 c2d cap_cmim w=12u l=12u ; 218 fF: Q1 and Q2 peaks equal at P1dB
-xrd2 c2d gnd gnd rppd w=6u l=0.655u b=0 ; 40 ohm damping
+xc2 b2 c2d cap_cmim w=8.88u l=8.88u ; 120 fF: Q1 and Q2 swings near equal and within 10 degrees
+xrd2 c2d gnd gnd rppd w=40u l=0.5u b=0 ; 5 ohm damping: 40 ohm set most of a 47 degree lag of Q2
 
 * Q3
 xq3a out b3 n2 gnd npn13G2 Nx=10 ; same density as Q1
 xq3b out b3 n2 gnd npn13G2 Nx=10
 xq3c out b3 n2 gnd npn13G2 Nx=10
-xc3 b3 c3d cap_cmim w=7u l=7u ; 75 fF: Q3 peak equal to Q2 at P1dB
-xrd3 c3d gnd gnd rppd w=6u l=0.655u b=0 ; 40 ohm damping
+xc3 b3 c3d cap_cmim w=5.70u l=5.70u ; 50 fF: Q3 swing near Q2's and within 10 degrees
+xrd3 c3d gnd gnd rppd w=40u l=0.5u b=0 ; 5 ohm damping
 
 * Q2 FOLLOWER
 * The follower runs well under the stack's density, so its Vbe is short by about 80 mV.
@@ -38,11 +38,14 @@ xct2 t2 gnd cap_cmim w=20u l=20u ; 0.6 pF: keeps the RF of b3 off the follower b
 xrf3 t3 b3 gnd rppd w=1u l=0.89u b=0 ; 300 ohm, with the taps 900 ohm to AC ground
 
 * LADDER
-* Q3's base current drops across its feed and the tap's 600 ohm. The replica lifts the foot
-* by three times that drop, since t3 sees a third of the foot and t2 two thirds.
-xrla lad t3 gnd rppd w=1u l=3.211u b=0 ; 900 ohm segments: 0.1 mA at tt
-xrlb t3 t2 gnd rppd w=1u l=3.211u b=0
-xrlc t2 foot gnd rppd w=1u l=3.211u b=0
+* Q3's base current drops across its feed and the tap's Thevenin resistance. The replica lifts
+* the foot, which reaches t3 as 0.41 of itself and t2 as 0.73.
+* The taps sit below the thirds of the span, which is 0.9 V at fast_hot, 0.66 V at fast_cold and
+* under 0.2 V at the slow corners, so they move Q1 and Q2 down and Q3 up mostly at 3.6 V, where the
+* peaks are set, and leave the starved slow corners nearly alone.
+xrla lad t3 gnd rppd w=1u l=4.008u b=0 ; 1106 ohm: the three make 2.7 kohm, 0.1 mA at tt
+xrlb t3 t2 gnd rppd w=1u l=3.072u b=0 ; 864 ohm
+xrlc t2 foot gnd rppd w=1u l=2.554u b=0 ; 730 ohm: taps at 0.27 and 0.59 of the span above the foot
 xqr foot rb foot2 gnd npn13G2 Nx=1 ; one-unit replica at the stack's density
 xrlift foot rb gnd rppd w=0.5u l=157u b=0 ; 81 kohm: 90 times the 900 ohm feed of Q3
 xqd2 foot2 foot2 foot1 gnd npn13G2 Nx=1 ; foot diodes
