@@ -26,16 +26,18 @@ xrd3 c3d gnd gnd rppd w=40u l=0.5u b=0 ; 5 ohm damping
 * Q2 FOLLOWER
 * The follower runs well under the stack's density, so its Vbe is short by about 80 mV.
 * Its standing current through the emitter segment takes most of that back. The emitter
-* segment and feed are kept low because Q2's base current crosses both, 0.08 V at slow_hot.
+* segment and feed are kept low because Q2's base current crosses both, 0.06 V at slow_hot.
+* The RF on b2 that reaches the follower's emitter is rectified by it and lifts Q1's DC by
+* 0.02 to 0.04 V at P1dB, which lowers Q2's peak at fast_cold.
 xqf2 f2c t2 f2 gnd npn13G2 Nx=1 ; 0.2 mA and Q2's base current
 xrf2c lad f2c gnd rppd w=0.5u l=1.674u b=0 ; 1 kohm collector drop: Vce below 1.6 V
 xrf2e f2 f2e gnd rppd w=1u l=1.479u b=0 ; 450 ohm: standing-current drop
-xrf2 f2e b2 gnd rppd w=1u l=0.895u b=0 ; 300 ohm feed, over 10 times X(C2)
+xrf2 f2e b2 gnd rppd w=2u l=0.5u b=0 ; 100 ohm feed: less base-current drop at slow_hot, Q1 25 mV higher there
 xrf2pd f2e gnd gnd rppd w=0.5u l=17.8u b=0 ; 9.3 kohm: 0.2 mA standing current
 xct2 t2 gnd cap_cmim w=20u l=20u ; 0.6 pF: keeps the RF of b3 off the follower base
 
 * Q3 FEED
-xrf3 t3 b3 gnd rppd w=1u l=0.89u b=0 ; 300 ohm, with the taps 900 ohm to AC ground
+xrf3 t3 b3 gnd rppd w=2u l=0.5u b=0 ; 100 ohm, with the taps about 750 ohm to AC ground, over five times X(C3)
 
 * LADDER
 * Q3's base current drops across its feed and the tap's Thevenin resistance. The replica lifts

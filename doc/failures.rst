@@ -193,3 +193,182 @@ Loop operating point at fast_cold
 The loop bench's operating point of three macros failed at fast_cold ("timestep too small")
 after the Q2 feed change, while every single-macro bench converged. A 1 Tohm shunt on every
 node (rshunt) lets it converge; it leaks a few pA.
+
+Stack division out of phase (design-review row 15)
+--------------------------------------------------
+
+With 218 fF and 75 fF on the upper bases, each through a 40 ohm damper, the stack divided its
+swing unequally and out of phase. large_high now prints each device's Vce fundamental at P1dB,
+its deviation from the three-device mean, its phase against Q1 (negative lags), and every
+device's DC and least Vce at P1dB. The first sweeps that printed them (`signoff sim` of
+large_high on the schematic of commit c79e5c7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fundamental deviation, Q1 Q2 Q3
+     - phase of Q2, Q3
+     - DC Vce at P1dB
+     - least Vce at P1dB
+   * - tt
+     - -15.7, -1.8, +17.5 %
+     - -46.7, -48.5 deg
+     - 1.081, 1.038, 0.947 V
+     - 0.746, 0.635, 0.473 V
+   * - slow_hot
+     - +3.6, -4.6, +1.0 %
+     - -57.1, -53.9 deg
+     - 0.931, 0.918, 0.912 V
+     - 0.613, 0.620, 0.595 V
+   * - fast_cold
+     - -32.6, -0.4, +33.0 %
+     - -38.6, -44.7 deg
+     - 1.147, 1.184, 1.042 V
+     - 0.860, 0.750, 0.467 V
+
+A base current of an upper device flows through its damper, and at 24 GHz that current is
+mostly capacitive (the diffusion capacitance), so 40 ohm put a base voltage in quadrature with
+the collector current: that set most of the 47 to 57 degrees of lag. A small-signal probe (an
+.ac of the whole amplifier at the carrier, the kit's corners) swept C2, C3 and the dampers. With
+no damper, or 5 ohm, the three swings come within 3 to 10 degrees at every corner, and the top
+swing equals the sum of the device swings (0.997 to 1.000, against 0.90 to 0.95 before).
+
+The amplitudes cannot be made equal at every corner with base capacitors alone. Q1's swing is
+its collector current times the impedance at Q2's emitter, about 1/gm + tf/C2, and tf moves
+with the corner, so Q1 takes more of the swing at slow_hot (+8 % small-signal) and less at
+fast_cold (-18 %) for the same C2 (120 fF). A capacitor from each upper base to its emitter, to
+dilute the corner's share of tf, made the phases worse (15 to 80 degrees) and was dropped. C2 and
+C3 are set for the best worst case: 120 fF and 50 fF, each with a 5 ohm damper (the device names
+stay; only values change).
+
+The dampers' removal raised Q1's DC Vce under drive: with the Q2 follower's emitter segment cut to
+250 ohm (attempt c1 below) the RF on b2 reached the follower and Q1's DC rose 0.05 V between the
+first level and P1dB, which put Q1 at 1.689 V at fast_hot. A 1 pF bypass at the follower's
+emitter (a probe only) moved that peak by 15 mV, so the segment went back to 450 ohm. The peaks at
+3.6 V are then set by the DC division: the ladder taps now sit at 0.27 and 0.59 of the span above
+the foot (730, 864 and 1106 ohm, 2.7 kohm as before). The span is 0.9 V at fast_hot, 0.66 V at
+fast_cold and under 0.2 V at the slow corners, so the taps move Q1 and Q2 down and Q3 up where
+the peaks are set and leave the slow corners nearly alone.
+
+Each row below is a `signoff sim` of large_high on the schematic, unless it says probe (the
+bench's own level, one transient at a fixed input in a copy of the deck, same corner files).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - corner
+     - P1dB, PAE
+     - highest peak
+     - fundamental deviation, phase spread
+   * - baseline
+     - commit c79e5c7
+     - slow_hot / fast_cold / tt
+     - 8.56 dBm 7.20 % / 11.40 dBm 11.14 % / 10.75 dBm 10.65 %
+     - 1.260 / 1.591 / 1.403 V
+     - 4.6 % 57 deg / 33.0 % 45 deg / 17.5 % 49 deg
+   * - probe a1
+     - C2 110 fF, C3 50 fF, 5 ohm dampers, b1 damper 20 ohm
+     - slow_hot
+     - 8.75 dBm
+     - 1.291 V (at 8.85 dBm out)
+     - Q1 +20 %, 8 deg
+   * - probe a2, a3
+     - a1 with the b1 damper at 10 ohm, 5 ohm
+     - slow_hot
+     - 9.25, 9.47 dBm
+     -
+     -
+   * - probe b1, b2, b3
+     - C2/C3 130/55, 150/55, 150/62 fF, b1 damper 5 ohm
+     - slow_hot
+     - 9.62, 9.30, about 8.7 dBm (b3 read from two levels)
+     - 
+     - b3 equal to 1 % at 10.6 dBm out, with no more P1dB
+   * - probe b1 at 3.15 V, b1 with 0 ohm at b1
+     - supply raised 0.15 V at slow_hot's process and temperature; no b1 damper
+     - slow_hot
+     - 10.06, 9.73 dBm
+     -
+     -
+   * - c1
+     - C2 115 fF, C3 50 fF, 5 ohm dampers, b1 damper 10 ohm, follower emitter segment 250 ohm
+     - slow_hot / fast_cold / fast_hot
+     - 9.43 dBm 8.85 % / 11.63 dBm 11.75 % / 10.96 dBm 10.05 %
+     - 1.384 / 1.579 / 1.689 V (Q1, over the 1.6 V row)
+     - 19.3 % 14 deg / 9.1 % 2 deg / 7.3 % 4 deg
+   * - e1
+     - C2 120 fF, segment back to 450 ohm, ladder 1106, 864, 730 ohm
+     - slow_hot / fast_cold / fast_hot
+     - 9.26 dBm 8.52 % / 11.66 dBm 11.84 % / 10.98 dBm 10.10 %
+     - 1.278 / 1.569 / 1.558 V
+     - 15.0 % 14 deg / 11.3 % 1 deg / 6.5 % 5 deg
+   * - e2 (commit 0812bd2)
+     - e1 with the b1 damper at 5 ohm
+     - slow_hot / fast_cold / fast_hot / tt / slow_cold
+     - 9.46 dBm 8.98 % / 11.58 dBm 11.64 % / 10.85 dBm 9.82 % / 11.36 dBm 12.33 % / 11.30 dBm 13.71 %
+     - 1.285 / 1.567 / 1.549 / 1.452 / 1.342 V
+     - 15.3 % 14 deg / 11.7 % 2 deg / 6.1 % 4 deg / 5.3 % 7 deg / 3.3 % 8 deg
+
+With e2, sp_high and sp_low give K of at least 19.7 and |delta| at most 0.907 from 1 to 60 GHz at
+all five corners, and the loop bench 82 and 74 degrees of phase margin (fast_cold). A probe
+transient kicked at b1, n1 and the top collector (5 mA for 15 ps each, trapezoidal, 0.5 ps
+steps, 12 ns) decayed by more than 200 times at rfout at tt, slow_cold and fast_hot in high mode,
+fast_cold in both modes and slow_hot and fast_hot in low mode. large_low at slow_hot: spread 3.96 %
+(9.26 % before), highest peak 1.080 V.
+
+The amplitude aim of 5 % is missed at slow_hot (15.3 %, Q1 high) and fast_cold (11.7 %, Q1 low);
+the phase aim of 10 degrees is missed at slow_hot (14 degrees between Q2 and Q3).
+
+Early compression at slow_hot (design-review row 19)
+----------------------------------------------------
+
+At slow_hot the stack compresses on the drive of the Q1 bases and on headroom, not on the
+balance. The printed least Vce at P1dB were 0.60 to 0.62 V on all three devices at baseline, so
+no one device saturated first, and an equal division (probe b3, all three within 1 %) gave no
+more P1dB than an unequal one. What moved P1dB was the source impedance at the Q1 bases (the b1
+damper 20, 10, 5 and 0 ohm gave 8.75, 9.25, 9.47 and 9.73 dBm in the probes) and the supply (0.15 V
+more gave 0.44 dB). At 24 GHz Q1's input is mostly its diffusion capacitance, so from a resistive
+source its collector current follows the base charge, and tf rises with current and falls with
+Vce at 105 C. From a low impedance the base voltage is held and the current follows it instead.
+The damper went from 20 to 5 ohm once the 40 ohm dampers on the upper bases were gone. Those had
+also made the negative input resistance of the Q1 bases at the carrier: with the stack's b1
+opened and driven through 100 pF (a probe .ac), Re(Zin) at 24 GHz is +0.42, +1.84 and +3.28 ohm at
+fast_cold, tt and slow_hot, against -4.10, -2.39 and -0.50 ohm before. A negative region remains
+from 7 to 22 GHz (-6.3 ohm at most, at 10 GHz and fast_cold, where the input reactance is -41 ohm
+and the interstage's series capacitor adds about -84 ohm), against 10 to 40 GHz and -7.8 ohm before. The higher gain
+(21.7 against 18.7 dB at slow_hot) also eases the driver: its cascode's least Vce at P1dB is
+0.62 V against 0.62 V before, at 0.9 dB more output.
+
+The remaining attempt moved DC from Q3 to Q1 at slow_hot, where Q1 takes the largest swing (+15 %)
+and sits lowest at P1dB (0.56 V against 0.66 V for Q3). The Q2 and Q3 base feeds went from 300 to
+100 ohm: the base currents, largest at slow_hot (beta near 240), then drop less, so Q1 gains about
+25 mV there and Q3 loses as much, and at the fast corners the move is under 10 mV. The feeds stay
+above five times the reactance of C2 and C3 together with the follower's emitter segment and the
+tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - corner
+     - P1dB, PAE
+     - highest peak
+     - fundamental deviation, phase spread
+   * - e3
+     - e2 with the Q2 and Q3 base feeds at 100 ohm
+     - slow_hot / fast_hot
+     - 9.62 dBm 9.31 % / 10.77 dBm 9.66 %
+     - 1.330 / 1.568 V (Q1)
+     - 15.7 % 10 deg / 4.8 % 2 deg
+   * - probe e3 with 0.5 pF at the follower's emitter
+     - a bypass at f2 stops the follower rectifying the RF that reaches it from b2
+     - fast_hot, at -18 dBm (1 dB past P1dB)
+     - 
+     - Q1 1.615 against 1.690 V, Q2 1.551 against 1.479 V
+     - not taken: Q2 sets the peak at fast_cold, and the rectification lowers it there
+
+e3 lifts P1dB at slow_hot by 0.16 dB and PAE to 9.3 %, for 19 mV more on Q1 at fast_hot.
