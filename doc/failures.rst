@@ -372,3 +372,60 @@ tap.
      - not taken: Q2 sets the peak at fast_cold, and the rectification lowers it there
 
 e3 lifts P1dB at slow_hot by 0.16 dB and PAE to 9.3 %, for 19 mV more on Q1 at fast_hot.
+
+e3 at every corner (commit 5bbd9e8), each a `signoff sim` of large_high on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - P1dB, PAE (before)
+     - highest peak (before)
+     - fundamental deviation Q1 Q2 Q3, phase of Q2 Q3
+     - DC Vce at P1dB
+     - least Vce at P1dB, stack; Qd2; follower
+   * - slow_hot
+     - 9.62 dBm 9.31 % (8.56 dBm 7.20 %)
+     - 1.330 V (1.260)
+     - +15.7, 0.0, -15.7 %; -8.4, +1.8 deg
+     - 0.959, 0.896, 0.906 V
+     - 0.592, 0.570, 0.629; 0.618; 0.326 V
+   * - slow_cold
+     - 11.34 dBm 13.84 %
+     - 1.321 V
+     - -0.1, +3.2, -3.1 %; -5.7, -1.3 deg
+     - 0.924, 0.944, 0.890 V
+     - 0.532, 0.523, 0.493; 0.580; 0.384 V
+   * - tt
+     - 11.34 dBm 12.28 % (10.75 dBm 10.65 %)
+     - 1.480 V (1.403)
+     - +1.5, +3.2, -4.7 %; -3.5, -1.0 deg
+     - 1.099, 1.000, 0.967 V
+     - 0.695, 0.572, 0.569; 0.713; 0.544 V
+   * - fast_hot
+     - 10.77 dBm 9.66 %
+     - 1.568 V, Q1
+     - +2.1, +2.8, -4.8 %; -1.1, -2.4 deg
+     - 1.205, 1.082, 1.086 V
+     - 0.822, 0.681, 0.709; 0.801; 0.845 V
+   * - fast_cold
+     - 11.51 dBm 11.44 % (11.40 dBm 11.14 %)
+     - 1.546 V, Q2 (1.591)
+     - -12.9, +4.6, +8.3 %; -0.9, -6.3 deg
+     - 1.142, 1.143, 1.088 V
+     - 0.786, 0.702, 0.623; 0.945; 0.811 V
+
+The locked rows hold at every corner: balance at most 7.3 % (slow_hot), vce_high at most 1.568 V
+(fast_hot), settle at most 0.488 % (fast_hot, against 0.465 % before). sp_high and sp_low: gain at
+least 22.3 and 15.3 dB (slow_hot), K at least 18.5 and 32.4, |delta| at most 0.905 and 0.907. Loop
+phase margin at least 82.6 and 74.3 degrees (fast_cold). The stretch rows moved: psat_high at
+slow_hot 12.93 dBm (12.22 before, limit 13), AM-PM at P1dB 4.72 degrees at fast_cold (2.72 before,
+limit 5).
+
+Still missed against the aims: P1dB at slow_hot is 9.62 dBm (aim 10), the highest peak is 1.568 V
+at fast_hot and 1.546 V at fast_cold (aim 1.55), and the swings at slow_hot and fast_cold differ
+by 15.7 % and 12.9 % (aim 5 %), the corner spread of tf described above. The two fast corners
+want Q1's DC moved opposite ways (fast_cold has room on Q1, fast_hot on Q2 and Q3), so the
+ladder and the feeds trade one against the other; the sense rppd was left at 5 ohm, since its
+headroom at 3.0 V (about 0.3 dB for 0.1 V) would come back as peak at 3.6 V. The follower's
+least Vce at P1dB at slow_hot fell to 0.33 V (0.40 V before).
