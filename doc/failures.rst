@@ -429,3 +429,16 @@ want Q1's DC moved opposite ways (fast_cold has room on Q1, fast_hot on Q2 and Q
 ladder and the feeds trade one against the other; the sense rppd was left at 5 ohm, since its
 headroom at 3.0 V (about 0.3 dB for 0.1 V) would come back as peak at 3.6 V. The follower's
 least Vce at P1dB at slow_hot fell to 0.33 V (0.40 V before).
+
+large_low with e3, each a `signoff sim` on the schematic: spread 4.37, 5.22, 2.20, 1.44 and 4.31 %
+(slow_hot, slow_cold, tt, fast_hot, fast_cold; 9.26 % at slow_hot before), highest peak at most
+1.433 V (fast_hot), settle at most 0.466 %. In low mode the stack's 4.5 mA gives a sixth of the
+transconductance, so the base networks set for high mode divide the swing far from equally:
+the printed fundamental deviation is 49 to 88 % and the phase spread 26 to 114 degrees, while the
+peaks stay within 5.2 % because the swings are small against the DC. The same figures were not run
+on the baseline in low mode.
+
+The kicked transient of e2 was repeated on e3 (fast_cold both modes, fast_hot and slow_hot in high
+mode): rfout decayed from 1 to 11 mV to under 20 uV in 10 ns at each. The fast_cold high-mode
+operating point of that probe deck failed (NaN) without a 1 Tohm rshunt, as the loop bench's
+did; with it the deck converged.
