@@ -294,7 +294,8 @@ def base_feed(name, base, middle, above):
     if base not in nodes:
         raise SystemExit(f"{SCHEMATIC}: {name} is wired {nodes}, expected one end on {base}")
     far = nodes[1] if nodes[0] == base else nodes[0]
-    x = TAB_X + 0.45 - width / 2
+    # left edge held at the column's edge, so a wide feed grows away from the devices
+    x = TAB_X - 0.05
     if above:
         bottom = middle + 1.2
         place(rppd(name), x, bottom)
