@@ -102,7 +102,8 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - rows judged on the wrong netlist
      - Once drawn, pa_stack gets its layout key, so every bench simulates the extracted core,
        and a missing layout fails.
-     - not built yet: the core is not drawn, and ``signoff/pending`` lists it
+     - every bench of signoff/pa.toml and signoff/crossings.toml, which simulate the extracted
+       pa_stack, and signoff/pa_stack.toml (DRC, LVS and the stack bench's stack_balance row)
    * - 13
      - At 21 mA the fundamental at 1 dB compression is 0.90 of the average current and the
        landed match gave 38 + j20 ohm, so P1dB was 7.0 dBm at tt.
@@ -120,7 +121,11 @@ row, run or test that covers it. A covering row that is not met yet stands in
        fundamentals of Q1, Q2 and Q3 are 0.357, 0.408 and 0.481 V, and Q2 and Q3 lag Q1 by 47
        and 48 degrees. The peak row passes only because Q3 sits 0.09 V lower in DC.
      - margin of p1db_high, pae_high, vce_high
-     - FIX15
+     - The upper-base dampers went from 40 to 5 ohm, since the capacitive base current through
+       40 ohm set most of the lag, and C2 and C3 were reset to 120 and 50 fF. The ladder taps
+       sit at 0.27 and 0.59 of the span, which moves DC from Q1 and Q2 to Q3 at 3.6 V. The
+       swings then come within 10 degrees at every corner; their amplitudes still differ by up
+       to 16 %, since each device's share moves with tf across the corners.
      - each device's Vce fundamental, its deviation from the mean and its phase against Q1,
        printed by large_high and large_low at every corner (``vce_q2_fund_dev_pct``,
        ``vce_q2_phase_deg`` and their twins), then p1db_high, pae_high and vce_high on the
@@ -130,7 +135,8 @@ row, run or test that covers it. A covering row that is not met yet stands in
        schematic, and the sense rppd trades one against the other. Wiring capacitance of the
        drawn core moves the division and the output match.
      - rows at risk on the extracted core
-     - FIX16
+     - The margins were widened on the schematic first (rows 15 and 19), and C2 and C3 were
+       set again with the core extracted. doc/failures.rst records each attempt.
      - pae_high, vce_high and p1db_high at every corner with pa_stack extracted
    * - 17
      - No bench shows that the amplifier is quiet with no input. K and delta assume a two-port
@@ -154,7 +160,10 @@ row, run or test that covers it. A covering row that is not met yet stands in
        and P1dB is 8.56 dBm against 10.75 at tt. Probes pointed at headroom at 3.0 V and the
        impedance that drives the Q1 bases, not at the driver.
      - margin of p1db_high and pae_high at the worst corner
-     - FIX19
+     - The series damper at b1 went from 20 to 5 ohm once the upper-base dampers were gone
+       (the Q1 bases then show positive resistance at the carrier), and the Q2 and Q3 feeds
+       from 300 to 100 ohm. P1dB at slow_hot rose from 8.56 to 9.62 dBm and PAE from 7.20 to
+       9.31 % on the schematic.
      - each device's DC and least Vce at P1dB printed by the large benches
        (``vce_q1_dc_p1db_v``, ``vce_q1_min_p1db_v`` and their twins) at slow_hot and slow_cold,
        p1db_high and pae_high at every corner
