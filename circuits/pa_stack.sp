@@ -13,14 +13,14 @@ xrball_c vb1 b1 gnd rppd w=0.5u l=8.485u b=0
 xq2a n2 b2 n1 gnd npn13G2 Nx=10 ; same density as Q1
 xq2b n2 b2 n1 gnd npn13G2 Nx=10
 xq2c n2 b2 n1 gnd npn13G2 Nx=10
-xc2 b2 c2d cap_cmim w=8.88u l=8.88u ; 120 fF: Q1 and Q2 swings near equal and within 10 degrees
+xc2 b2 c2d cap_cmim w=8.31u l=8.31u ; 105 fF with the drawn base wiring: Q1 takes more of the swing at fast_cold
 xrd2 c2d gnd gnd rppd w=40u l=0.5u b=0 ; 5 ohm damping: 40 ohm set most of a 47 degree lag of Q2
 
 * Q3
 xq3a out b3 n2 gnd npn13G2 Nx=10 ; same density as Q1
 xq3b out b3 n2 gnd npn13G2 Nx=10
 xq3c out b3 n2 gnd npn13G2 Nx=10
-xc3 b3 c3d cap_cmim w=5.70u l=5.70u ; 50 fF: Q3 swing near Q2's and within 10 degrees
+xc3 b3 c3d cap_cmim w=5.11u l=5.11u ; 40 fF with 22 fF of drawn base wiring: Q3 under 1.6 V at fast_cold
 xrd3 c3d gnd gnd rppd w=40u l=0.5u b=0 ; 5 ohm damping
 
 * Q2 FOLLOWER

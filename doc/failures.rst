@@ -603,3 +603,49 @@ The kicked transient of e2 was repeated on e3 (fast_cold both modes, fast_hot an
 mode): rfout decayed from 1 to 11 mV to under 20 uV in 10 ns at each. The fast_cold high-mode
 operating point of that probe deck failed (NaN) without a 1 Tohm rshunt, as the loop bench's
 did; with it the deck converged.
+
+Q3 over 1.6 V on the extracted core
+-----------------------------------
+
+With C2 at 120 fF and C3 at 50 fF, set on the schematic, the extracted core put Q3 at 1.615 V
+at fast_cold (Q1 1.436 V, Q2 1.526 V) while every other corner held. The drawn base wiring adds
+about 22 fF to each upper base, part of it to gnd and part to the emitter below, and the swing
+moved to Q3 (its fundamental 28 % over the mean, against 8 % on the schematic). We set C2 and
+C3 again with the core extracted. Each row is a `signoff sim` of large_high with the extracted
+pa_stack, the layout redrawn from the schematic's values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - C2, C3
+     - fast_cold peak (Q1, Q2, Q3)
+     - fast_hot peak (Q1, Q2, Q3)
+     - settle at fast_hot
+   * - before
+     - 120, 50 fF
+     - 1.436, 1.526, 1.615 V
+     - 1.525, 1.420, 1.520 V
+     - 0.400 %
+   * - 1
+     - 120, 40 fF
+     - 1.456, 1.558, 1.561 V
+     - 1.545, 1.449, 1.468 V
+     - 0.495 %
+   * - 2 (taken)
+     - 105, 40 fF
+     - 1.489, 1.529, 1.561 V
+     - 1.578, 1.420, 1.469 V
+     - 0.474 %
+   * - 3
+     - 110, 35 fF
+     - 1.491, 1.559, 1.526 V
+     - 1.579, 1.448, 1.437 V
+     - 0.477 %
+
+Attempt 1 gave the lowest worst peak, but its settling at fast_hot sat 5 thousandths under
+the 0.5 % row, so we took attempt 2. With it the extracted core gives, at slow_hot, tt and
+slow_cold, P1dB of 9.61, 11.55 and 11.48 dBm, PAE of 9.24, 12.85 and 14.26 % and highest peaks
+of 1.337, 1.491 and 1.313 V. The highest peak of 1.578 V (Q1 at fast_hot) misses the 1.55 V
+that we aimed at. Q1 takes the swing at fast_hot and Q3 at fast_cold, and the two corners want
+C2 moved opposite ways.

@@ -28,7 +28,7 @@ current, and the enable pin powers the macro down between chirp bursts.
 | pa_bias | circuits/pa_bias.sp | iref copies, stack current loop, driver mirror reference, ladder header, foot current, power-down switches |
 | pa_match_in | circuits/pa_match_in.sp | L-match from 50 ohm to the driver base |
 | pa_driver | circuits/pa_driver.sp | cascode driver with rppd collector drop |
-| pa_match_inter | circuits/pa_match_inter.sp | interstage coil, series cmim, shunt damping |
+| pa_match_inter | circuits/pa_match_inter.sp | interstage coil, series cmim, series damper to the Q1 bases |
 | pa_stack | circuits/pa_stack.sp | Q1 to Q3, C2 and C3, Q2 follower, ladder with Q3 base-current replica, Q1 ballast |
 | pa_match_out | circuits/pa_match_out.sp | sense rppd, shunt coil, series cmim |
 | pa_coil | circuits/pa_coil.sp | coil with Q = 15 at 24.125 GHz |
@@ -51,28 +51,38 @@ junctions then stay at the stack's density in both modes.
 
 ## Design notes
 
-The first cut follows the plan with these differences, each found in simulation.
+The design follows the plan with these differences, each found in simulation.
 
 - The output match presents 47.4 to 47.8 ohm to the top collector with a 0.33 nH shunt coil,
   because the 27 mA stack shows about 106 fF at its top collector. The sense rppd is 5 ohm
   (84 by 1.346 um, 0.135 V at 27 mA), and the loop's reference is made of 18 segments of the
-  same length. 7 ohm left PAE at slow_hot under 7 %, and 3.5 ohm put Q3 over 1.6 V at fast_cold.
-- The Q1 bases show a negative input resistance near the carrier in high mode, so the
-  interstage ends in a 20 ohm series rppd instead of a shunt damper. A shunt at b1 left the
-  stack's output negative-resistance at fast_cold.
+  same length. 7 ohm cost PAE at slow_hot, and 3.5 ohm raised the peaks at 3.6 V.
+- The upper bases reach their capacitors through 5 ohm, not 40. The base current of an upper
+  device is mostly capacitive at 24 GHz, so 40 ohm put its base voltage in quadrature with the
+  collector current and made Q2 and Q3 lag Q1 by 47 to 57 degrees. With 5 ohm the three swings
+  stay within about 15 degrees of each other at every corner.
+- Each device's share of the swing moves with tf across the corners, so C2 and C3 cannot make
+  the amplitudes equal everywhere. They are set on the extracted core for the least worst peak
+  (see Drawn core), and the ladder's taps sit at 0.27 and 0.59 of its span above the foot, not
+  at the thirds. The span is 0.9 V at fast_hot and under 0.2 V at the slow corners, so the taps
+  move DC from Q1 and Q2 to Q3 at 3.6 V, where the peaks are set, and leave 3.0 V nearly alone.
+- At slow_hot the stack compressed on the drive of the Q1 bases, not on the balance. The series
+  damper at b1 went from 20 to 5 ohm once the upper-base dampers were gone (the Q1 bases then
+  show positive resistance at the carrier), and the Q2 and Q3 feeds from 300 to 100 ohm. On the
+  schematic P1dB at slow_hot rose from 8.56 to 9.62 dBm and PAE from 7.20 to 9.31 %.
 - The driver's gain is set by a 190 ohm base stopper, so that the loss sits ahead of the driver
   and the driver does not compress before the stack.
-- The Q3 replica's base resistor is 90 times the resistance that Q3's base current sees (feed
-  and tap), since a lift at the ladder foot reaches the Q3 tap as one third of itself. The Q2
-  tap takes two thirds of the lift, more than Q2's own drop across its 750 ohm path. That
-  excess is small at the fast corners, where beta is high, and at the slow corners it makes up
-  for the foot current that the pmos copy cannot deliver, so Q1 sits within 0.01 V of Q2 at
-  slow_hot.
+- The Q3 replica's base resistor is 90 times the resistance that Q3's base current saw (feed
+  and tap), since a lift at the ladder foot reaches the Q3 tap as one third of itself.
 - The wake pulse presets the follower gate to a replica of its settled level instead of
   shorting the ballast. pa_stack has no wake port, and a ballast short alone gained little in
   a trial because the upper ladder settles on its own time constant.
 - The foot current source is a pmos copy from vdd. At the slow corners the foot sits within
-  0.1 to 0.2 V of vdd, so the copy gives about 0.4 mA of its 0.9 mA there.
+  0.1 to 0.2 V of vdd, so the copy gives about 0.4 mA of its 0.9 mA there. The rows hold, and
+  the item stays open in `signoff/pending`.
+- Wide MOS are drawn as 5 or 10 um fingers with their junction areas, and every enabled bench
+  starts its operating point from typical node voltages (benches/operating_point.inc), since
+  Newton from zero drives the kit's HBT self-heating to a NaN temperature.
 
 ## Drawn core
 
