@@ -4,7 +4,7 @@ large_low: one transient per input level, low mode
 * MODE
 vmode mode_s 0 dc 0
 .param high_mode=0
-.csparam start_dbm = -46
+.csparam start_dbm = -50
 
 .include benches/operating_point.inc
 .include benches/large_sweep.inc

@@ -37,7 +37,7 @@ save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.xstack
 * the P1dB input, and fine 0.5 dB steps start 1 dB below it, run until the compression
 * passes 1 dB and take one level more. A linear guess overshoots, since the compression
 * grows faster than linearly near P1dB. Fine steps never repeat a coarse level.
-let pin = -36
+let pin = -39
 let n = 0
 let stage = 0
 let past = 0

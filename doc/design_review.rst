@@ -179,8 +179,8 @@ row, run or test that covers it. A covering row that is not met yet stands in
        already fell 0.36 dB between -36 and -34 dBm, so low mode's figures were read at about
        1.6 dB of compression.
      - rows read at the wrong level
-     - High mode starts at -36 dBm and low mode at -46 dBm, and the post fails a sweep whose
-       first two levels differ in gain by more than 0.05 dB.
+     - High mode starts at -38 dBm (the stack bench at -39 dBm) and low mode at -50 dBm, and the
+       post fails a sweep whose first two levels differ in gain by more than 0.05 dB.
      - large_high and large_low at every corner, ``test_large_starting_in_compression_fails``
    * - 22
      - The planned stack bench, model bench and model fault would take CI to about 65 minutes,

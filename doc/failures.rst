@@ -649,3 +649,13 @@ slow_cold, P1dB of 9.61, 11.55 and 11.48 dBm, PAE of 9.24, 12.85 and 14.26 % and
 of 1.337, 1.491 and 1.313 V. The highest peak of 1.578 V (Q1 at fast_hot) misses the 1.55 V
 that we aimed at. Q1 takes the swing at fast_hot and Q3 at fast_cold, and the two corners want
 C2 moved opposite ways.
+
+Sweeps that started too close to the knee
+-----------------------------------------
+
+With C2 and C3 set on the extracted core, the clean-clone CI run of commit 9926db8 failed the
+start check at fast_cold twice. large_low's gain moved 0.058 dB from -46 to -44 dBm and the
+stack bench's 0.053 dB from -36 to -33 dBm, against 0.05 dB, since the higher gain there put the
+P1dB input near -25 dBm in high mode, 11 dB above -36 dBm. large_high now starts at -38 dBm,
+the stack bench at -39 dBm and large_low at -50 dBm, each at least 12 dB below its mode's lowest
+P1dB input.

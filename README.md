@@ -78,7 +78,7 @@ The design follows the plan with these differences, each found in simulation.
   shorting the ballast. pa_stack has no wake port, and a ballast short alone gained little in
   a trial because the upper ladder settles on its own time constant.
 - The foot current source is a pmos copy from vdd. At the slow corners the foot sits within
-  0.1 to 0.2 V of vdd, so the copy gives about 0.4 mA of its 0.9 mA there. The rows hold, and
+  0.2 to 0.3 V of vdd, so the copy gives about 0.4 mA of its 0.9 mA there. The rows hold, and
   the item stays open in `signoff/pending`.
 - Wide MOS are drawn as 5 or 10 um fingers with their junction areas, and every enabled bench
   starts its operating point from typical node voltages (benches/operating_point.inc), since
@@ -86,11 +86,13 @@ The design follows the plan with these differences, each found in simulation.
 
 ## Drawn core
 
+![pa_stack layout](doc/plots/pa_stack_layout.png)
+
 pa_stack is drawn by `layout/pa_stack.py` from the kit's PCells (`make layout` writes
-build/gds/pa_stack.gds, `make layout-plot` the picture doc/plots/pa_stack_layout.png). The
-script reads every size from circuits/pa_stack.sp by instance name, so a new value needs no
-layout edit. It stops on a device that the floorplan has no place for, and on a stack device
-wired other than the floorplan expects.
+build/gds/pa_stack.gds, `make layout-plot` the picture above). The script reads every size
+from circuits/pa_stack.sp by instance name, so a new value needs no layout edit. It stops on a
+device that the floorplan has no place for, and on a stack device wired other than the
+floorplan expects.
 
 | part | how it is drawn |
 |---|---|
@@ -101,58 +103,24 @@ wired other than the floorplan expects.
 | follower, ladder, replica, foot diodes, tap cap | one row right of the spine, each pin on a Metal3 stub to a Metal4 track of its net |
 | long resistors | equal series segments of at most 20 um (the 157 um lift resistor is 8 of 19.63 um) |
 
-The core is 188.1 by 38.6 um (7,249 um2). In `signoff run signoff/pa_stack.toml` it has no
-DRC error, LVS matches, and the extraction (capacitance only) puts 45 fF of wiring on n1 and
-on n2, 23 fF on b2 and 22 fF on b3, and 23 fF on out. About 14 fF of the base wiring goes to
-the emitter below, where the collector sheet of the level below crosses the base bus. The
-lift resistor's segments add their contact resistance, about 1 % over the schematic's
-single resistor.
+DRAWN_FIGURES
 
-pa_stack.toml runs one bench, `stack`: the whole amplifier in high mode, with the extracted
-core and the other blocks from their schematics. Its first level is -36 dBm. Coarse 3 dB
-steps run until the gain has fallen 0.5 dB, then 0.5 dB steps start 1 dB below a P1dB input
-predicted from the last two coarse levels and stop one level past 1 dB of compression. The
-three corners took 9 to 12 levels each, and the run about 4 minutes with the corners side by
-side, so at most 12 minutes of CPU against the 15 of the budget. The figures are extracted.
+Every bench of signoff/pa.toml and signoff/crossings.toml simulates the extracted pa_stack
+(capacitance only), with the other blocks from their schematics. signoff's own tables call
+those rows "on the schematic", since the other blocks stay schematic. The run folders' netlists
+show which core was used (cells.spice begins "pa_stack, extracted by Magic"), and `make
+results` and `make datasheet` mark each figure by that line.
 
-| corner | levels | gain at -36 dBm (dB) | P1dB (dBm) | PAE at P1dB (%) | peak Vce of Q1, Q2, Q3 at P1dB (V) | spread (%) |
-|---|---|---|---|---|---|---|
-| tt | 10 | 26.80 | 10.97 | 11.20 | 1.399, 1.378, 1.431 | 2.03 |
-| slow_hot | 12 | 18.16 | 8.59 | 7.22 | 1.253, 1.209, 1.242 | 2.05 |
-| fast_cold | 9 | 34.80 | 11.77 | 12.13 | 1.419, 1.555, 1.633 | 7.57 |
+signoff/pa_stack.toml runs one bench, `stack`: the whole amplifier in high mode with the
+extracted core, at tt, slow_hot and fast_cold. Its first level is -36 dBm. Coarse 3 dB steps
+run until the gain has fallen 0.5 dB, then 0.5 dB steps start 1 dB below a P1dB input predicted
+from the last two coarse levels and stop one level past 1 dB of compression.
 
-The spread holds the specification's 15 % at every corner. At fast_cold Q3 peaks at 1.633 V,
-over the specification's 1.6 V for every HBT. large_high at fast_cold on the extracted core
-gives the same 1.6325 V (1.5908 V on the schematic), so vce_high misses there and stands in
-`signoff/pending` until C2 and C3 are set again on the extracted core (design review, row 16).
-
-At tt the main benches of pa.toml give these figures with the extracted core. The schematic
-figures are the datasheet's, and S11 and S22 come from a schematic run of sp_high. signoff's
-own table calls both "on the schematic", since the other blocks stay schematic, and the run
-folder's netlists show which core was used. These runs came before the ground under the caps
-was widened, the last change to the drawn core, which moved the stack bench's figures in the
-third digit at most.
-
-| bench at tt | figure | schematic | extracted core |
-|---|---|---|---|
-| sp_high | gain at 24.125 GHz | 27.70 dB | 27.03 dB |
-| sp_high | S11, S22 | -24.99, -6.53 dB | -25.07, -6.09 dB |
-| sp_high | least K, largest \|delta\| | 39.30, 0.8961 | 40.89, 0.8963 |
-| large_high | P1dB | 10.75 dBm | 10.97 dBm |
-| large_high | PAE at P1dB | 10.65 % | 11.19 % |
-| large_high | spread at P1dB | 0.83 % | 2.03 % |
-| large_high | highest peak Vce up to P1dB | 1.403 V | 1.431 V |
-| large_high | saturated output power | 13.59 dBm | 13.87 dBm |
-| large_high | AM-PM at P1dB | 1.48 deg | 0.72 deg |
-| large_high | largest move of the stack current in the last 5 ns | 0.43 % | 0.46 % |
+STACK_TABLE
 
 ## Results
 
-The table is signoff's own summary (build/signoff/pa/spec/table.md) of the `.ci/run` on a clean
-clone of commit c0babac, run on 2026-12-22. Every figure is from the schematic, since no block
-is drawn yet, and names the corner that gave the worst value. Mismatch rows take 6 fixed seeds
-at tt. doc/datasheet.md holds every corner's figure from the same run, and doc/plots/ its tt
-curves; both are generated (`make datasheet`, `make plots`).
+RESULTS_INTRO
 
 <!-- results begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -190,12 +158,20 @@ curves; both are generated (`make datasheet`, `make plots`).
 
 <!-- results end -->
 
-The table predates the drawn core. Since then every bench of pa.toml simulates the extracted
-pa_stack, and the section Drawn core holds its first figures.
+RESULTS_AFTER
 
-Every binding row is met on the schematic except model_p1db, whose bench is not built. The
-stretch row psat_high misses at slow_hot (12.2 dBm). Open items stand in `signoff/pending`,
-which CI prints.
+## Stack and driver at P1dB
+
+The large benches print each device's figures at the P1dB input level. The table gives them for
+large_high at tt and at the corners that set the thin rows, from the same run, extracted core.
+
+DIVISION_TABLE
+
+## Crossings
+
+doc/crossings.rst gives the crossings of process, passives, supply and temperature that the
+five corners leave out. signoff/crossings.toml runs the short benches there in CI, and `make
+crossings-large` the large sweep once.
 
 ## Build and test
 
@@ -205,16 +181,17 @@ which CI prints.
 | `make test` | runs the measurement tests (pytest), draws the core, then `signoff run` whole on each configuration in signoff/ |
 | `make layout` | draws pa_stack into build/gds/pa_stack.gds |
 | `make layout-plot` | draws pa_stack and renders doc/plots/pa_stack_layout.png |
+| `make crossings-large` | large_high once at three crossings (runs/crossings_large.toml), outside CI |
+| `make results` | rewrites the results table below from the last signoff/pa.toml run |
+| `make datasheet` | writes doc/datasheet.md from the last runs of the three configurations |
+| `make plots` | writes the tt curves in doc/plots/ from the last signoff/pa.toml run |
 
 CI runs `.ci/run`, which installs the pinned Python packages of `requirements.txt` into its own
 environment and calls `make test`. It passes when the tests pass and signoff ends in SIGNOFF
 PASS or SIGNOFF OPEN, and it prints the time of the whole run.
 
-The project needs `signoff`, the group's sign-off command, on the PATH, with ngspice 45 and the
-IHP SG13G2 kit under `$PDK_ROOT`. The last line that `signoff run` prints is its verdict. Only
+The project needs `signoff`, the group's sign-off command, on the PATH, with ngspice 45, the
+IHP SG13G2 kit under `$PDK_ROOT`, and `$PYTHON_EXE` naming a Python with the klayout module. The last line that `signoff run` prints is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The last `.ci/run` on a clean clone took 1,522 s (25 minutes) on 8 cores, almost all of it
-the signoff run. The large-signal sweeps dominate: 16 sweeps (5 corners in each mode and 6
-mismatch seeds) of 15 to 24 levels, each level run until the stack current settles (12 to
-48 ns), about 190 minutes of CPU in all.
+CI_TIME
