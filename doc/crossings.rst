@@ -155,7 +155,50 @@ row. The longest wake is at passives_fast, and the lowest gain in both modes.
 Large signal
 ------------
 
-large_high at fast_hot_low, run by `signoff sim` on the schematic of commit 0cc29bf (before the
-core was drawn), gave P1dB 10.30 dBm, PAE 10.59 %, a spread of 0.15 % and a highest peak of
-1.281 V, with the stack current settled to 0.40 %. The passives crossings have not been run
-with the large sweep yet.
+`make crossings-large` on commit 27c1422 (`signoff sim runs/crossings_large.toml`, extracted
+pa_stack, other blocks schematic) gave these figures. A first try ran at the lowest priority
+beside a CI run and stopped at signoff's 30-minute limit for one run, with no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fast_hot_low
+     - passives_slow
+     - passives_fast
+   * - small-signal gain (dB)
+     - 31.13
+     - 36.64
+     - 22.84
+   * - P1dB (dBm)
+     - 10.70
+     - 12.43
+     - 9.56
+   * - PAE at P1dB (%)
+     - 11.66
+     - 14.16
+     - 9.16
+   * - peak Vce of Q1, Q2, Q3 at P1dB (V)
+     - 1.372, 1.226, 1.233
+     - 1.457, 1.540, 1.640
+     - 1.401, 1.171, 1.142
+   * - Vce fundamental deviation of Q1, Q2, Q3 (%)
+     - +2.9, -1.6, -1.3
+     - -23.5, -0.9, +24.4
+     - +31.0, -5.7, -25.3
+   * - spread (%)
+     - 7.44
+     - 6.08
+     - 13.15
+   * - settling (%)
+     - 0.39
+     - 0.34
+     - 0.40
+
+passives_slow misses the specification's 1.6 V for every HBT: Q3 peaks at 1.640 V. The wcs
+cmim raises C2 and C3 while the bcs HBTs at -40 C have the shortest tf, and both move the swing
+up the stack, so Q3 takes 24 % more than the mean. At passives_fast the same two spreads move
+it down, to Q1, and the spread of 13.1 % is the nearest to its 15 % row. The division therefore
+follows the ratio of the cmim to the HBT's own capacitance, which the five corners hold
+together. This crossing stands in `signoff/pending` with its figure until the base networks
+track the HBT, for example with part of each base capacitor made of an HBT's own junction.

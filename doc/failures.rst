@@ -659,3 +659,12 @@ stack bench's 0.053 dB from -36 to -33 dBm, against 0.05 dB, since the higher ga
 P1dB input near -25 dBm in high mode, 11 dB above -36 dBm. large_high now starts at -38 dBm,
 the stack bench at -39 dBm and large_low at -50 dBm, each at least 12 dB below its mode's lowest
 P1dB input.
+
+Q3 over 1.6 V at the passives_slow crossing
+-------------------------------------------
+
+`make crossings-large` on commit 27c1422 put Q3 at 1.640 V at P1dB at passives_slow (ff MOS,
+bcs HBT, wcs rppd and cmim, 3.6 V, -40 C), with Q3's swing 24 % over the mean. The five corners
+move the cmim and the HBT together, and the crossing pulls them apart: the larger C2 and C3 and
+the shorter tf both move the swing up the stack. Not fixed yet. It stands in `signoff/pending`
+with its figure, and doc/crossings.rst gives the other crossings.

@@ -112,7 +112,7 @@ show which core was used (cells.spice begins "pa_stack, extracted by Magic"), an
 results` and `make datasheet` mark each figure by that line.
 
 signoff/pa_stack.toml runs one bench, `stack`: the whole amplifier in high mode with the
-extracted core, at tt, slow_hot and fast_cold. Its first level is -36 dBm. Coarse 3 dB steps
+extracted core, at tt, slow_hot and fast_cold. Its first level is -39 dBm. Coarse 3 dB steps
 run until the gain has fallen 0.5 dB, then 0.5 dB steps start 1 dB below a P1dB input predicted
 from the last two coarse levels and stop one level past 1 dB of compression.
 
