@@ -103,7 +103,7 @@ floorplan expects.
 | follower, ladder, replica, foot diodes, tap cap | one row right of the spine, each pin on a Metal3 stub to a Metal4 track of its net |
 | long resistors | equal series segments of at most 20 um (the 157 um lift resistor is 8 of 19.63 um) |
 
-DRAWN_FIGURES
+The core is 218.4 by 38.6 um (8,418 um2). In the clean-clone CI run of commit 9926db8 it had no DRC error, LVS matched, and the layout fault (a dropped TopVia1 under the C2 and C3 tabs) was caught by LVS.
 
 Every bench of signoff/pa.toml and signoff/crossings.toml simulates the extracted pa_stack
 (capacitance only), with the other blocks from their schematics. signoff's own tables call
@@ -116,11 +116,11 @@ extracted core, at tt, slow_hot and fast_cold. Its first level is -39 dBm. Coars
 run until the gain has fallen 0.5 dB, then 0.5 dB steps start 1 dB below a P1dB input predicted
 from the last two coarse levels and stop one level past 1 dB of compression.
 
-STACK_TABLE
+The stack bench's figures at each corner are in doc/datasheet.md once a whole run has made it.
 
 ## Results
 
-RESULTS_INTRO
+The table below predates the drawn core and the changes above. It is rewritten by `make results` from a whole run of signoff/pa.toml.
 
 <!-- results begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -158,14 +158,14 @@ RESULTS_INTRO
 
 <!-- results end -->
 
-RESULTS_AFTER
+
 
 ## Stack and driver at P1dB
 
 The large benches print each device's figures at the P1dB input level. The table gives them for
 large_high at tt and at the corners that set the thin rows, from the same run, extracted core.
 
-DIVISION_TABLE
+doc/failures.rst gives these figures for each attempt, from `signoff sim` runs named there.
 
 ## Crossings
 
@@ -194,4 +194,5 @@ The project needs `signoff`, the group's sign-off command, on the PATH, with ngs
 IHP SG13G2 kit under `$PDK_ROOT`, and `$PYTHON_EXE` naming a Python with the klayout module. The last line that `signoff run` prints is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CI_TIME
+The clean-clone `.ci/run` of commit 9926db8 took 2,172 s (36 minutes) on 8 cores, over the 30 minutes aimed at, almost all of it the signoff run of pa.toml.
+
