@@ -103,7 +103,7 @@ floorplan expects.
 | follower, ladder, replica, foot diodes, tap cap | one row right of the spine, each pin on a Metal3 stub to a Metal4 track of its net |
 | long resistors | equal series segments of at most 20 um (the 157 um lift resistor is 8 of 19.63 um) |
 
-The core is 218.4 by 38.6 um (8,418 um2). In the clean-clone CI run of commit 9926db8 it had no DRC error, LVS matched, and the layout fault (a dropped TopVia1 under the C2 and C3 tabs) was caught by LVS.
+The core is 218.4 by 38.6 um (8,418 um2). In the clean-clone `.ci/run` of commit 27c1422 it has no DRC error, LVS matches, the extraction (capacitance only) gives 277 fF of wiring, and the layout fault (a dropped TopVia1 under the C2 and C3 tabs) is caught by LVS.
 
 Every bench of signoff/pa.toml and signoff/crossings.toml simulates the extracted pa_stack
 (capacitance only), with the other blocks from their schematics. signoff's own tables call
@@ -116,7 +116,13 @@ extracted core, at tt, slow_hot and fast_cold. Its first level is -39 dBm. Coars
 run until the gain has fallen 0.5 dB, then 0.5 dB steps start 1 dB below a P1dB input predicted
 from the last two coarse levels and stop one level past 1 dB of compression.
 
-The stack bench's figures at each corner are in doc/datasheet.md once a whole run has made it.
+Its figures in the same run, extracted core:
+
+| corner | levels | P1dB (dBm) | PAE at P1dB (%) | peak Vce of Q1, Q2, Q3 at P1dB (V) | spread (%) |
+|---|---|---|---|---|---|
+| tt | 11 | 11.54 | 12.82 | 1.490, 1.356, 1.374 | 5.92 |
+| slow_hot | 14 | 9.60 | 9.24 | 1.337, 1.177, 1.186 | 8.43 |
+| fast_cold | 10 | 11.83 | 12.32 | 1.486, 1.528, 1.559 | 2.52 |
 
 ## Results
 
@@ -207,5 +213,7 @@ The project needs `signoff`, the group's sign-off command, on the PATH, with ngs
 IHP SG13G2 kit under `$PDK_ROOT`, and `$PYTHON_EXE` naming a Python with the klayout module. The last line that `signoff run` prints is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The clean-clone `.ci/run` of commit 9926db8 took 2,172 s (36 minutes) on 8 cores, over the 30 minutes aimed at, almost all of it the signoff run of pa.toml.
-
+The clean-clone `.ci/run` of commit 27c1422 took 2,809 s (47 minutes) on 8 cores, over the 30
+minutes aimed at. Three large sweeps of `make crossings-large` ran beside it on 3 cores. The
+run of commit 9926db8 alone took 2,172 s (36 minutes). Almost all of it is the signoff run of
+pa.toml, 16 large-signal sweeps with the extracted core.
