@@ -50,8 +50,8 @@ crossings, where P1dB, PAE and the peak Vce pull apart.
 Short benches
 -------------
 
-The figures are from `signoff run signoff/crossings.toml` on commit 56f45b3, with the extracted
-pa_stack and the other blocks from their schematics.
+The figures are from `signoff run signoff/crossings.toml` in the clean-clone `.ci/run` of commit
+27c1422, with the extracted pa_stack and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -62,25 +62,25 @@ pa_stack and the other blocks from their schematics.
      - passives_slow
      - passives_fast
    * - gain, high mode (dB)
-     - 28.13
-     - 25.64
-     - 33.91
-     - 20.14
+     - 31.38
+     - 28.66
+     - 37.08
+     - 23.18
    * - gain, low mode (dB)
-     - 18.41
-     - 19.02
-     - 26.48
-     - 11.49
+     - 21.04
+     - 22.76
+     - 30.18
+     - 14.67
    * - least K, high mode
-     - 54.7
-     - 76.4
-     - 34.7
-     - 125.5
+     - 41.1
+     - 62.3
+     - 26.1
+     - 103.7
    * - least K, low mode
-     - 118.7
-     - 155.8
-     - 80.7
-     - 229.6
+     - 103.9
+     - 125.9
+     - 54.8
+     - 235.7
    * - largest abs(delta), high mode
      - 0.905
      - 0.886
@@ -92,23 +92,23 @@ pa_stack and the other blocks from their schematics.
      - 0.895
      - 0.897
    * - loop phase margin, high mode (deg)
-     - 119.1
-     - 115.1
-     - 69.6
+     - 119.3
+     - 114.3
+     - 69.0
      - 106.7
    * - loop phase margin, low mode (deg)
-     - 108.9
-     - 78.3
-     - 59.5
-     - 107.5
+     - 108.8
+     - 77.6
+     - 59.0
+     - 107.6
    * - loop unity-gain frequency, high mode (MHz)
-     - 64
-     - 153
-     - 388
+     - 65
+     - 157
+     - 386
      - 18
    * - loop unity-gain frequency, low mode (MHz)
      - 68
-     - 221
+     - 222
      - 297
      - 33
    * - wake, high mode (ns)
@@ -117,10 +117,10 @@ pa_stack and the other blocks from their schematics.
      - 32.3
      - 51.7
    * - wake, low mode (ns)
-     - 33.9
-     - 44.5
-     - 43.2
+     - 33.8
      - 44.4
+     - 43.2
+     - 44.5
    * - supply current, high mode (mA)
      - 33.45
      - 33.59
@@ -137,15 +137,15 @@ pa_stack and the other blocks from their schematics.
      - not run
      - 0.0033
    * - envelope growth after kicks, high mode
-     - 4.7e-04
-     - 6.6e-04
+     - 5.2e-08
+     - 6.4e-08
      - 1.0e-07
-     - 5.3e-08
+     - 6.2e-08
    * - envelope growth after kicks, low mode
-     - 2.5e-06
-     - 1.3e-04
-     - 4.4e-06
-     - 9.2e-05
+     - 3.1e-07
+     - 4.9e-06
+     - 4.0e-07
+     - 4.1e-05
 
 Every row holds at every crossing. The loop's least phase margin is at passives_slow, where
 bcs HBTs at -40 C give the highest beta and the unity-gain frequency climbs to about 390 MHz.
