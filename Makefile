@@ -20,12 +20,20 @@ layout:
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/gds/pa_stack.gds doc/plots/pa_stack_layout.png
 
+# The configurations run side by side: pa takes every core, and the two short ones fill
+# the cores that its last sweeps leave idle.
 signoff: layout
 	@mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
-		log=build/signoff-$$(basename $$config .toml).log; \
-		signoff run $$config > $$log 2>&1 || status=1; \
-		cat $$log; \
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		case $$name in pa) cores=8 ;; *) cores=2 ;; esac; \
+		( signoff run $$config -j $$cores > build/signoff-$$name.log 2>&1; \
+		  echo $$? > build/signoff-$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/signoff-$$name.log; \
+		[ "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 crossings-large: layout

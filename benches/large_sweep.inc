@@ -28,8 +28,9 @@ set wr_vecnames
 save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.col) v(xdut.xdriver.mid) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xstack.f2c) v(xdut.xstack.f2)
 
 * level stepping
-* 2 dB steps until the gain has fallen 0.3 dB, 1 dB steps to 0.6 dB, 0.5 dB
-* steps to 1.2 dB of compression, then four 2 dB steps past it; bounded at 32 levels.
+* The second level is 2 dB above the first, then 4 dB steps while the gain has fallen
+* less than 0.05 dB from the first level's, 2 dB steps until it has fallen 0.3 dB, 1 dB steps to 0.6 dB,
+* 0.5 dB steps to 1.2 dB of compression, then two 4 dB steps past it; bounded at 32 levels.
 * The deck sets the first level, start_dbm, at least 12 dB below the lowest P1dB input of its mode.
 let pin = start_dbm
 let n = 0
@@ -39,17 +40,21 @@ let gain0 = 0
 let omega = 2*pi*24.125e9
 let window = 24/24.125e9
 let moved = 0
+let reached = 12n
 while n < 32
 
   * Each level runs until the stack current moves less than 0.5 % over its last
-  * 5 ns, from 12 ns (24 ns when the level below moved 0.15 % or more), doubling up
-  * to 48 ns. The record is kept from 6 ns before the end, and the post script
-  * judges the settling again from it.
+  * 5 ns, doubling up to 48 ns. It starts from the length that the level below
+  * ended at (24 ns when that level moved 0.15 % or more), since a harder drive
+  * settles no sooner. The record is kept from 6 ns before the end, and the post
+  * script judges the settling again from it.
   let amp = 2*sqrt(2*50*1e-3*10^(pin/10))
   alter @vrf[sin] = [ 0 $&amp 24.125e9 ]
-  let length = 12n
+  let length = reached
   if moved > 0.15
-    let length = 24n
+    if length < 24n
+      let length = 24n
+    end
   end
   let done = 0
   while done = 0
@@ -72,6 +77,7 @@ while n < 32
       let length = 2*length
     end
   end
+  let reached = length
   echo "level $&n at $&pin dBm: $&length s, stack current moved $&moved % in the last 5 ns"
 
   let source = v(src)
@@ -114,11 +120,21 @@ while n < 32
   end
   if stage = 3
     let past = past + 1
-    if past > 4
+    if past > 2
       break
     end
   end
   let step = 2
+  if stage = 0
+    if n > 1
+      if compression < 0.05
+        let step = 4
+      end
+    end
+  end
+  if stage = 3
+    let step = 4
+  end
   if stage = 1
     let step = 1
   end
