@@ -42,12 +42,13 @@ xrf3 t3 b3 gnd rppd w=2u l=0.5u b=0 ; 100 ohm, with the taps about 750 ohm to AC
 * LADDER
 * Q3's base current drops across its feed and the tap's Thevenin resistance. The replica lifts
 * the foot, which reaches t3 as 0.41 of itself and t2 as 0.73.
-* The taps sit below the thirds of the span, which is 0.9 V at fast_hot, 0.66 V at fast_cold and
-* under 0.2 V at the slow corners, so they move Q1 and Q2 down and Q3 up mostly at 3.6 V, where the
-* peaks are set, and leave the starved slow corners nearly alone.
-xrla lad t3 gnd rppd w=1u l=4.008u b=0 ; 1106 ohm: the three make 2.7 kohm, 0.1 mA at tt
-xrlb t3 t2 gnd rppd w=1u l=3.072u b=0 ; 864 ohm
-xrlc t2 foot gnd rppd w=1u l=2.554u b=0 ; 730 ohm: taps at 0.27 and 0.59 of the span above the foot
+* The span is 0.9 V at fast_hot, 0.66 V at fast_cold and under 0.2 V at the slow corners, so the
+* taps set the division mostly at 3.6 V, where the peaks are set. The Q2 tap sits below a third
+* of the span, which moves DC from Q1 to Q2. The Q3 tap sits at two thirds, 50 mV above 0.59 at
+* passives_slow, which moves DC from Q3 to Q2 there, since the cmim and tf move the swing to Q3.
+xrla lad t3 gnd rppd w=1u l=3.173u b=0 ; 890 ohm: the three make 2.7 kohm, 0.1 mA at tt
+xrlb t3 t2 gnd rppd w=1u l=3.908u b=0 ; 1080 ohm
+xrlc t2 foot gnd rppd w=1u l=2.554u b=0 ; 730 ohm: taps at 0.27 and 0.67 of the span above the foot
 xqr foot rb foot2 gnd npn13G2 Nx=1 ; one-unit replica at the stack's density
 xrlift foot rb gnd rppd w=0.5u l=157u b=0 ; 81 kohm: 90 times the 900 ohm feed of Q3
 xqd2 foot2 foot2 foot1 gnd npn13G2 Nx=1 ; foot diodes
