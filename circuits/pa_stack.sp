@@ -37,15 +37,15 @@ xrf2pd f2e gnd gnd rppd w=0.5u l=17.8u b=0 ; 9.3 kohm: 0.2 mA standing current
 xct2 t2 gnd cap_cmim w=20u l=20u ; 0.6 pF: keeps the RF of b3 off the follower base
 
 * Q3 FEED
-xrf3 t3 b3 gnd rppd w=2u l=0.5u b=0 ; 100 ohm, with the taps about 750 ohm to AC ground, over five times X(C3)
+xrf3 t3 b3 gnd rppd w=2u l=0.5u b=0 ; 100 ohm, with the Q3 tap about 600 ohm to AC ground, over five times X(C3)
 
 * LADDER
 * Q3's base current drops across its feed and the tap's Thevenin resistance. The replica lifts
-* the foot, which reaches t3 as 0.41 of itself and t2 as 0.73.
+* the foot, which reaches t3 as 0.33 of itself and t2 as 0.73.
 * The span is 0.9 V at fast_hot, 0.66 V at fast_cold and under 0.2 V at the slow corners, so the
 * taps set the division mostly at 3.6 V, where the peaks are set. The Q2 tap sits below a third
-* of the span, which moves DC from Q1 to Q2. The Q3 tap sits at two thirds, 50 mV above 0.59 at
-* passives_slow, which moves DC from Q3 to Q2 there, since the cmim and tf move the swing to Q3.
+* of the span and moves DC from Q1 to Q2. The Q3 tap sits at two thirds, since the wcs cmim and
+* the short tf at -40 C give Q3 a quarter more swing than the mean, and Q2 has the DC to spare.
 xrla lad t3 gnd rppd w=1u l=3.173u b=0 ; 890 ohm: the three make 2.7 kohm, 0.1 mA at tt
 xrlb t3 t2 gnd rppd w=1u l=3.908u b=0 ; 1080 ohm
 xrlc t2 foot gnd rppd w=1u l=2.554u b=0 ; 730 ohm: taps at 0.27 and 0.67 of the span above the foot
