@@ -668,3 +668,76 @@ bcs HBT, wcs rppd and cmim, 3.6 V, -40 C), with Q3's swing 24 % over the mean. T
 move the cmim and the HBT together, and the crossing pulls them apart: the larger C2 and C3 and
 the shorter tf both move the swing up the stack. Not fixed yet. It stands in `signoff/pending`
 with its figure, and doc/crossings.rst gives the other crossings.
+
+Q3 tap for the passives_slow crossing
+-------------------------------------
+
+At passives_slow (ff MOS, bcs HBT, wcs rppd and cmim, 3.6 V, -40 C) Q3 peaked at 1.640 V at
+P1dB on commit 27c1422, with Q1 at 1.457 V and Q2 at 1.540 V. C2 and C3 alone trade Q1 at
+fast_hot against Q3 at the cold corners (see Q3 over 1.6 V on the extracted core), so we moved
+DC instead.
+
+Attempt 1 (commit ad996c4) moves the Q3 tap from 0.59 to 0.67 of the ladder span, with the
+ladder at 890, 1080 and 730 ohm from lad to the foot (2.7 kohm as before, the Q2 tap unchanged).
+At 3.6 V the span is 0.63 to 0.89 V, so the tap rises 50 to 70 mV, which takes that much DC from
+Q3 and gives it to Q2, the device with DC to spare at every corner. The slow corners' span is
+under 0.2 V, so they move by about 20 mV.
+
+Each figure is from `signoff sim` of large_high with the extracted pa_stack and the other blocks
+from their schematics. The rows before are the runs of commit 27c1422 (the clean-clone CI run
+and `make crossings-large`), the rows after are runs of commit ad996c4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - peak Vce Q1, Q2, Q3 before (V)
+     - peak Vce Q1, Q2, Q3 after (V)
+     - settling before, after (%)
+   * - passives_slow
+     - 1.457, 1.540, 1.640
+     - 1.459, 1.592, 1.588
+     - 0.34, 0.493
+   * - fast_hot
+     - 1.577, 1.420, 1.469
+     - 1.580, 1.492, 1.394
+     - 0.474, 0.481
+   * - fast_cold
+     - 1.487, 1.528, 1.559
+     - 1.488, 1.580, 1.506
+     - 0.440, 0.439
+
+The swing division moved by less than a point (passives_slow fundamentals -23.5, -0.4 and
++23.9 % against the mean, fast_cold -14.4, 0.0 and +14.4 %), so each peak followed its DC one
+for one. P1dB stayed within 0.02 dB at the three corners. At slow_hot P1dB went from 9.61 to 9.65 dBm, PAE
+from 9.26 to 9.34 %, the spread from 8.40 to 9.24 % and the highest peak from 1.337 to 1.349 V.
+large_low, extracted core, commit ad996c4, gave a spread of 8.72 % at fast_hot (1.06 % before)
+and 7.89 % at slow_cold (5.63 % before), low-mode settling of 0.492 % at fast_hot (0.493 %
+before), and the same highest peak of 1.420 V at fast_hot.
+
+At tt, on commit c9df6bd (the same netlist with new comments), large_high gave 11.55 dBm,
+12.84 % and peaks of 1.494, 1.388 and 1.339 V (11.54 dBm, 12.83 % and 1.490, 1.356 and 1.374 V
+before), and at slow_cold 11.48 dBm, 14.26 % and 1.316, 1.305 and 1.288 V (11.48 dBm, 14.26 %
+and 1.312, 1.302 and 1.294 V). large_low at fast_cold, same commit, gave a spread of 9.78 % (4.99 % before) and a highest peak of
+1.351 V (1.329 V). The drawn core's own configuration (`signoff run`, commit c9df6bd) passed,
+with no DRC error, LVS matched, the dropped-via fault caught and the stack bench at 11.54 dBm,
+9.63 dBm and 11.83 dBm at tt, slow_hot and fast_cold. sp_high, loop, wake_high and quiet_high at
+fast_cold and fast_hot (commit c9df6bd) all held. quiet_high at fast_hot gave a growth of 1.1e-4 against 9.0e-8
+for the same bench on commit 27c1422. Both are under a nanovolt at the late window, near the
+transient's numerical floor, and we did not look further.
+
+The crossing now holds by 8 mV, with Q2 and Q3 within 4 mV of each other, so a plain DC move
+has nothing left there: Q1 is the only device with margin at passives_slow (0.14 V), and Q1 sets
+the peak at fast_hot. A further step needs swing or DC moved into Q1 at -40 C and out of it at
+105 C.
+
+A temperature coefficient in the ladder would do that, since taps that rise at -40 C and fall at
+105 C move DC into Q1 cold and out of it hot. The specification's passives are cap_cmim and
+rppd, so we did not draw rsil or rhigh. As an operating-point probe on the schematic (the
+bench's supply and pins, op only), the top segment in rsil moved the DC of Q3 by -32 mV and of
+Q1 by +16 mV at passives_slow, and Q1 by -18 mV at fast_hot. Within rppd and the HBT the same
+probe found levers of about 10 mV. A follower at the stack's density (0.85 mA, which the loop
+then takes from the stack) moved Q1's DC 10 mV more at -40 C than at 105 C, and a lower follower
+current with a lower Q2 tap 6 mV, since the follower's Vbe deficit grows with temperature and
+cancels most of it. A larger step likely needs base networks that track the HBT, as Crossings
+(Large signal) says.
