@@ -741,3 +741,223 @@ then takes from the stack) moved Q1's DC 10 mV more at -40 C than at 105 C, and 
 current with a lower Q2 tap 6 mV, since the follower's Vbe deficit grows with temperature and
 cancels most of it. A larger step likely needs base networks that track the HBT, as Crossings
 (Large signal) says.
+
+Foot current short at the slow corners
+--------------------------------------
+
+The foot's pmos copies hung from pgate, whose density (5 uA/um at 1 um) gives them 0.34 to 0.44 V
+of saturation voltage. In high mode at 3.0 V the foot sits 0.19 to 0.32 V under vdd, and the
+high-mode copy lost another 50 to 85 mV in its series switch, so the foot received 0.57 to 0.68 mA
+of its 0.9 mA. We measured it with a .op of pa_top (extracted pa_stack, the other blocks from their
+schematics) and a 0 V source in the foot.
+
+The foot now has a mirror of its own. A three-unit nmos feed drives a pmos diode at 0.33 uA/um,
+and the low and high copies share its gate at the same 1 um length. The mode switches the high
+copy's gate (a pass switch from the diode, a pull-up to vdd in low mode and power-down), so no
+switch carries the foot current. pgate keeps only the driver feed. With the full current the foot
+rises to 0.10 V under vdd at slow_cold, where a copy keeps 0.93 of its current.
+
+Attempt 1 (commit da31c4d) set the mirror at 0.5 uA/um with a two-unit feed. Attempt 2 (commit
+c95d058, comments in 9bb3bd2) is the one above. Foot current in mA, .op at vdd 3.0 V (3.3 V at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, mode
+     - design
+     - before (ca6b1d8)
+     - attempt 1
+     - attempt 2
+     - vdd minus foot, before and attempt 2 (V)
+   * - slow_cold, high
+     - 0.9
+     - 0.566
+     - 0.819
+     - 0.835
+     - 0.188, 0.103
+   * - slow_hot, high
+     - 0.9
+     - 0.679
+     - 0.870
+     - 0.876
+     - 0.318, 0.204
+   * - tt, high
+     - 0.9
+     - 0.875
+     - 0.902
+     - 0.903
+     - 0.531, 0.523
+   * - slow_cold, low
+     - 0.15
+     - 0.140
+     - 0.148
+     - 0.148
+     - 0.323, 0.319
+   * - slow_hot, low
+     - 0.15
+     - 0.146
+     - 0.149
+     - 0.150
+     - 0.583, 0.581
+   * - tt, low
+     - 0.15
+     - 0.149
+     - 0.151
+     - 0.151
+     - 0.743, 0.742
+
+Both attempts bring the foot within 10 % of its design current at these corners, attempt 2 with
+7.2 % to spare at slow_cold. The 3600 um2 of gate slews at the wake in about 45 ns to within 5 %
+of the foot current (slow_cold, high mode), and wake_high and wake_low stay well under 100 ns.
+
+The restored current costs the large-signal rows. At slow_hot Q1's DC Vce rises from 0.963 to
+1.017 V, while Q2 and Q3 fall to 0.883 and 0.859 V, and Q1's peak at P1dB moves from 1.337 to
+1.423 V. The balance there rises from 8.40 to 14.93 %, against 15 %. At slow_cold the stack
+current still moved 0.505 % over the last 5 ns of the level at -6 dBm, against 0.5 %. C2, C3 and
+the ladder taps were set with the starved foot, so the slow corners' lift is now the design's
+and the balance there no longer is. Not fixed. The next step is to set the taps and the lift
+again with the full foot current, not to starve the foot.
+
+Rows before and after, each a `signoff sim` of signoff/pa.toml with the extracted pa_stack. Short
+benches before ran on ca6b1d8, after on 9bb3bd2 (attempt 2, same circuit as c95d058). large_high
+before is the clean-clone run of 27c1422, whose circuits are those of ca6b1d8, and after ran on
+c95d058. Wake rows of attempt 1 ran on da31c4d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - before
+     - attempt 1
+     - attempt 2
+   * - wake_high (ns)
+     - slow_hot
+     - 58.31
+     - 60.90
+     - 61.42
+   * - wake_high (ns)
+     - slow_cold
+     - 32.60
+     - 36.04
+     - 36.34
+   * - wake_high (ns)
+     - tt
+     - 29.17
+     - 32.76
+     - 33.63
+   * - wake_low (ns)
+     - slow_hot
+     - 35.70
+     - 45.71
+     - 46.63
+   * - wake_low (ns)
+     - slow_cold
+     - 42.95
+     - 33.31
+     - 34.17
+   * - wake_low (ns)
+     - tt
+     - 40.51
+     - 26.37
+     - 28.94
+   * - idd_high (mA)
+     - tt
+     - 33.48
+     - 33.70
+     - 33.81
+   * - idd_low (mA)
+     - tt
+     - 10.32
+     - 10.52
+     - 10.62
+   * - loop_high, loop_low (deg)
+     - slow_cold
+     - 113.0, 78.3
+     - not run
+     - 112.6, 78.2
+   * - loop_high, loop_low (deg)
+     - slow_hot
+     - 113.5, 117.3
+     - not run
+     - 113.4, 117.3
+   * - ipd (uA)
+     - slow_hot
+     - 0.0033
+     - not run
+     - 0.0101
+   * - gain_high (dB)
+     - slow_hot
+     - 21.64
+     - not run
+     - 21.72
+   * - k_high
+     - tt
+     - 52.37
+     - not run
+     - 55.60
+   * - quiet_high growth
+     - tt
+     - 7.8e-08
+     - not run
+     - 7.5e-08
+   * - p1db_high (dBm)
+     - slow_hot
+     - 9.61
+     - not run
+     - 9.75
+   * - p1db_high (dBm)
+     - slow_cold
+     - 11.48
+     - not run
+     - 11.51
+   * - pae_high (%)
+     - slow_hot
+     - 9.26
+     - not run
+     - 9.41
+   * - pae_high (%)
+     - slow_cold
+     - 14.26
+     - not run
+     - 14.10
+   * - balance_high (%)
+     - slow_hot
+     - 8.40
+     - not run
+     - 14.93
+   * - balance_high (%)
+     - slow_cold
+     - under 8.40
+     - not run
+     - 5.19
+   * - vce_high (V)
+     - slow_hot
+     - 1.337
+     - not run
+     - 1.423
+   * - psat_high (dBm)
+     - slow_hot
+     - 12.99
+     - not run
+     - 13.11
+   * - settle_high (%)
+     - slow_hot
+     - under 0.474
+     - not run
+     - 0.493
+   * - settle_high (%)
+     - slow_cold
+     - under 0.474
+     - not run
+     - 0.505, missed
+
+Before, the balance at slow_cold and the settling at either slow corner are bounded by the
+run's worst figures (8.40 % at slow_hot, 0.474 % at fast_hot). sp_high, loop, off and quiet_high
+also ran at the other two of slow_hot, slow_cold and tt, and moved as little as the rows above.
+
+The product keeps the pmos copies of pgate. C2, C3 and the ladder taps are set with the current
+that those copies give at each corner, so the shortfall at 3.0 V is part of that setting, and the
+specification sets no figure on the foot current itself. A third attempt, the mirror above with
+the taps and the replica's lift set again at full current, has not been made. Both attempts ran
+before the Q3 tap moved to 0.67 of the span.
