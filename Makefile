@@ -13,9 +13,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core is rebuilt every time, since it reads its sizes from the schematic.
+# The drawn core is rebuilt every time, since it reads its sizes from the schematic. The kit's
+# PCells write one fixed file in /tmp, so two builds at once take turns on a lock.
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/pa_stack.py build/gds/pa_stack.gds
+	flock /tmp/pa_layout.lock env KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/pa_stack.py build/gds/pa_stack.gds
 
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/gds/pa_stack.gds doc/plots/pa_stack_layout.png

@@ -123,7 +123,7 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - margin of p1db_high, pae_high, vce_high
      - The upper-base dampers went from 40 to 5 ohm, since the capacitive base current through
        40 ohm set most of the lag, and C2 and C3 were reset to 120 and 50 fF. The ladder taps
-       sit at 0.27 and 0.59 of the span, which moves DC from Q1 and Q2 to Q3 at 3.6 V. The
+       sit at 0.27 and 0.67 of the span, which moves DC from Q1 to Q2 and Q3 at 3.6 V. The
        swings then come within 10 degrees at every corner; their amplitudes still differ by up
        to 16 %, since each device's share moves with tf across the corners.
      - each device's Vce fundamental, its deviation from the mean and its phase against Q1,

@@ -63,9 +63,11 @@ The design follows the plan with these differences, each found in simulation.
   stay within about 15 degrees of each other at every corner.
 - Each device's share of the swing moves with tf across the corners, so C2 and C3 cannot make
   the amplitudes equal everywhere. They are set on the extracted core for the least worst peak
-  (see Drawn core), and the ladder's taps sit at 0.27 and 0.59 of its span above the foot, not
+  (see Drawn core), and the ladder's taps sit at 0.27 and 0.67 of its span above the foot, not
   at the thirds. The span is 0.9 V at fast_hot and under 0.2 V at the slow corners, so the taps
-  move DC from Q1 and Q2 to Q3 at 3.6 V, where the peaks are set, and leave 3.0 V nearly alone.
+  move DC from Q1 to Q2 and Q3 at 3.6 V, where the peaks are set, and leave 3.0 V nearly alone.
+  The Q3 tap went from 0.59 to 0.67 for the passives_slow crossing (wcs cmim with bcs HBTs at
+  -40 C), where the swing moves up the stack and Q3 peaked at 1.640 V.
 - At slow_hot the stack compressed on the drive of the Q1 bases, not on the balance. The series
   damper at b1 went from 20 to 5 ohm once the upper-base dampers were gone (the Q1 bases then
   show positive resistance at the carrier), and the Q2 and Q3 feeds from 300 to 100 ohm. On the
@@ -77,9 +79,11 @@ The design follows the plan with these differences, each found in simulation.
 - The wake pulse presets the follower gate to a replica of its settled level instead of
   shorting the ballast. pa_stack has no wake port, and a ballast short alone gained little in
   a trial because the upper ladder settles on its own time constant.
-- The foot current source is a pmos copy from vdd. At the slow corners the foot sits within
-  0.2 to 0.3 V of vdd, so the copy gives about 0.4 mA of its 0.9 mA there. The rows hold, and
-  the item stays open in `signoff/pending`.
+- The foot current source is a pmos copy of pgate. In high mode at 3.0 V the foot sits 0.19 to
+  0.32 V under vdd, so the copy gives 0.57 to 0.68 mA of its 0.9 mA at the slow corners. C2, C3
+  and the taps are set with that current. A foot mirror of its own restored the current in two
+  attempts but raised the slow_hot spread to 14.9 % and missed the settling at slow_cold, so the
+  pmos copy stays (doc/failures.rst, Foot current short at the slow corners).
 - Wide MOS are drawn as 5 or 10 um fingers with their junction areas, and every enabled bench
   starts its operating point from typical node voltages (benches/operating_point.inc), since
   Newton from zero drives the kit's HBT self-heating to a NaN temperature.
