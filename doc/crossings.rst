@@ -155,9 +155,10 @@ row. The longest wake is at passives_fast, and the lowest gain in both modes.
 Large signal
 ------------
 
-`make crossings-large` on commit 27c1422 (`signoff sim runs/crossings_large.toml`, extracted
-pa_stack, other blocks schematic) gave these figures. A first try ran at the lowest priority
-beside a CI run and stopped at signoff's 30-minute limit for one run, with no figure.
+`make crossings-large` on commit df3b0de (`signoff sim runs/crossings_large.toml`, extracted
+pa_stack, other blocks schematic) gave these figures, with the Q3 tap at 0.67 of the ladder
+span. The first run, on commit 27c1422 with the tap at 0.59, put Q3 at 1.640 V at passives_slow
+(doc/failures.rst, Q3 tap for the passives_slow crossing).
 
 .. list-table::
    :header-rows: 1
@@ -169,36 +170,42 @@ beside a CI run and stopped at signoff's 30-minute limit for one run, with no fi
    * - small-signal gain (dB)
      - 31.13
      - 36.64
-     - 22.84
+     - 22.85
    * - P1dB (dBm)
      - 10.70
      - 12.43
-     - 9.56
+     - 9.61
    * - PAE at P1dB (%)
-     - 11.66
-     - 14.16
-     - 9.16
+     - 11.67
+     - 14.15
+     - 9.26
    * - peak Vce of Q1, Q2, Q3 at P1dB (V)
-     - 1.372, 1.226, 1.233
-     - 1.457, 1.540, 1.640
-     - 1.401, 1.171, 1.142
+     - 1.375, 1.257, 1.200
+     - 1.458, 1.592, 1.587
+     - 1.412, 1.188, 1.120
    * - Vce fundamental deviation of Q1, Q2, Q3 (%)
-     - +2.9, -1.6, -1.3
-     - -23.5, -0.9, +24.4
-     - +31.0, -5.7, -25.3
+     - +2.9, -0.9, -2.0
+     - -23.5, -0.4, +23.9
+     - +31.0, -5.2, -25.9
    * - spread (%)
-     - 7.44
-     - 6.08
-     - 13.15
+     - 7.65
+     - 5.65
+     - 13.88
+   * - AM-PM at P1dB (deg)
+     - 3.10
+     - 5.68
+     - 1.02
    * - settling (%)
-     - 0.39
-     - 0.34
-     - 0.40
+     - 0.20
+     - 0.17
+     - 0.44
 
-passives_slow misses the specification's 1.6 V for every HBT: Q3 peaks at 1.640 V. The wcs
-cmim raises C2 and C3 while the bcs HBTs at -40 C have the shortest tf, and both move the swing
-up the stack, so Q3 takes 24 % more than the mean. At passives_fast the same two spreads move
-it down, to Q1, and the spread of 13.1 % is the nearest to its 15 % row. The division therefore
-follows the ratio of the cmim to the HBT's own capacitance, which the five corners hold
-together. This crossing stands in `signoff/pending` with its figure until the base networks
-track the HBT, for example with part of each base capacitor made of an HBT's own junction.
+Every binding row holds at the three crossings, passives_slow by 8 mV on Q2. The wcs cmim raises
+C2 and C3 while the bcs HBTs at -40 C have the shortest tf, and both move the swing up the stack,
+so Q3 takes 24 % more than the mean there. The tap at 0.67 moves DC from Q3 to Q2, so Q2 and Q3
+now peak together. At passives_fast the same two spreads move the swing down to Q1, and the
+spread of 13.9 % is the nearest to its 15 % row. The division follows the ratio of the cmim to
+the HBT's own capacitance, which the five corners hold together, so a wider margin needs base
+networks that track the HBT, for example with part of each base capacitor made of an HBT's own
+junction. AM-PM at passives_slow is 5.68 degrees against the 5 degree stretch row, which gates
+nothing.
