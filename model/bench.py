@@ -3,14 +3,13 @@ import os
 import re
 import resource
 import subprocess
-import sys
 import time
 
 import numpy as np
 
 from measure import compression, post, rf
 from model import records
-from model.cascade import Cascade, source_amplitude
+from model.cascade import Cascade
 from model.forms import Curve, db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -24,9 +23,9 @@ IREF_SCALES = (0.25, 0.5, 0.75, 1.0, 1.1)
 
 # The stack's first level puts a linear -1 dBm at rfout, 10 dB or more under every corner's P1dB.
 STACK_START_DBM = -1.0
-# The driver's gain rises by 1.5 dB or more as the stack compresses and its input impedance
-# grows, so the cascade is 1 dB down where the stack alone is 2 dB down. The stack therefore
-# runs to 4 dB, and a level more is added while the cascade ends under COVER_DB past its P1dB.
+# At tt the driver's gain rises 1.4 dB as the stack compresses and its input impedance grows, so
+# the cascade is only 1 dB down where the stack alone is 2 dB down. The stack therefore runs to
+# 4 dB, and gets a level more while the cascade ends under COVER_DB past its P1dB input.
 STACK_STOP_DB = 4.0
 COVER_DB = 1.5
 STACK_LEVELS = 8
@@ -147,10 +146,6 @@ def stack_lines(ohm, farad):
             ".param high_mode=1", include(BENCHES, "operating_point_stack.inc")]
 
 
-def wrdata_columns(path, names):
-    return rf.load_columns(path, names)
-
-
 # SMALL SIGNAL
 
 def small_rows(temperature):
@@ -181,9 +176,9 @@ def small_signal(runner, temperature):
     folder = runner.run("small", "amplifier", "model: small-signal rows of the whole amplifier", lines + [".endc"], outputs)
     measured = []
     for index, row in enumerate(rows):
-        current = wrdata_columns(os.path.join(folder, f"current_{index}.txt"), ["driver_a", "stack_a"])
-        gain = wrdata_columns(os.path.join(folder, f"gain_{index}.txt"), ["frequency", "gain_re", "gain_im"])
-        admittance = wrdata_columns(os.path.join(folder, f"admittance_{index}.txt"),
+        current = rf.load_columns(os.path.join(folder, f"current_{index}.txt"), ["driver_a", "stack_a"])
+        gain = rf.load_columns(os.path.join(folder, f"gain_{index}.txt"), ["frequency", "gain_re", "gain_im"])
+        admittance = rf.load_columns(os.path.join(folder, f"admittance_{index}.txt"),
                                     ["frequency", "admittance_re", "admittance_im"])
         if gain["frequency"].size != row[3] or admittance["frequency"].size != row[3]:
             raise SystemExit(f"small-signal row {index}: {gain['frequency'].size} points, not {row[3]}")
@@ -206,7 +201,7 @@ def small_signal(runner, temperature):
         outputs.append(f"gain_{index}.txt")
     folder = runner.run("small", "stack", "model: small-signal rows of the stack block", lines + [".endc"], outputs)
     for index, row in enumerate(rows):
-        gain = wrdata_columns(os.path.join(folder, f"gain_{index}.txt"),
+        gain = rf.load_columns(os.path.join(folder, f"gain_{index}.txt"),
                               ["frequency", "gain_re", "gain_im", "drive_re", "drive_im"])
         if gain["frequency"].size != row[3]:
             raise SystemExit(f"small-signal stack row {index}: {gain['frequency'].size} points, not {row[3]}")
@@ -256,14 +251,14 @@ def probe_ohms(runner, stack_ma, driver_ma):
              ".control", "set wr_singlescale", "set wr_vecnames", "op",
              "let sense = v(sense)", "let feed = v(feed)", "wrdata ohms.txt sense feed", ".endc"]
     folder = runner.run("wake", "ohms", "model: sense and feed resistors", lines, ["ohms.txt"])
-    drops = wrdata_columns(os.path.join(folder, "ohms.txt"), ["sense", "feed"])
+    drops = rf.load_columns(os.path.join(folder, "ohms.txt"), ["sense", "feed"])
     return float(drops["sense"][0]) / (stack_ma * 1e-3), float(drops["feed"][0]) / (driver_ma * 1e-3)
 
 
 def wake(runner, sense_ohm, feed_ohm):
     lines = [include(CIRCUITS, "pa_top.sp"), "vmode mode_s 0 dc {vdd}", include(BENCHES, "wake_edge.inc")]
     folder = runner.run("wake", "edge", "model: enable edge with no RF, high mode", lines, ["wake.txt"])
-    columns = wrdata_columns(os.path.join(folder, "wake.txt"), ["time", "en", "istack", "idriver"])
+    columns = rf.load_columns(os.path.join(folder, "wake.txt"), ["time", "en", "istack", "idriver"])
     return [(t, en, driver / feed_ohm * 1e3, stack / sense_ohm * 1e3)
             for t, en, stack, driver in zip(columns["time"], columns["en"], columns["istack"], columns["idriver"])]
 
@@ -271,7 +266,7 @@ def wake(runner, sense_ohm, feed_ohm):
 def noise(runner):
     lines = amplifier_lines() + [".control", include(BENCHES, "model_noise.inc"), ".endc"]
     folder = runner.run("noise", "noise", "model: output and input noise of the whole amplifier", lines, ["noise.txt"])
-    columns = wrdata_columns(os.path.join(folder, "noise.txt"), ["frequency", "output", "input"])
+    columns = rf.load_columns(os.path.join(folder, "noise.txt"), ["frequency", "output", "input"])
     return list(zip(columns["frequency"], columns["output"], columns["input"]))
 
 
@@ -361,8 +356,8 @@ class Levels:
             amplifier_level(self.runner, self.driver, "driver", len(self.driver), pin)
 
     def driver_rows(self):
-        return [(pin, level["source_v"], level["base"].real, level["base"].imag, level["settle_pct"])
-                for pin, level in sorted(self.driver, key=lambda entry: entry[0])]
+        return [(rf.available_dbm(level["source_v"]), level["source_v"], level["base"].real, level["base"].imag,
+                 level["settle_pct"]) for _, level in sorted(self.driver, key=lambda entry: entry[0])]
 
 
 def amplifier_level(runner, done, group, n, pin):
