@@ -21,8 +21,9 @@ FREQUENCIES = (24.0e9, 24.25e9, 11)
 TEMPERATURE_STEP_C = 20.0
 IREF_SCALES = (0.25, 0.5, 0.75, 1.0, 1.1)
 
-# The stack's first level puts a linear -1 dBm at rfout, 10 dB or more under every corner's P1dB.
-STACK_START_DBM = -1.0
+# The stack's first level puts a linear -5 dBm at rfout, 14 dB or more under every corner's P1dB.
+# One at -1 dBm left the whole amplifier's reference level 0.05 dB compressed at slow_hot.
+STACK_START_DBM = -5.0
 # At tt the driver's gain rises 1.4 dB as the stack compresses and its input impedance grows, so
 # the cascade is only 1 dB down where the stack alone is 2 dB down. The stack therefore runs to
 # 4 dB, and gets a level more while the cascade ends under COVER_DB past its P1dB input.
@@ -165,8 +166,8 @@ def row_lines(index, row):
 
 
 def small_signal(runner, temperature):
-    """Driver and stack gains at the carrier, across the band, temperature and iref, with each
-    row's driver output admittance and currents. Returns the rows and the carrier admittance."""
+    """Driver and stack gains across the band, temperature and iref, with each row's driver
+    output admittance and currents. Returns the record's rows and the carrier row's figures."""
     rows = small_rows(temperature)
     lines = amplifier_lines(probed=True) + [".control"]
     outputs = []
@@ -174,6 +175,7 @@ def small_signal(runner, temperature):
         lines += row_lines(index, row) + [include(BENCHES, "model_small_amplifier.inc")]
         outputs += [f"current_{index}.txt", f"gain_{index}.txt", f"admittance_{index}.txt"]
     folder = runner.run("small", "amplifier", "model: small-signal rows of the whole amplifier", lines + [".endc"], outputs)
+    analysed_at(os.path.join(folder, "amplifier.log"), [row[1] for row in rows])
     measured = []
     for index, row in enumerate(rows):
         current = rf.load_columns(os.path.join(folder, f"current_{index}.txt"), ["driver_a", "stack_a"])
@@ -214,6 +216,15 @@ def small_signal(runner, temperature):
             table.append((row[0], frequency, row[1], row[2], entry["driver"][point].real, entry["driver"][point].imag,
                           entry["stack"][point].real, entry["stack"][point].imag, entry["driver_ma"], entry["stack_ma"]))
     return table, measured[carrier]
+
+
+def analysed_at(log, temperatures):
+    """Every row's temperature, set by option temp between analyses, must appear in the log."""
+    with open(log) as handle:
+        seen = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", handle.read())]
+    for temperature in temperatures:
+        if not any(abs(value - temperature) < 1e-6 for value in seen):
+            raise SystemExit(f"{log}: no analysis ran at {temperature:g} C")
 
 
 def carrier_row(rows, temperature):
@@ -472,6 +483,13 @@ def main():
     cascade, driver, stack, p1db_in, p1db_out = model_figures(out)
     records.write(os.path.join(out, "whole.csv"), records.WHOLE, whole_sweep(runner, start_dbm, p1db_in))
     transistors = transistor_p1db(records.read_whole(os.path.join(out, "whole.csv")))
+
+    # every record read back as the model code reads it
+    small = records.read_small(os.path.join(out, "small.csv"))
+    if len(small["kind"]) != len(table):
+        raise SystemExit(f"small.csv holds {len(small['kind'])} rows, not {len(table)}")
+    records.read_noise(os.path.join(out, "noise.csv"))
+    records.read_wake(os.path.join(out, "wake.csv"))
 
     print(f"driver curve: {driver.amam_form} AM-AM, {driver.ampm_form} AM-PM, {len(driver.amplitude_in)} levels")
     print(f"stack curve: {stack.amam_form} AM-AM, {stack.ampm_form} AM-PM, {len(stack.amplitude_in)} levels")

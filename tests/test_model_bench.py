@@ -1,4 +1,5 @@
 import os
+import sys
 
 import numpy as np
 import pytest
@@ -199,3 +200,53 @@ def test_parallel_form():
     assert farad == pytest.approx(50e-15)
     with pytest.raises(SystemExit):
         bench.parallel_form(complex(-1e-3, 1e-3))
+
+
+# RUNS
+
+def runner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param vdd=1\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return bench.Runner(str(tmp_path), str(header), str(netlist))
+
+
+DIVIDER = ["v1 a 0 dc {vdd}", "r1 a b 1k", "r2 b 0 3k", ".control", "set wr_vecnames", "op"]
+
+
+def test_runner_reads_a_good_run(tmp_path):
+    folder = runner(tmp_path).run("check", "divider", "divider", DIVIDER + ["wrdata out.txt v(b)", ".endc"], ["out.txt"])
+    assert rf.load_columns(os.path.join(folder, "out.txt"), ["v(b)"])["v(b)"][0] == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("lines, outputs", [
+    (DIVIDER + ["wrdata out.txt v(b)", ".endc"], ["out.txt", "missing.txt"]),
+    (DIVIDER + ["let x = v(nowhere)", "wrdata out.txt v(b)", ".endc"], ["out.txt"]),
+])
+def test_runner_fails_a_bad_run(tmp_path, lines, outputs):
+    with pytest.raises(SystemExit):
+        runner(tmp_path).run("check", "divider", "divider", lines, outputs)
+
+
+def test_extra_figures_printed(tmp_path, monkeypatch, capsys):
+    module = type(sys)("model.figures")
+    module.extra = lambda folder: {"wake_model_ns": 41.5, "drift_db": -0.8}
+    monkeypatch.setitem(sys.modules, "model.figures", module)
+    bench.extra_figures(str(tmp_path))
+    assert capsys.readouterr().out.splitlines() == ["wake_model_ns = 41.5", "drift_db = -0.8"]
+
+
+def test_extra_figures_absent(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "model.figures", None)
+    bench.extra_figures(str(tmp_path))
+    assert capsys.readouterr().out == ""
+
+
+def test_analysed_at(tmp_path):
+    log = tmp_path / "amplifier.log"
+    log.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+                   "Doing analysis at TEMP = 7.000000 and TNOM = 27.000000\n")
+    bench.analysed_at(str(log), [27.0, 7.0])
+    with pytest.raises(SystemExit):
+        bench.analysed_at(str(log), [27.0, 47.0])
