@@ -1,9 +1,13 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+MODEL_RUN ?= build/signoff/pa
+MODEL_CORNERS ?= tt slow_cold slow_hot fast_hot fast_cold
+LARGE_RUN ?= $(wildcard $(MODEL_RUN)/spec/large_high)
+PLOTS ?= doc/plots
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test pytest signoff layout layout-plot crossings-large plots datasheet results clean
+.PHONY: main test pytest signoff layout layout-plot crossings-large plots datasheet results linearity chirp clean
 
 main:
 	signoff sim signoff/pa.toml large_high --corner tt --samples 0
@@ -45,6 +49,14 @@ plots:
 # Both read whole runs only. --partial, with other folders, shows what a partial run gives.
 datasheet:
 	$(PYTHON) -m measure.datasheet --pa build/signoff/pa --stack build/signoff/pa_stack --crossings build/signoff/crossings --out doc/datasheet.md
+
+# The model's full AM-AM, AM-PM and chirp bursts, outside CI. Each writes build/NAME/summary.csv, or
+# build/NAME/failure.txt with the reason, for make datasheet.
+linearity:
+	$(PYTHON) -m model.linearity $(MODEL_RUN) build/linearity --corners $(MODEL_CORNERS) $(if $(LARGE_RUN),--large $(LARGE_RUN)) --plot $(PLOTS)/linearity.png
+
+chirp:
+	$(PYTHON) -m model.chirp $(MODEL_RUN) build/chirp --corners $(MODEL_CORNERS) --plots $(PLOTS)
 
 results:
 	$(PYTHON) -m measure.results --run build/signoff/pa --config signoff/pa.toml --readme README.md
