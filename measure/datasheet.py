@@ -1,9 +1,11 @@
 import argparse
+import csv
 import os
 import sys
 
-from measure import runs
+from measure import post, runs
 from measure.runs import fail
+from model import chirp, linearity
 
 STACK = ("q1", "q2", "q3")
 DRIVER = ("d1", "d2")
@@ -31,8 +33,7 @@ low-power range, and an enable pin with a wake one-shot. It runs from 3.0 to 3.6
 
 {conditions}
 
-{seeds} Every figure below is from a transistor simulation. No figure comes
-from the model yet.
+{seeds} {sources}
 
 The netlist column reads extracted where the cells.spice of every run folder behind the figures
 holds pa_stack as extracted by Magic (capacitance only), with the other blocks from their
@@ -43,6 +44,13 @@ figure nearest to or furthest past the specification's limit.
 ## Figures
 
 {figures}
+
+## S-parameters
+
+`make datasheet` writes the S-parameters of both modes at tt as Touchstone files (50 ohm, real
+and imaginary parts), from the sp.txt that sp_high and sp_low leave in their run folders.
+
+{touchstone}
 
 ## Wake-up and power-down
 
@@ -64,6 +72,25 @@ their headroom.
 
 {headroom}
 {division_note}
+## Model
+
+{model}
+
+## Linearity and chirp bursts
+
+`make linearity` (model/linearity.py) runs the model's cascade across its whole record range at
+each corner, and plots the transistor levels of the model bench beside it with those of large_high
+where its run folder is given. `make chirp` (model/chirp.py) runs the model over {bursts} bursts,
+one every {period_ms:g} ms. Each burst is an enable edge, {guard_ns:g} ns of guard time and a
+{chirp_us:g} us chirp from 24.0 to 24.25 GHz at {input_dbm:g} dBm. Every figure of both tables comes
+from the model. The chirp table gives the time from the enable edge until the output stays within
+{settled_db:g} dB of its settled level, the output at the chirp's start, middle and end, and the
+output's ripple across the chirp.
+
+{linearity}
+
+{chirp}
+
 ## Crossings
 
 signoff/crossings.toml runs the short benches at crossings of supply, temperature and process
@@ -230,6 +257,153 @@ def division_tables(config, values, partial):
     return "\n".join(division), "\n".join(headroom), note
 
 
+# MODEL
+
+MODEL_FIGURES = [
+    ("p1db_error_db", "P1dB of the model against the transistors", "dB"),
+    ("model_p1db_dbm", "output P1dB", "dBm"),
+    ("transistor_p1db_dbm", "output P1dB of the model bench's whole-amplifier levels", "dBm"),
+    ("model_gain_db", "small-signal gain at 24.125 GHz", "dB"),
+    ("model_ampm_p1db_deg", "AM-PM at P1dB", "deg"),
+    ("model_drift_db_per_10c", "gain drift with temperature", "dB per 10 C"),
+    ("model_wake_ns", "RF wake time, enable edge to 5 % of the settled amplitude", "ns"),
+    ("model_noise_dbm_hz", "output noise density at 24.125 GHz, estimate", "dBm/Hz"),
+    ("model_nf_db", "noise figure at 24.125 GHz, estimate", "dB"),
+]
+MODEL_NOTE = """The model bench of signoff/pa.toml runs block simulations at each corner and leaves their
+records in the corner's run folder (spec/model/CORNER/model/). The figures below are recomputed
+from those records by the model's own code (model/linearity.py and model/figures.py), and the
+P1dB error agrees with the figure that signoff judged. Every figure is marked model except the
+transistor P1dB, which comes from the bench's whole-amplifier transient levels and is marked by the
+cells.spice of the bench's run folder, as above. The noise is an estimate from .noise, since
+ngspice has no periodic noise analysis and its devices are silent in transient."""
+
+
+def run_root(folder):
+    """The run folder of a bench's corner folder, RUN/spec/BENCH/WHERE."""
+    return os.path.dirname(os.path.dirname(os.path.dirname(folder)))
+
+
+def model_section(config, values, table):
+    specs = {spec["name"]: spec for spec in config["specs"]}
+    rows = [spec for spec in config["specs"] if spec["figure"].split(".")[0] == "model"]
+    found = [value for value in values if value["bench"] == "model"]
+    if not found:
+        statuses = ", ".join(f"{spec['name']} {table[spec['name']]['Status'] if spec['name'] in table else 'not in this run'}" for spec in rows)
+        return f"The model bench gave no figure in these runs ({statuses or 'no row reads it'}), so this section has none.", False
+    corners = [corner["name"] for corner in config["corners"]]
+    places = {}
+    for value in found:
+        place = places.setdefault(value["where"], {"folder": value["folder"], "mark": value["mark"]})
+        place[value["row"]] = value
+    wheres = sorted(places, key=lambda where: runs.where_key(where, corners))
+    computed = {}
+    for where in wheres:
+        place = places[where]
+        computed[where] = linearity.corner_figures(os.path.join(place["folder"], "model"))
+
+        # the records must be those that signoff judged
+        for name, value in place.items():
+            if name in ("folder", "mark"):
+                continue
+            figure_name = specs[name]["figure"].split(".", 1)[1]
+            if figure_name in computed[where]:
+                mine = computed[where][figure_name]
+                if not (runs.same(mine, value["value"]) or abs(mine - value["value"]) <= 1e-4):
+                    fail(f"{place['folder']}: the records give {figure_name} = {mine:.6g}, values.csv {value['value']:.6g}")
+    lines = ["| figure | unit | " + " | ".join(wheres) + " | from |", "|---" * (len(wheres) + 3) + "|"]
+    for name, about, unit in MODEL_FIGURES:
+        mark = runs.summary([{"where": where, "mark": places[where]["mark"]} for where in wheres]) if name == "transistor_p1db_dbm" else "model"
+        lines.append(f"| {about} | {unit} | " + " | ".join(figure(computed[where][name]) for where in wheres) + f" | {mark} |")
+    folders = sorted({run_root(places[where]["folder"]) for where in wheres})
+    text = (MODEL_NOTE + "\n\n" + "\n".join(lines) + "\n\nThe records are those of "
+            + ", ".join(folders) + ", one folder a corner under spec/model/.")
+    return text, True
+
+
+def summary_section(target, folder, columns, pa_folders):
+    """The summary that a make target left, or its failure, or a line saying that neither exists."""
+    summary = os.path.join(folder, "summary.csv")
+    failure = os.path.join(folder, "failure.txt")
+    if os.path.isfile(summary) and os.path.isfile(failure):
+        fail(f"{folder}: holds both summary.csv and failure.txt")
+    if os.path.isfile(failure):
+        with open(failure) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+        if len(lines) < 2:
+            fail(f"{failure}: no run and reason")
+        return f"`make {target}` failed on {lines[0]}: {' '.join(lines[1:])}", False
+    if not os.path.isfile(summary):
+        return f"`make {target}` has not been run, so {summary} is missing.", False
+    with open(summary, newline="") as handle:
+        lines = list(csv.reader(handle))
+    names = [name for name, _ in columns]
+    if not lines or any(name not in lines[0] for name in names + ["run"]):
+        fail(f"{summary}: the header lacks one of {', '.join(names + ['run'])}")
+    if len(lines) < 2:
+        fail(f"{summary}: no corners")
+    table = ["| " + " | ".join(label for _, label in columns) + " |", "|---" * len(columns) + "|"]
+    made = set()
+    for index, cells in enumerate(lines[1:], start=2):
+        if len(cells) != len(lines[0]):
+            fail(f"{summary} line {index}: {len(cells)} fields, not {len(lines[0])}")
+        row = dict(zip(lines[0], cells))
+        made.add(row["run"])
+        shown = [row[names[0]]]
+        for name in names[1:]:
+            if name.endswith("_run") or not row[name]:
+                shown.append(row[name])
+            else:
+                shown.append(figure(runs.number(row[name], f"{summary} line {index} {name}")))
+        table.append("| " + " | ".join(shown) + " |")
+    text = f"`make {target}` wrote {summary} from {', '.join(sorted(made))}.\n\n" + "\n".join(table)
+    own = {os.path.normpath(folder) for folder in pa_folders}
+    if any(os.path.normpath(run) not in own for run in made):
+        text += "\n\nThat run is not the signoff/pa.toml run of this datasheet."
+    return text, True
+
+
+LINEARITY_COLUMNS = [("corner", "corner"), ("model_p1db_dbm", "model P1dB (dBm)"), ("transistor_p1db_dbm", "model bench transistor P1dB (dBm)"),
+                     ("ampm_p1db_deg", "model AM-PM at P1dB, signed (deg)"), ("model_psat_dbm", "model Psat, largest output in the record (dBm)"),
+                     ("large_high_p1db_dbm", "large_high P1dB (dBm)"), ("large_high_run", "large_high run folder")]
+CHIRP_COLUMNS = [("corner", "corner"), ("settle_ns", "enable edge to settled output (ns)"), ("chirp_start_dbm", "output at the chirp's start (dBm)"),
+                 ("chirp_middle_dbm", "middle (dBm)"), ("chirp_end_dbm", "end (dBm)"), ("ripple_db", "ripple across the chirp (dB)")]
+
+
+# TOUCHSTONE
+
+def touchstone(config, values, folder, partial):
+    """S-parameters of sp_high and sp_low at tt, written as Touchstone files."""
+    import skrf
+
+    lines = ["| mode | file | run folder | netlist | points | from (GHz) | to (GHz) |", "|---|---|---|---|---|---|---|"]
+    for mode in ("high", "low"):
+        if f"sp_{mode}" not in config["benches"]:
+            lines.append(f"| {mode} | not written, {config['path']} has no bench sp_{mode} | | | | | |")
+            continue
+        found = [value for value in values if value["bench"] == f"sp_{mode}" and value["where"] == "tt"]
+        if not found:
+            if not partial:
+                fail(f"no sp_{mode} figure at tt in the run, so no Touchstone file")
+            lines.append(f"| {mode} | not written, no sp_{mode} run at tt | | | | | |")
+            continue
+        source = os.path.join(found[0]["folder"], "sp.txt")
+        if not os.path.isfile(source):
+            fail(f"{source} is missing")
+        try:
+            hertz, s = post.read_sp(source)
+        except ValueError as error:
+            fail(f"{source}: {error}")
+        name = f"rhostack_radar_pa_{mode}_tt"
+        network = skrf.Network(frequency=skrf.Frequency.from_f(hertz, unit="hz"), s=s, z0=50, name=name)
+        network.comments = f"rhostack_radar_pa, {mode} mode, tt, {found[0]['mark']} pa_stack, from {source}"
+        os.makedirs(folder, exist_ok=True)
+        network.write_touchstone(filename=name, dir=folder, skrf_comment=False)
+        path = os.path.join(folder, f"{name}.s2p")
+        lines.append(f"| {mode} | {path} | {found[0]['folder']} | {found[0]['mark']} | {hertz.size} | {hertz[0] / 1e9:g} | {hertz[-1] / 1e9:g} |")
+    return "\n".join(lines)
+
+
 # DRAWN CORE
 
 def area_text(run):
@@ -256,6 +430,9 @@ def main(argv=None):
     parser.add_argument("--configs", default="signoff", help="folder of the configurations")
     parser.add_argument("--picture", default="doc/plots/pa_stack_layout.png")
     parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--linearity", default="build/linearity", help="folder that make linearity writes")
+    parser.add_argument("--chirp", default="build/chirp", help="folder that make chirp writes")
+    parser.add_argument("--touchstone", default="build/touchstone", help="folder for the Touchstone files")
     parser.add_argument("--partial", action="store_true", help="accept runs that are not whole, and say so in the datasheet")
     args = parser.parse_args(argv)
     whole = not args.partial
@@ -277,6 +454,13 @@ def main(argv=None):
     division, headroom, division_note = division_tables(pa_config, values, args.partial)
     stack_values, stack_table = merge([stack_run])
     crossings_values, crossings_table = merge([crossings_run])
+    model, modelled = model_section(pa_config, values, table)
+    linearity, linearity_made = summary_section("linearity", args.linearity, LINEARITY_COLUMNS, args.pa)
+    chirp_text, chirp_made = summary_section("chirp", args.chirp, CHIRP_COLUMNS, args.pa)
+    sources = "Every figure below is from a transistor simulation. No figure comes\nfrom the model yet."
+    if modelled or linearity_made or chirp_made:
+        sources = ("Every figure below is from a transistor\nsimulation, except those of the sections Model and "
+                   "Linearity and chirp bursts, which come from the\nmodel and say so.")
     partial = ""
     if args.partial:
         partial = ("\nThis datasheet is partial. It was generated with --partial from runs that are not all\n"
@@ -286,7 +470,18 @@ def main(argv=None):
         runs="\n".join([run_line(run) for run in pa_runs] + [run_line(stack_run), run_line(crossings_run)]),
         conditions=conditions(pa_config),
         seeds=seeds(pa_config),
+        sources=sources,
         figures=figures_table(pa_config, values, table),
+        touchstone=touchstone(pa_config, values, args.touchstone, args.partial),
+        model=model,
+        linearity=linearity,
+        chirp=chirp_text,
+        bursts=chirp.BURSTS,
+        guard_ns=chirp.GUARD_S * 1e9,
+        chirp_us=chirp.CHIRP_S * 1e6,
+        input_dbm=chirp.INPUT_DBM,
+        period_ms=chirp.BURST_PERIOD_S * 1e3,
+        settled_db=chirp.SETTLED_DB,
         wake=wake_table(pa_config, values),
         division=division,
         headroom=headroom,

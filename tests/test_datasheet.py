@@ -1,23 +1,30 @@
 import os
 import shutil
 
+import numpy as np
 import pytest
+import skrf
 
 from measure import datasheet, runs
+from model import chirp, linearity
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PICTURE = os.path.join(os.path.dirname(CASES), "..", "doc", "plots", "pa_stack_layout.png")
 
 
-def copy_runs(tmp_path):
+def copy_runs(tmp_path, model=False):
     shutil.copytree(os.path.join(CASES, "runs"), tmp_path / "runs")
+    if model:
+        shutil.copytree(os.path.join(CASES, "runs_model"), tmp_path / "runs", dirs_exist_ok=True)
     return tmp_path / "runs"
 
 
 def generate(root, *extra, pa=None):
     out = root / "datasheet.md"
+    made = root.parent / "made"
     datasheet.main(["--pa", *(pa or [str(root / "pa")]), "--stack", str(root / "pa_stack"), "--crossings", str(root / "crossings"),
-                    "--configs", str(root / "signoff"), "--picture", PICTURE, "--out", str(out), *extra])
+                    "--configs", str(root / "signoff"), "--picture", PICTURE, "--out", str(out),
+                    "--linearity", str(made / "linearity"), "--chirp", str(made / "chirp"), "--touchstone", str(made / "touchstone"), *extra])
     return out.read_text()
 
 
@@ -80,6 +87,102 @@ def test_datasheet_of_whole_runs(tmp_path):
     assert "| stack_balance | at most 15 | % | 2.034 | 2.034 at tt | extracted |" in text
     assert "The drawn pa_stack core is 7,249 um2" in text
     assert "pa_stack_layout.png)" in text
+
+    # no model figure, summaries not made, one Touchstone file
+    assert "The model bench gave no figure in these runs (model_p1db not measured), so this section has none." in text
+    assert "No figure comes from the model yet." in text
+    assert f"`make linearity` has not been run, so {tmp_path / 'made' / 'linearity' / 'summary.csv'} is missing." in text
+    made = tmp_path / "made" / "touchstone"
+    assert f"| high | {made / 'rhostack_radar_pa_high_tt.s2p'} | {root / 'pa' / 'spec' / 'sp_high' / 'tt'} | extracted | 3 | 1 | 60 |" in text
+    assert f"| low | not written, {root / 'signoff' / 'pa.toml'} has no bench sp_low | | | | | |" in text
+
+
+# MODEL
+
+def test_model_section_and_touchstone(tmp_path):
+    root = copy_runs(tmp_path, model=True)
+    text = generate(root)
+    assert "| figure | unit | tt | slow_hot | from |" in text
+    assert "| P1dB of the model against the transistors | dB | 0.9202 | 0.006114 | model |" in text
+    assert "| output P1dB | dBm | 13.86 | 11.92 | model |" in text
+    assert "| output P1dB of the model bench's whole-amplifier levels | dBm | 12.94 | 11.91 | extracted at tt; schematic at slow_hot |" in text
+    assert "| AM-PM at P1dB | deg | 2.18 | 1.396 | model |" in text
+    assert "| gain drift with temperature | dB per 10 C | -0.1 | -0.2 | model |" in text
+    assert "| RF wake time, enable edge to 5 % of the settled amplitude | ns | 37.5 | 37.5 | model |" in text
+    assert "| output noise density at 24.125 GHz, estimate | dBm/Hz | -147 | -147 | model |" in text
+    assert "| noise figure at 24.125 GHz, estimate | dB | 5 | 5 | model |" in text
+    assert "ngspice has no periodic noise analysis" in text
+    assert f"The records are those of {root / 'pa'}, one folder a corner under spec/model/." in text
+    assert "simulation, except those of the sections Model and Linearity and chirp bursts" in text
+
+    # S21 of the records, 10 + 3j in high mode and -5 + 3j in low mode
+    for mode, s21 in (("high", 10 + 3j), ("low", -5 + 3j)):
+        network = skrf.Network(str(tmp_path / "made" / "touchstone" / f"rhostack_radar_pa_{mode}_tt.s2p"))
+        assert network.f == pytest.approx([1e9, 24.125e9, 60e9])
+        assert network.s[:, 1, 0] == pytest.approx(np.full(3, s21))
+        assert network.s[:, 0, 1] == pytest.approx(np.full(3, 1e-4))
+    assert "| low | " + str(tmp_path / "made" / "touchstone" / "rhostack_radar_pa_low_tt.s2p") in text
+
+
+def test_model_records_unlike_the_judged_figure_fail(tmp_path):
+    root = copy_runs(tmp_path, model=True)
+    for name, old, new in (("values.csv", "model_p1db,tt,0.920191", "model_p1db,tt,0.5"),
+                           ("table.md", "| 0.920191 | dB | tt | 0.0061137 | 0.920191 |", "| 0.5 | dB | tt | 0.0061137 | 0.5 |")):
+        path = root / "pa" / "spec" / name
+        path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(SystemExit, match="the records give p1db_error_db = 0.920191, values.csv 0.5"):
+        generate(root)
+
+
+def test_missing_model_record_fails_the_datasheet(tmp_path):
+    root = copy_runs(tmp_path, model=True)
+    os.remove(root / "pa" / "spec" / "model" / "slow_hot" / "model" / "noise.csv")
+    with pytest.raises(SystemExit, match="noise.csv: record missing"):
+        generate(root)
+
+
+def test_missing_sp_record_fails(tmp_path):
+    root = copy_runs(tmp_path, model=True)
+    os.remove(root / "pa" / "spec" / "sp_low" / "tt" / "sp.txt")
+    with pytest.raises(SystemExit, match="sp_low/tt/sp.txt is missing"):
+        generate(root)
+
+
+def test_summaries_of_the_make_targets(tmp_path):
+    root = copy_runs(tmp_path, model=True)
+    made = tmp_path / "made"
+    linearity.main([str(root / "pa"), str(made / "linearity"), "--corners", "tt", "slow_hot", "--plot", str(made / "linearity.png")])
+    with pytest.raises(SystemExit):
+        chirp.main([str(root / "pa"), str(made / "chirp"), "--corners", "tt", "fast_cold", "--plots", str(made)])
+    text = generate(root)
+    assert f"`make linearity` wrote {made / 'linearity' / 'summary.csv'} from {root / 'pa'}." in text
+    assert "| tt | 13.86 | 12.94 | 2.18 | 16 |  |  |" in text
+    assert f"`make chirp` failed on {root / 'pa'}: {root / 'pa' / 'spec' / 'model' / 'fast_cold' / 'model'}: no model records for fast_cold" in text
+    assert "That run is not" not in text
+
+    chirp.main([str(root / "pa"), str(made / "chirp"), "--corners", "tt", "slow_hot", "--plots", str(made)])
+    text = generate(root)
+    assert "| tt | 36.5 | 5.498 | 5.999 | 4.999 | 1 |" in text
+
+
+def test_summary_of_another_run_says_so(tmp_path):
+    root = copy_runs(tmp_path, model=True)
+    linearity.main([os.path.join(CASES, "runs_model", "pa"), str(tmp_path / "made" / "linearity"), "--corners", "tt",
+                    "--plot", str(tmp_path / "made" / "linearity.png")])
+    assert "That run is not the signoff/pa.toml run of this datasheet." in generate(root)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner,p1db\ntt,1\n", "the header lacks one of"),
+    (",".join(linearity.SUMMARY) + "\ntt,13.8,twelve,2,16,,run,\n", "'twelve' is not a number"),
+    (",".join(linearity.SUMMARY) + "\n", "no corners"),
+])
+def test_garbled_summary_fails(tmp_path, text, message):
+    root = copy_runs(tmp_path)
+    (tmp_path / "made" / "linearity").mkdir(parents=True)
+    (tmp_path / "made" / "linearity" / "summary.csv").write_text(text)
+    with pytest.raises(SystemExit, match=message):
+        generate(root)
 
 
 def test_run_without_report_is_not_whole(tmp_path):
