@@ -31,6 +31,10 @@ def corner_folder(run, corner):
     folder = os.path.join(run, "spec", "model", corner, "model")
     if not os.path.isdir(folder):
         fail(f"{folder}: no model records for {corner}, so {run} holds no model bench run at that corner")
+    return present(folder)
+
+
+def present(folder):
     for name in RECORDS:
         if not os.path.isfile(os.path.join(folder, name)):
             fail(f"{os.path.join(folder, name)}: record missing")
@@ -98,7 +102,7 @@ def sweep(model):
 
 def corner_figures(folder):
     """The model's figures at one corner, as the model bench prints them, from its records."""
-    model = cascade(folder)
+    model = cascade(present(folder))
     try:
         p1db_in, p1db_out = model.p1db()
         extra = figures.extra(folder)

@@ -90,7 +90,7 @@ def test_datasheet_of_whole_runs(tmp_path):
 
     # no model figure, summaries not made, one Touchstone file
     assert "The model bench gave no figure in these runs (model_p1db not measured), so this section has none." in text
-    assert "No figure comes from the model yet." in text
+    assert "No figure comes\nfrom the model yet." in text
     assert f"`make linearity` has not been run, so {tmp_path / 'made' / 'linearity' / 'summary.csv'} is missing." in text
     made = tmp_path / "made" / "touchstone"
     assert f"| high | {made / 'rhostack_radar_pa_high_tt.s2p'} | {root / 'pa' / 'spec' / 'sp_high' / 'tt'} | extracted | 3 | 1 | 60 |" in text
