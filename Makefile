@@ -25,8 +25,8 @@ layout:
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/gds/pa_stack.gds doc/plots/pa_stack_layout.png
 
-# The configurations run side by side: pa takes every core, and the two short ones fill
-# the cores that its last sweeps leave idle.
+# The configurations run side by side: pa takes every core, and the short ones fill the
+# cores that its last sweeps leave idle.
 signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \

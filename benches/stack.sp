@@ -48,40 +48,12 @@ let over = 0
 let omega = 2*pi*24.125e9
 let window = 24/24.125e9
 let moved = 0
+let reached = 12n
 while n < 20
 
-  * settling loop
-  * Each level runs until the stack current moves less than 0.5 % over its last
-  * 5 ns, from 12 ns (24 ns when the level before moved 0.15 % or more), doubling up
-  * to 48 ns. The record is kept from 6 ns before the end, and the post script
-  * judges the settling again from it.
+  * settling
   let amp = 2*sqrt(2*50*1e-3*10^(pin/10))
-  alter @vrf[sin] = [ 0 $&amp 24.125e9 ]
-  let length = 12n
-  if moved > 0.15
-    let length = 24n
-  end
-  let done = 0
-  while done = 0
-    let keep = length - 6n
-    tran 1p $&length $&keep 1p
-    let early_to = length - 5n
-    let early_from = early_to - window
-    let late_from = length - window
-    let vsense = v(vdd) - v(xdut.vs)
-    meas tran sense_early avg vsense from=$&early_from to=$&early_to
-    meas tran sense_late avg vsense from=$&late_from to=$&length
-    let moved = abs(sense_late/sense_early - 1)*100
-    if moved < 0.5
-      let done = 1
-    end
-    if length > 40n
-      let done = 1
-    end
-    if done = 0
-      let length = 2*length
-    end
-  end
+  .include benches/level_settle.inc
   echo "level $&n at $&pin dBm: $&length s, stack current moved $&moved % in the last 5 ns"
 
   * record

@@ -79,7 +79,9 @@ row, run or test that covers it. A covering row that is not met yet stands in
    * - 9
      - The CPU count missed the model's sweeps and the planted faults (about 6 hours of CPU).
      - margin
-     - Short levels, 6 mismatch seeds, circuit faults aimed at short benches.
+     - Short levels, 6 mismatch seeds, circuit faults aimed at short benches. The model's
+       block fits take six to eight levels each, and the model fault reruns a model row held
+       at tt alone, in signoff/model_fault.toml beside signoff/pa.toml.
      - CI time printed by ``.ci/run`` and recorded in the README
    * - 10
      - The ladder diodes and the Q3 replica stay at high-mode density in low mode. At slow_hot
@@ -102,8 +104,9 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - rows judged on the wrong netlist
      - Once drawn, pa_stack gets its layout key, so every bench simulates the extracted core,
        and a missing layout fails.
-     - every bench of signoff/pa.toml and signoff/crossings.toml, which simulate the extracted
-       pa_stack, and signoff/pa_stack.toml (DRC, LVS and the stack bench's stack_balance row)
+     - every bench of signoff/pa.toml, signoff/crossings.toml and signoff/model_fault.toml,
+       the model bench included, which simulate the extracted pa_stack, and
+       signoff/pa_stack.toml (DRC, LVS and the stack bench's stack_balance row)
    * - 13
      - At 21 mA the fundamental at 1 dB compression is 0.90 of the average current and the
        landed match gave 38 + j20 ohm, so P1dB was 7.0 dBm at tt.
@@ -187,5 +190,8 @@ row, run or test that covers it. A covering row that is not met yet stands in
        and the slowest model run would near the 30 minutes given to one run.
      - CI budget
      - The stack bench brackets P1dB with a coarse pre-scan and a few fine levels and stops one
-       level past it. The CPU budget is written before the runs are built.
+       level past it. The model bench's block fits take a coarse pre-scan into compression,
+       and its whole-amplifier check runs only at a small-signal level and around the
+       predicted P1dB. The large sweeps take 4 dB steps where the gain is flat and start each
+       level at the length the level below needed. The configurations run side by side.
      - CI time printed by ``.ci/run`` and recorded in the README

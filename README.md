@@ -128,6 +128,49 @@ Its figures in the same run, extracted core:
 | slow_hot | 14 | 9.60 | 9.24 | 1.337, 1.177, 1.186 | 8.43 |
 | fast_cold | 10 | 11.83 | 12.32 | 1.486, 1.528, 1.559 | 2.52 |
 
+## Model
+
+The behavioural model (model/) cascades two blocks at the interface between the driver and the
+stack, the Q1-base voltage b1. Each block is fitted from its own simulations at the corner, in
+which it is loaded by the next stage's transistors, and the whole amplifier is never used to
+fit it.
+
+| block | input | output | bench |
+|---|---|---|---|
+| driver chain (pa_match_in, pa_driver, pa_match_inter) | open-circuit amplitude of the 50 ohm source | b1 phasor | the whole topology, of which only b1 is read |
+| stack (pa_stack with pa_bias, pa_ctrl and pa_match_out) | b1 amplitude | rfout phasor against b1 | b1 driven through pa_match_inter from a source with the driver's collector resistance and capacitance at the carrier, found at each corner |
+
+Each block's AM-AM is a Rapp curve, out = g a / (1 + (g a / a_sat)^2p)^(1/2p), where it fits
+within 0.2 dB, and its AM-PM a Saleh curve, phi = phi0 + alpha a^2 / (1 + beta a^2), where it
+fits within 0.5 degree. Otherwise the block is a monotone cubic table in log amplitude. The
+driver takes the table, since its gain rises by about 1.4 dB as the stack compresses and its
+input impedance grows. The cascade's gain is G = |2 v_out / v_source|^2 for the 50 ohm ports,
+and P1dB is read against the gain at the lowest level that both records share.
+
+The small-signal parts come from .ac of the same two topologies: the gain across 24.0 to
+24.25 GHz, its drift from the corner's temperature and 20 C either side, and each block's gain
+against its own collector current with iref scaled from 0.25 to 1.1. The wake-up RF envelope
+maps the driver and stack currents after the enable edge through those gains, and below the
+lowest recorded current a block's gain falls in proportion to its current, as a bipolar stage's
+transconductance does. Output noise is the .noise density into the load at 24.125 GHz. ngspice
+has no periodic noise analysis, so this is an estimate about the enabled operating point. The
+rppd resistors contribute noise in the .noise listing (body and contact thermal noise and 1/f
+terms). At tt the 53 rppd instances give 37 % of the output noise power over 24.0 to 24.25 GHz,
+most of it from the driver's base stopper (21 %) and mirror feed (14 %).
+
+The model bench (`model` in signoff/pa.toml, `python3 -m model.bench`) runs at every corner
+from the corner's header and netlist, so pa_stack is the extracted core. Its stack record takes
+up to eight levels from a linear -5 dBm at rfout, in 4 dB steps and then 2 dB steps past 1 dB
+to 4 dB of compression, and its driver record six levels chosen from the driver's small-signal gain so
+that b1 covers the stack record. It fits the model, predicts P1dB, and then runs the whole
+amplifier at the driver's first level, at the predicted P1dB input and 0.5 dB either side of
+it, extended until P1dB is bracketed. It prints p1db_error_db against the transistors' P1dB
+and the model's own figures, and keeps every record in its run folder (model/*.csv). Benches
+share no results. `make linearity` and `make chirp` run the model on those records outside CI.
+
+The enable, mode and wake control is transistor logic in pa_ctrl with no clock and no state
+beyond the wake one-shot, so the project has no RTL, synthesis flow or logic fault.
+
 ## Results
 
 The table comes from the `.ci/run` on a clean clone of commit 27c1422, run on 2026-12-23 (`make results`), and doc/datasheet.md and the tt curves in doc/plots/ from the same run (`make datasheet`, `make plots`). Every row's runs used the extracted pa_stack with the other blocks from their schematics, as the Netlist column says; signoff's own Status words read "on the schematic" for these. Mismatch rows take 6 fixed seeds at tt.
