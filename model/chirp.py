@@ -94,6 +94,16 @@ def sequence(burst, settled, since):
 
 # PLOTS
 
+def write(figure, title, out):
+    import matplotlib.pyplot as plt
+
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
 def plots(corners, burst_out, wake_out, title):
     import matplotlib
 
@@ -117,11 +127,7 @@ def plots(corners, burst_out, wake_out, title):
         axis.set_ylabel("output (dBm)")
         axis.grid(True)
     chirp_axis.legend(fontsize=6)
-    figure.suptitle(f"one burst at {INPUT_DBM:g} dBm, chirp from {GUARD_S * 1e9:g} ns for {CHIRP_S * 1e6:g} us, {title}", fontsize=9)
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(os.path.abspath(burst_out)), exist_ok=True)
-    figure.savefig(burst_out, dpi=80)
-    plt.close(figure)
+    write(figure, f"one burst at {INPUT_DBM:g} dBm, chirp from {GUARD_S * 1e9:g} ns for {CHIRP_S * 1e6:g} us, {title}", burst_out)
 
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for index, item in enumerate(corners):
@@ -134,11 +140,7 @@ def plots(corners, burst_out, wake_out, title):
     axis.set_ylabel("small-signal gain against settled (dB)")
     axis.grid(True)
     axis.legend(fontsize=6)
-    figure.suptitle(f"model wake envelope, {title}", fontsize=9)
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(os.path.abspath(wake_out)), exist_ok=True)
-    figure.savefig(wake_out, dpi=80)
-    plt.close(figure)
+    write(figure, f"model wake envelope, {title}", wake_out)
 
 
 def main(argv=None):
