@@ -249,8 +249,10 @@ crossings-large` the large sweep once.
 | `make layout-plot` | draws pa_stack and renders doc/plots/pa_stack_layout.png |
 | `make crossings-large` | large_high once at three crossings (runs/crossings_large.toml), outside CI |
 | `make results` | rewrites the results table below from the last signoff/pa.toml run |
-| `make datasheet` | writes doc/datasheet.md from the last runs of the three configurations |
+| `make datasheet` | writes doc/datasheet.md from the last runs of the configurations, and the tt S-parameters of both modes as Touchstone files in build/touchstone/ |
 | `make plots` | writes the tt curves in doc/plots/ from the last signoff/pa.toml run |
+| `make linearity` | the model's AM-AM and AM-PM to the end of its records at every corner, with the transistors' levels, from the model bench's records of the last signoff/pa.toml run (build/linearity/summary.csv, doc/plots/linearity.png) |
+| `make chirp` | four chirp bursts a corner on the model, each with its wake and power-down, from the same records (build/chirp/summary.csv, doc/plots/chirp_burst.png, doc/plots/wake_envelope.png) |
 
 CI runs `.ci/run`, which installs the pinned Python packages of `requirements.txt` into its own
 environment and calls `make test`. It passes when the tests pass and signoff ends in SIGNOFF
