@@ -961,3 +961,15 @@ that those copies give at each corner, so the shortfall at 3.0 V is part of that
 specification sets no figure on the foot current itself. A third attempt, the mirror above with
 the taps and the replica's lift set again at full current, has not been made. Both attempts ran
 before the Q3 tap moved to 0.67 of the span.
+
+Model fault that ran past the time-out
+--------------------------------------
+
+The first candidate for the model's fault drew the output DC block at 2.5 um a side instead of
+25 um (about 10 fF in series with the load). On a copy of the model bench as it stood at commit
+0c6936b, at tt and beside other runs, the bench had not finished after signoff's 30 minutes for
+one run, so the row gave no value. A fault caught by a time-out says nothing about the model, so
+the fault is now the sense drawn at half width (tests/faults/sense_half_width.patch). With it
+the stack current loop sets about 13.5 mA, and a `signoff sim` of the model bench at tt on a
+patched copy of commit 1dd84ce took 9 minutes and gave a model P1dB of 4.50 dBm against 4.53 dBm
+for the transistors, under the 8 dBm of model_p1db_tt.

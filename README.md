@@ -33,6 +33,9 @@ current, and the enable pin powers the macro down between chirp bursts.
 | pa_match_out | circuits/pa_match_out.sp | sense rppd, shunt coil, series cmim |
 | pa_coil | circuits/pa_coil.sp | coil with Q = 15 at 24.125 GHz |
 
+The enable, mode and wake control is transistor logic in pa_ctrl with no clock and no state
+beyond the wake one-shot, so the project has no RTL, synthesis flow or logic fault.
+
 ## Ports
 
 | pin | level | notes |
@@ -167,9 +170,14 @@ amplifier at the driver's first level, at the predicted P1dB input and 0.5 dB ei
 it, extended until P1dB is bracketed. It prints p1db_error_db against the transistors' P1dB
 and the model's own figures, and keeps every record in its run folder (model/*.csv). Benches
 share no results. `make linearity` and `make chirp` run the model on those records outside CI.
+The small-signal gain from the transient levels reads about 0.4 dB under the .ac gain of the same
+topology (29.71 against 30.14 dB at tt), in the model bench and in large_high alike. We have not
+found the cause.
 
-The enable, mode and wake control is transistor logic in pa_ctrl with no clock and no state
-beyond the wake one-shot, so the project has no RTL, synthesis flow or logic fault.
+The model's fault (tests/faults/sense_half_width.patch, the sense drawn at half width) must fail
+model_p1db_tt, the model's own P1dB held to the specification's 8 dBm at tt. A fault reruns its
+row alone, so that row and the fault sit in signoff/model_fault.toml, whose two runs of the
+model bench overlap the sweeps of signoff/pa.toml.
 
 ## Results
 
