@@ -15,7 +15,7 @@ CHIRP_S = 200e-6  # 24.0 to 24.25 GHz, 1.25 MHz/us
 BURSTS = 4
 CHIRP_LOW_HZ = 24.0e9  # the band of model.envelope.chirp_frequency
 CHIRP_HIGH_HZ = 24.25e9
-INPUT_DBM = -20.0  # the drive of the burst rows, "a -20 dBm burst" in the datasheet
+INPUT_DBM = -22.0  # the highest drive that the model records of every corner cover, 2.9 dB past P1dB at fast_cold
 SETTLED_DB = 0.5
 CHIRP_POINTS = 2001
 

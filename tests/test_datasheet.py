@@ -162,7 +162,7 @@ def test_summaries_of_the_make_targets(tmp_path):
 
     chirp.main([str(root / "pa"), str(made / "chirp"), "--corners", "tt", "slow_hot", "--plots", str(made)])
     text = generate(root)
-    assert "| tt | 36.5 | 5.498 | 5.999 | 4.999 | 1 |" in text
+    assert "| tt | 36.5 | 3.511 | 4.012 | 3.012 | 1 |" in text
 
 
 def test_summary_of_another_run_says_so(tmp_path):
