@@ -5,7 +5,7 @@ this file.
 
 | configuration | run folder | verdict | figures read |
 |---|---|---|---|
-| signoff/pa.toml | build/signoff/pa | OPEN | build/signoff/pa/spec/values.csv |
+| signoff/pa.toml | build/signoff/pa | PASS | build/signoff/pa/spec/values.csv |
 | signoff/pa_stack.toml | build/signoff/pa_stack | PASS | build/signoff/pa_stack/spec/values.csv |
 | signoff/crossings.toml | build/signoff/crossings | PASS | build/signoff/crossings/spec/values.csv |
 
@@ -24,8 +24,9 @@ low-power range, and an enable pin with a wake one-shot. It runs from 3.0 to 3.6
 | fast_hot | ff | bcs | bcs | 3.6 V | 105 C |
 | fast_cold | ff | bcs | bcs | 3.6 V | -40 C |
 
-Mismatch rows take 6 fixed seeds at tt. Every figure below is from a transistor simulation. No figure comes
-from the model yet.
+Mismatch rows take 6 fixed seeds at tt. Every figure below is from a transistor
+simulation, except those of the sections Model and Linearity and chirp bursts, which come from the
+model and say so.
 
 The netlist column reads extracted where the cells.spice of every run folder behind the figures
 holds pa_stack as extracted by Magic (capacitance only), with the other blocks from their
@@ -37,38 +38,48 @@ figure nearest to or furthest past the specification's limit.
 
 | row | limit | unit | tt | slow_cold | slow_hot | fast_hot | fast_cold | tt sample 1 | tt sample 2 | tt sample 3 | tt sample 4 | tt sample 5 | tt sample 6 | worst | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain_high | at least 9 | dB | 30.14 | 27.76 | 21.64 | 32.21 | 37.81 |  |  |  |  |  |  | 21.64 at slow_hot | extracted |
-| gain_low | at least 6 | dB | 22.39 | 22 | 14.29 | 21.76 | 29.42 |  |  |  |  |  |  | 14.29 at slow_hot | extracted |
-| k_high | at least 1 |  | 52.37 | 67.15 | 134.3 | 37.83 | 22.49 |  |  |  |  |  |  | 22.49 at fast_cold | extracted |
-| delta_high | at most 1 |  | 0.8956 | 0.8877 | 0.8873 | 0.9042 | 0.8981 |  |  |  |  |  |  | 0.9042 at fast_hot | extracted |
-| k_low | at least 1 |  | 118.1 | 133.8 | 314 | 97.54 | 43.1 |  |  |  |  |  |  | 43.1 at fast_cold | extracted |
-| delta_low | at most 1 |  | 0.8985 | 0.8914 | 0.8894 | 0.9061 | 0.9016 |  |  |  |  |  |  | 0.9061 at fast_hot | extracted |
-| p1db_high | at least 8 | dBm | 11.54 | 11.48 | 9.615 | 11.07 | 11.85 |  |  |  |  |  |  | 9.615 at slow_hot | extracted |
-| pae_high | at least 7 | % | 12.83 | 14.26 | 9.264 | 10.31 | 12.36 |  |  |  |  |  |  | 9.264 at slow_hot | extracted |
-| balance_high | at most 15 | % | 5.928 | 0.7457 | 8.397 | 5.942 | 2.5 |  |  |  |  |  |  | 8.397 at slow_hot | extracted |
-| vce_high | at most 1.6 | V | 1.49 | 1.312 | 1.337 | 1.577 | 1.559 |  |  |  |  |  |  | 1.577 at fast_hot | extracted |
-| vce_low | at most 1.6 | V | 1.163 | 1.091 | 1.082 | 1.42 | 1.329 |  |  |  |  |  |  | 1.42 at fast_hot | extracted |
-| balance_low | at most 15 | % | 2.631 | 5.631 | 4.826 | 1.062 | 4.994 |  |  |  |  |  |  | 5.631 at slow_cold | extracted |
-| psat_high | at least 13 | dBm | 14.16 | 13.75 | 12.99 | 14.18 | 14.48 |  |  |  |  |  |  | 12.99 at slow_hot | extracted |
-| ampm_high | at most 5 | deg | 3.613 | 1.936 | 0.2015 | 4.05 | 4.465 |  |  |  |  |  |  | 4.465 at fast_cold | extracted |
-| p1db_high_mismatch | at least 8 | dBm |  |  |  |  |  | 11.76 | 11.49 | 11.65 | 11.64 | 11.62 | 11.47 | 11.47 at tt sample 6 | extracted |
-| balance_high_mismatch | at most 15 | % |  |  |  |  |  | 9.364 | 5.968 | 6.349 | 4.427 | 6.355 | 3.302 | 9.364 at tt sample 1 | extracted |
-| vce_high_mismatch | at most 1.6 | V |  |  |  |  |  | 1.544 | 1.488 | 1.5 | 1.474 | 1.5 | 1.452 | 1.544 at tt sample 1 | extracted |
-| loop_high | at least 45 | deg | 122.7 | 113 | 113.5 | 119.7 | 83.19 |  |  |  |  |  |  | 83.19 at fast_cold | extracted |
-| loop_low | at least 45 | deg | 100.2 | 78.3 | 117.3 | 109.2 | 74.61 |  |  |  |  |  |  | 74.61 at fast_cold | extracted |
-| wake_high | at most 100 | ns | 29.17 | 32.6 | 58.31 | 28.46 | 30.2 |  |  |  |  |  |  | 58.31 at slow_hot | extracted |
-| wake_low | at most 100 | ns | 40.51 | 42.94 | 35.7 | 37.24 | 35.77 |  |  |  |  |  |  | 42.94 at slow_cold | extracted |
+| gain_high | at least 9 | dB | 30.14 | 27.76 | 21.65 | 32.21 | 37.8 |  |  |  |  |  |  | 21.65 at slow_hot | extracted |
+| gain_low | at least 6 | dB | 22.39 | 22 | 14.3 | 21.76 | 29.42 |  |  |  |  |  |  | 14.3 at slow_hot | extracted |
+| k_high | at least 1 |  | 52.41 | 68.21 | 134.3 | 37.86 | 22.52 |  |  |  |  |  |  | 22.52 at fast_cold | extracted |
+| delta_high | at most 1 |  | 0.8956 | 0.8877 | 0.8872 | 0.9042 | 0.8981 |  |  |  |  |  |  | 0.9042 at fast_hot | extracted |
+| k_low | at least 1 |  | 118.2 | 133.9 | 314.5 | 97.51 | 43.11 |  |  |  |  |  |  | 43.11 at fast_cold | extracted |
+| delta_low | at most 1 |  | 0.8985 | 0.8915 | 0.8894 | 0.9061 | 0.9016 |  |  |  |  |  |  | 0.9061 at fast_hot | extracted |
+| p1db_high | at least 8 | dBm | 11.55 | 11.48 | 9.659 | 11.07 | 11.84 |  |  |  |  |  |  | 9.659 at slow_hot | extracted |
+| pae_high | at least 7 | % | 12.84 | 14.26 | 9.353 | 10.31 | 12.35 |  |  |  |  |  |  | 9.353 at slow_hot | extracted |
+| balance_high | at most 15 | % | 6.178 | 1.126 | 9.228 | 6.363 | 3.631 |  |  |  |  |  |  | 9.228 at slow_hot | extracted |
+| vce_high | at most 1.6 | V | 1.494 | 1.316 | 1.349 | 1.58 | 1.58 |  |  |  |  |  |  | 1.58 at fast_hot | extracted |
+| vce_low | at most 1.6 | V | 1.217 | 1.114 | 1.087 | 1.42 | 1.351 |  |  |  |  |  |  | 1.42 at fast_hot | extracted |
+| balance_low | at most 15 | % | 7.661 | 7.892 | 9.239 | 8.716 | 9.792 |  |  |  |  |  |  | 9.792 at fast_cold | extracted |
+| psat_high | at least 13 | dBm | 14.17 | 13.76 | 13.02 | 14.18 | 14.47 |  |  |  |  |  |  | 13.02 at slow_hot | extracted |
+| ampm_high | at most 5 | deg | 3.621 | 1.943 | 0.2232 | 4.044 | 4.476 |  |  |  |  |  |  | 4.476 at fast_cold | extracted |
+| p1db_high_mismatch | at least 8 | dBm |  |  |  |  |  | 11.75 | 11.49 | 11.64 | 11.64 | 11.6 | 11.45 | 11.45 at tt sample 6 | extracted |
+| balance_high_mismatch | at most 15 | % |  |  |  |  |  | 9.599 | 6.215 | 6.595 | 4.688 | 6.606 | 3.803 | 9.599 at tt sample 1 | extracted |
+| vce_high_mismatch | at most 1.6 | V |  |  |  |  |  | 1.547 | 1.492 | 1.504 | 1.478 | 1.502 | 1.455 | 1.547 at tt sample 1 | extracted |
+| loop_high | at least 45 | deg | 122.8 | 113 | 113.5 | 119.7 | 83.23 |  |  |  |  |  |  | 83.23 at fast_cold | extracted |
+| loop_low | at least 45 | deg | 100.3 | 78.3 | 117.3 | 109.2 | 74.68 |  |  |  |  |  |  | 74.68 at fast_cold | extracted |
+| wake_high | at most 100 | ns | 29.17 | 32.61 | 58.3 | 28.46 | 30.2 |  |  |  |  |  |  | 58.3 at slow_hot | extracted |
+| wake_low | at most 100 | ns | 40.54 | 42.95 | 35.7 | 37.21 | 35.76 |  |  |  |  |  |  | 42.95 at slow_cold | extracted |
 | idd_high | at most 40 | mA | 33.48 |  |  |  |  |  |  |  |  |  |  | 33.48 at tt | extracted |
 | idd_low | at most 12 | mA | 10.32 |  |  |  |  |  |  |  |  |  |  | 10.32 at tt | extracted |
 | ipd | at most 2 | uA |  |  |  | 0.03076 |  |  |  |  |  |  |  | 0.03076 at fast_hot | extracted |
 | function_tt | at least 9 | dB | 28.37 |  |  |  |  |  |  |  |  |  |  | 28.37 at tt | extracted |
-| function | at least 9 | dB | 28.37 | 26.08 | 19.97 | 30.26 | 34.59 |  |  |  |  |  |  | 19.97 at slow_hot | extracted |
-| model_p1db | at most 1 | dB |  |  |  |  |  |  |  |  |  |  |  | not measured | |
+| function | at least 9 | dB | 28.37 | 26.08 | 19.98 | 30.27 | 34.58 |  |  |  |  |  |  | 19.98 at slow_hot | extracted |
+| model_p1db | at most 1 | dB | 0.0653 | 0.1352 | 0.1528 | 0.02847 | 0.1202 |  |  |  |  |  |  | 0.1528 at slow_hot | extracted |
 | ipd_mode_open | at most 2 | uA |  |  |  | 0.03052 |  |  |  |  |  |  |  | 0.03052 at fast_hot | extracted |
-| settle_high | at most 0.5 | % | 0.4144 | 0.4726 | 0.3229 | 0.4742 | 0.4402 |  |  |  |  |  |  | 0.4742 at fast_hot | extracted |
-| settle_low | at most 0.5 | % | 0.3674 | 0.4039 | 0.4016 | 0.4925 | 0.4535 |  |  |  |  |  |  | 0.4925 at fast_hot | extracted |
-| quiet_high | at most 1 |  | 7.771e-08 | 5.474e-08 | 4.775e-08 | 8.957e-08 | 8.222e-08 |  |  |  |  |  |  | 8.957e-08 at fast_hot | extracted |
-| quiet_low | at most 1 |  | 7.652e-07 | 8.368e-06 | 6.32e-07 | 1.387e-07 | 6.005e-08 |  |  |  |  |  |  | 8.368e-06 at slow_cold | extracted |
+| settle_high | at most 0.5 | % | 0.3889 | 0.4245 | 0.3857 | 0.1642 | 0.2369 |  |  |  |  |  |  | 0.4245 at slow_cold | extracted |
+| settle_low | at most 0.5 | % | 0.3518 | 0.4043 | 0.4014 | 0.3156 | 0.1747 |  |  |  |  |  |  | 0.4043 at slow_cold | extracted |
+| quiet_high | at most 1 |  | 0.0001274 | 5.185e-08 | 5.71e-08 | 0.000108 | 8.304e-08 |  |  |  |  |  |  | 0.0001274 at tt | extracted |
+| quiet_low | at most 1 |  | 6.699e-07 | 6.83e-06 | 6.278e-07 | 1.285e-07 | 7.115e-08 |  |  |  |  |  |  | 6.83e-06 at slow_cold | extracted |
+
+## S-parameters
+
+`make datasheet` writes the S-parameters of both modes at tt as Touchstone files (50 ohm, real
+and imaginary parts), from the sp.txt that sp_high and sp_low leave in their run folders.
+
+| mode | file | run folder | netlist | points | from (GHz) | to (GHz) |
+|---|---|---|---|---|---|---|
+| high | build/touchstone/rhostack_radar_pa_high_tt.s2p | build/signoff/pa/spec/sp_high/tt | extracted | 473 | 1 | 60 |
+| low | build/touchstone/rhostack_radar_pa_low_tt.s2p | build/signoff/pa/spec/sp_low/tt | extracted | 473 | 1 | 60 |
 
 ## Wake-up and power-down
 
@@ -79,12 +90,12 @@ bench holds en low with RF off and measures the power-down current at 105 C on t
 
 | row | about | worst | unit | where | netlist |
 |---|---|---|---|---|---|
-| wake_high | enable edge to every collector current within 5 % of settled, high mode | 58.31 | ns | slow_hot | extracted |
-| wake_low | enable edge to every collector current within 5 % of settled, low mode | 42.94 | ns | slow_cold | extracted |
+| wake_high | enable edge to every collector current within 5 % of settled, high mode | 58.3 | ns | slow_hot | extracted |
+| wake_low | enable edge to every collector current within 5 % of settled, low mode | 42.95 | ns | slow_cold | extracted |
 | idd_high | supply current, high mode, no RF | 33.48 | mA | tt | extracted |
 | idd_low | supply current, low mode, no RF | 10.32 | mA | tt | extracted |
 | function_tt | gain of a -20 dBm burst that starts 100 ns after the enable edge, high mode | 28.37 | dB | tt | extracted |
-| function | gain of a -20 dBm burst that starts 100 ns after the enable edge, high mode | 19.97 | dB | slow_hot | extracted |
+| function | gain of a -20 dBm burst that starts 100 ns after the enable edge, high mode | 19.98 | dB | slow_hot | extracted |
 | ipd | power-down current into vdd, en and mode, with mode high and iref present | 0.03076 | uA | fast_hot | extracted |
 | ipd_mode_open | power-down current into vdd and en with the mode pin open | 0.03052 | uA | fast_hot | extracted |
 
@@ -97,31 +108,70 @@ their headroom.
 
 | run | netlist | P1dB (dBm) | PAE (%) | Vce fundamental Q1, Q2, Q3 (V) | deviation from the mean Q1, Q2, Q3 (%) | phase of Q2, Q3 against Q1 (deg) | largest deviation (%) | largest phase difference (deg) | peak Vce Q1, Q2, Q3 (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | extracted | 11.54 | 12.83 | 0.4074, 0.3997, 0.4038 | 0.938, -0.9732, 0.03515 | -9.213, -8.537 | 0.9732 | 9.213 | 1.49, 1.357, 1.374 |
-| slow_cold | extracted | 11.48 | 14.26 | 0.4019, 0.3994, 0.4 | 0.3633, -0.2562, -0.1072 | -11.2, -8.924 | 0.3633 | 11.2 | 1.312, 1.302, 1.294 |
-| slow_hot | extracted | 9.615 | 9.264 | 0.3766, 0.3139, 0.2808 | 16.31, -3.04, -13.27 | -14.9, -7.514 | 16.31 | 14.9 | 1.337, 1.177, 1.187 |
-| fast_hot | extracted | 11.07 | 10.31 | 0.3842, 0.3745, 0.3896 | 0.3822, -2.17, 1.788 | -7.1, -9.493 | 2.17 | 9.493 | 1.577, 1.42, 1.469 |
-| fast_cold | extracted | 11.85 | 12.36 | 0.3591, 0.4174, 0.4814 | -14.36, -0.446, 14.8 | -5.681, -11.59 | 14.8 | 11.59 | 1.487, 1.528, 1.559 |
-| tt sample 1 | extracted | 11.76 | 13.26 | 0.4463, 0.4163, 0.3795 | 7.799, 0.5456, -8.345 | -10.67, -9.923 | 8.345 | 10.67 | 1.544, 1.356, 1.335 |
-| tt sample 2 | extracted | 11.49 | 12.87 | 0.4105, 0.4028, 0.3904 | 2.3, 0.3963, -2.696 | -9.61, -8.732 | 2.696 | 9.61 | 1.488, 1.364, 1.362 |
-| tt sample 3 | extracted | 11.65 | 13.1 | 0.4204, 0.3943, 0.4109 | 2.917, -3.485, 0.5684 | -9.446, -8.243 | 3.485 | 9.446 | 1.5, 1.347, 1.386 |
-| tt sample 4 | extracted | 11.64 | 12.93 | 0.4025, 0.405, 0.416 | -1.299, -0.7067, 2.006 | -8.724, -8.031 | 2.006 | 8.724 | 1.474, 1.369, 1.391 |
-| tt sample 5 | extracted | 11.62 | 13.03 | 0.4123, 0.3908, 0.418 | 1.287, -3.989, 2.702 | -9.163, -7.999 | 3.989 | 9.163 | 1.5, 1.339, 1.392 |
-| tt sample 6 | extracted | 11.47 | 12.77 | 0.3856, 0.3992, 0.4153 | -3.605, -0.2072, 3.812 | -8.032, -7.581 | 3.812 | 8.032 | 1.452, 1.378, 1.387 |
+| tt | extracted | 11.55 | 12.84 | 0.4075, 0.4019, 0.402 | 0.9159, -0.4671, -0.4488 | -9.229, -8.532 | 0.9159 | 9.229 | 1.494, 1.388, 1.339 |
+| slow_cold | extracted | 11.48 | 14.26 | 0.4021, 0.3997, 0.3998 | 0.3912, -0.2105, -0.1807 | -11.21, -8.886 | 0.3912 | 11.21 | 1.316, 1.305, 1.288 |
+| slow_hot | extracted | 9.659 | 9.353 | 0.3787, 0.3171, 0.2805 | 16.37, -2.558, -13.81 | -14.92, -7.481 | 16.37 | 14.92 | 1.349, 1.191, 1.165 |
+| fast_hot | extracted | 11.07 | 10.31 | 0.384, 0.3783, 0.3861 | 0.3182, -1.181, 0.8623 | -7.115, -9.544 | 1.181 | 9.544 | 1.58, 1.491, 1.394 |
+| fast_cold | extracted | 11.84 | 12.35 | 0.3587, 0.4188, 0.4791 | -14.36, -0.02568, 14.38 | -5.688, -11.61 | 14.38 | 11.61 | 1.488, 1.58, 1.506 |
+| tt sample 1 | extracted | 11.75 | 13.26 | 0.4458, 0.4179, 0.3772 | 7.777, 1.029, -8.806 | -10.67, -9.919 | 8.806 | 10.67 | 1.547, 1.387, 1.3 |
+| tt sample 2 | extracted | 11.49 | 12.88 | 0.4105, 0.405, 0.3887 | 2.272, 0.8871, -3.159 | -9.626, -8.711 | 3.159 | 9.626 | 1.492, 1.396, 1.326 |
+| tt sample 3 | extracted | 11.64 | 13.09 | 0.42, 0.3959, 0.4084 | 2.907, -2.989, 0.08136 | -9.467, -8.221 | 2.989 | 9.467 | 1.504, 1.378, 1.35 |
+| tt sample 4 | extracted | 11.64 | 12.93 | 0.4026, 0.4071, 0.4142 | -1.322, -0.2037, 1.525 | -8.755, -7.978 | 1.525 | 8.755 | 1.478, 1.4, 1.357 |
+| tt sample 5 | extracted | 11.6 | 13 | 0.4113, 0.3919, 0.415 | 1.285, -3.484, 2.199 | -9.181, -8.006 | 3.484 | 9.181 | 1.502, 1.37, 1.356 |
+| tt sample 6 | extracted | 11.45 | 12.74 | 0.3847, 0.4004, 0.4124 | -3.611, 0.3015, 3.309 | -8.046, -7.592 | 3.611 | 8.046 | 1.455, 1.409, 1.352 |
 
 | run | netlist | DC Vce Q1, Q2, Q3 at P1dB (V) | least Vce Q1, Q2, Q3 at P1dB (V) | D1 DC, least, peak Vce (V) | D2 DC, least, peak Vce (V) | DC Vce at the first level Q1, Q2, Q3, D1, D2 (V) |
 |---|---|---|---|---|---|---|
-| tt | extracted | 1.101, 0.9974, 0.9676 | 0.6882, 0.5742, 0.5364 | 1.026, 1.002, 1.05 | 0.9753, 0.6884, 1.239 | 1.048, 1.041, 0.977, 1.028, 1.01 |
-| slow_cold | extracted | 0.9254, 0.942, 0.8902 | 0.5232, 0.5268, 0.4723 | 0.7727, 0.746, 0.7994 | 0.8365, 0.5521, 1.097 | 0.8751, 0.9855, 0.8976, 0.7756, 0.8916 |
-| slow_hot | extracted | 0.9632, 0.8922, 0.9047 | 0.5928, 0.5753, 0.6173 | 0.7569, 0.7182, 0.7958 | 0.8771, 0.601, 1.125 | 0.9391, 0.9141, 0.9058, 0.765, 0.9375 |
-| fast_hot | extracted | 1.208, 1.08, 1.086 | 0.8168, 0.681, 0.6651 | 1.31, 1.288, 1.331 | 1.049, 0.7798, 1.301 | 1.158, 1.12, 1.096, 1.31, 1.069 |
-| fast_cold | extracted | 1.144, 1.141, 1.088 | 0.7786, 0.701, 0.5732 | 1.217, 1.204, 1.231 | 1.157, 0.9235, 1.377 | 1.096, 1.18, 1.098, 1.218, 1.169 |
-| tt sample 1 | extracted | 1.117, 0.9861, 0.956 | 0.6657, 0.5469, 0.5483 | 1.035, 1.006, 1.063 | 1.046, 0.7295, 1.332 | 1.05, 1.043, 0.9659, 1.038, 1.097 |
-| tt sample 2 | extracted | 1.096, 1.003, 0.9689 | 0.6807, 0.5764, 0.5502 | 1.036, 1.011, 1.061 | 1.048, 0.7621, 1.308 | 1.043, 1.047, 0.9787, 1.038, 1.086 |
-| tt sample 3 | extracted | 1.099, 0.9939, 0.9712 | 0.6737, 0.5755, 0.5328 | 1.028, 1.001, 1.055 | 0.9954, 0.6969, 1.268 | 1.042, 1.042, 0.9808, 1.031, 1.039 |
-| tt sample 4 | extracted | 1.09, 1.004, 0.9709 | 0.6816, 0.575, 0.528 | 1.015, 0.9906, 1.04 | 0.8869, 0.5975, 1.153 | 1.042, 1.042, 0.9801, 1.018, 0.9211 |
-| tt sample 5 | extracted | 1.106, 0.9885, 0.9703 | 0.6885, 0.5736, 0.5256 | 1.027, 1.001, 1.053 | 0.996, 0.6996, 1.267 | 1.054, 1.032, 0.9796, 1.029, 1.036 |
-| tt sample 6 | extracted | 1.084, 1.017, 0.9669 | 0.6933, 0.5937, 0.5249 | 1.031, 1.006, 1.056 | 0.988, 0.6996, 1.253 | 1.043, 1.05, 0.9763, 1.033, 1.025 |
+| tt | extracted | 1.104, 1.028, 0.9338 | 0.6918, 0.6011, 0.5057 | 1.026, 1.002, 1.05 | 0.9754, 0.6884, 1.239 | 1.052, 1.071, 0.9434, 1.028, 1.01 |
+| slow_cold | extracted | 0.9286, 0.9445, 0.8846 | 0.5261, 0.5288, 0.467 | 0.7727, 0.746, 0.7993 | 0.8365, 0.5521, 1.097 | 0.8779, 0.9882, 0.8922, 0.7755, 0.8917 |
+| slow_hot | extracted | 0.9731, 0.9039, 0.8828 | 0.6003, 0.5831, 0.5964 | 0.756, 0.7172, 0.7951 | 0.8775, 0.6001, 1.127 | 0.9484, 0.926, 0.8846, 0.7649, 0.9376 |
+| fast_hot | extracted | 1.211, 1.149, 1.014 | 0.8208, 0.744, 0.5992 | 1.31, 1.288, 1.331 | 1.049, 0.7799, 1.301 | 1.161, 1.189, 1.024, 1.31, 1.069 |
+| fast_cold | extracted | 1.145, 1.192, 1.036 | 0.7804, 0.7498, 0.5248 | 1.218, 1.204, 1.231 | 1.157, 0.9233, 1.377 | 1.097, 1.231, 1.046, 1.218, 1.169 |
+| tt sample 1 | extracted | 1.12, 1.016, 0.9228 | 0.6697, 0.5741, 0.5183 | 1.035, 1.006, 1.063 | 1.046, 0.7298, 1.332 | 1.053, 1.073, 0.9329, 1.038, 1.097 |
+| tt sample 2 | extracted | 1.099, 1.033, 0.9347 | 0.6843, 0.6037, 0.5187 | 1.036, 1.01, 1.061 | 1.048, 0.762, 1.308 | 1.046, 1.077, 0.9447, 1.038, 1.086 |
+| tt sample 3 | extracted | 1.103, 1.025, 0.9372 | 0.6779, 0.6037, 0.5024 | 1.028, 1.001, 1.055 | 0.9956, 0.6973, 1.268 | 1.045, 1.072, 0.947, 1.031, 1.039 |
+| tt sample 4 | extracted | 1.093, 1.033, 0.9374 | 0.6854, 0.6013, 0.4976 | 1.015, 0.9905, 1.039 | 0.8869, 0.5975, 1.154 | 1.045, 1.072, 0.9469, 1.018, 0.9211 |
+| tt sample 5 | extracted | 1.11, 1.019, 0.9368 | 0.6932, 0.6017, 0.4963 | 1.027, 1.001, 1.053 | 0.9962, 0.7005, 1.267 | 1.057, 1.062, 0.9462, 1.029, 1.036 |
+| tt sample 6 | extracted | 1.088, 1.047, 0.934 | 0.6978, 0.6211, 0.4961 | 1.031, 1.006, 1.056 | 0.9882, 0.7003, 1.252 | 1.046, 1.08, 0.9434, 1.033, 1.025 |
+
+## Model
+
+The model bench of signoff/pa.toml runs block simulations at each corner and leaves their
+records in the corner's run folder (spec/model/CORNER/model/). The figures below are recomputed
+from those records by the model's own code (model/linearity.py and model/figures.py), and the
+P1dB error agrees with the figure that signoff judged. Every figure is marked model except the
+transistor P1dB, which comes from the bench's whole-amplifier transient levels and is marked by the
+cells.spice of the bench's run folder, as above. The noise is an estimate from .noise, since
+ngspice has no periodic noise analysis and its devices are silent in transient.
+
+| figure | unit | tt | slow_cold | slow_hot | fast_hot | fast_cold | from |
+|---|---|---|---|---|---|---|---|
+| P1dB of the model against the transistors | dB | 0.0653 | 0.1352 | 0.1528 | 0.02847 | 0.1202 | model |
+| output P1dB | dBm | 11.62 | 11.62 | 9.834 | 11.11 | 11.68 | model |
+| output P1dB of the model bench's whole-amplifier levels | dBm | 11.55 | 11.49 | 9.681 | 11.08 | 11.8 | extracted |
+| small-signal gain at 24.125 GHz | dB | 29.71 | 27.32 | 21.21 | 31.95 | 37.56 | model |
+| AM-PM at P1dB | deg | 3.876 | 2.234 | 0.7082 | 3.868 | 3.997 | model |
+| gain drift with temperature | dB per 10 C | -0.4045 | -0.4563 | -0.3906 | -0.3427 | -0.4288 | model |
+| RF wake time, enable edge to 5 % of the settled amplitude | ns | 28.32 | 31.2 | 48.2 | 26.96 | 24.5 | model |
+| output noise density at 24.125 GHz, estimate | dBm/Hz | -136.3 | -139.3 | -142.4 | -133.7 | -130.6 | model |
+| noise figure at 24.125 GHz, estimate | dB | 7.491 | 6.939 | 9.922 | 8.057 | 5.561 | model |
+
+The records are those of build/signoff/pa, one folder a corner under spec/model/.
+
+## Linearity and chirp bursts
+
+`make linearity` (model/linearity.py) runs the model's cascade across its whole record range at
+each corner, and plots the transistor levels of the model bench beside it with those of large_high
+where its run folder is given. `make chirp` (model/chirp.py) runs the model over 4 bursts,
+one every 1 ms. Each burst is an enable edge, 100 ns of guard time and a
+200 us chirp from 24.0 to 24.25 GHz at -22 dBm. Every figure of both tables comes
+from the model. The chirp table gives the time from the enable edge until the output stays within
+0.5 dB of its settled level, the output at the chirp's start, middle and end, and the
+output's ripple across the chirp.
+
+`make linearity` has not been run, so build/linearity/summary.csv is missing.
+
+`make chirp` has not been run, so build/chirp/summary.csv is missing.
 
 ## Crossings
 
@@ -137,20 +187,20 @@ that the corners of signoff/pa.toml leave out.
 
 | row | limit | unit | fast_hot_low | slow_cold_high | passives_slow | passives_fast | worst | netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain_high | at least 9 | dB | 31.38 | 28.66 | 37.08 | 23.18 | 23.18 at passives_fast | extracted |
-| gain_low | at least 6 | dB | 21.04 | 22.76 | 30.18 | 14.67 | 14.67 at passives_fast | extracted |
-| k_high | at least 1 |  | 41.06 | 62.27 | 26.06 | 103.7 | 26.06 at passives_slow | extracted |
-| delta_high | at most 1 |  | 0.9053 | 0.8863 | 0.885 | 0.8971 | 0.9053 at fast_hot_low | extracted |
-| k_low | at least 1 |  | 103.9 | 125.9 | 54.8 | 235.7 | 54.8 at passives_slow | extracted |
-| delta_low | at most 1 |  | 0.9067 | 0.891 | 0.8951 | 0.8974 | 0.9067 at fast_hot_low | extracted |
-| loop_high | at least 45 | deg | 119.3 | 114.3 | 69 | 106.7 | 69 at passives_slow | extracted |
-| loop_low | at least 45 | deg | 108.8 | 77.65 | 58.97 | 107.6 | 58.97 at passives_slow | extracted |
-| wake_high | at most 100 | ns | 28.85 | 32.11 | 32.27 | 51.7 | 51.7 at passives_fast | extracted |
-| wake_low | at most 100 | ns | 33.84 | 44.45 | 43.15 | 44.46 | 44.46 at passives_fast | extracted |
+| gain_high | at least 9 | dB | 31.38 | 28.66 | 37.07 | 23.19 | 23.19 at passives_fast | extracted |
+| gain_low | at least 6 | dB | 21.04 | 22.77 | 30.19 | 14.67 | 14.67 at passives_fast | extracted |
+| k_high | at least 1 |  | 41.1 | 62.29 | 26.08 | 103.8 | 26.08 at passives_slow | extracted |
+| delta_high | at most 1 |  | 0.9052 | 0.8863 | 0.8851 | 0.897 | 0.9052 at fast_hot_low | extracted |
+| k_low | at least 1 |  | 103.9 | 125.9 | 54.81 | 236.2 | 54.81 at passives_slow | extracted |
+| delta_low | at most 1 |  | 0.9067 | 0.891 | 0.8952 | 0.8974 | 0.9067 at fast_hot_low | extracted |
+| loop_high | at least 45 | deg | 119.4 | 114.3 | 68.81 | 106.8 | 68.81 at passives_slow | extracted |
+| loop_low | at least 45 | deg | 108.9 | 77.65 | 58.99 | 107.6 | 58.99 at passives_slow | extracted |
+| wake_high | at most 100 | ns | 28.84 | 32.11 | 32.29 | 51.74 | 51.74 at passives_fast | extracted |
+| wake_low | at most 100 | ns | 33.85 | 44.45 | 43.16 | 44.46 | 44.46 at passives_fast | extracted |
 | ipd | at most 2 | uA | 0.02357 |  |  | 0.003279 | 0.02357 at fast_hot_low | extracted |
 | ipd_mode_open | at most 2 | uA | 0.02339 |  |  | 0.003269 | 0.02339 at fast_hot_low | extracted |
-| quiet_high | at most 1 |  | 5.244e-08 | 6.355e-08 | 9.96e-08 | 6.162e-08 | 9.96e-08 at passives_slow | extracted |
-| quiet_low | at most 1 |  | 3.137e-07 | 4.92e-06 | 3.975e-07 | 4.148e-05 | 4.148e-05 at passives_fast | extracted |
+| quiet_high | at most 1 |  | 2.104e-05 | 0.0002278 | 1.097e-07 | 6.059e-08 | 0.0002278 at slow_cold_high | extracted |
+| quiet_low | at most 1 |  | 2.816e-07 | 4.173e-06 | 5.126e-07 | 4.069e-05 | 4.069e-05 at passives_fast | extracted |
 
 ## Drawn core
 
@@ -161,7 +211,7 @@ high mode with the extracted core and the other blocks from their schematics.
 
 | row | limit | unit | tt | slow_hot | fast_cold | worst | netlist |
 |---|---|---|---|---|---|---|---|
-| stack_balance | at most 15 | % | 5.925 | 8.428 | 2.518 | 8.428 at slow_hot | extracted |
+| stack_balance | at most 15 | % | 6.174 | 9.229 | 3.65 | 9.229 at slow_hot | extracted |
 
 ## Area
 
