@@ -51,7 +51,7 @@ Short benches
 -------------
 
 The figures are from `signoff run signoff/crossings.toml` in the clean-clone `.ci/run` of commit
-27c1422, with the extracted pa_stack and the other blocks from their schematics.
+30ab6b7, with the extracted pa_stack and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -64,23 +64,23 @@ The figures are from `signoff run signoff/crossings.toml` in the clean-clone `.c
    * - gain, high mode (dB)
      - 31.38
      - 28.66
-     - 37.08
-     - 23.18
+     - 37.07
+     - 23.19
    * - gain, low mode (dB)
      - 21.04
-     - 22.76
-     - 30.18
+     - 22.77
+     - 30.19
      - 14.67
    * - least K, high mode
      - 41.1
      - 62.3
      - 26.1
-     - 103.7
+     - 103.8
    * - least K, low mode
      - 103.9
      - 125.9
      - 54.8
-     - 235.7
+     - 236.2
    * - largest abs(delta), high mode
      - 0.905
      - 0.886
@@ -92,24 +92,24 @@ The figures are from `signoff run signoff/crossings.toml` in the clean-clone `.c
      - 0.895
      - 0.897
    * - loop phase margin, high mode (deg)
-     - 119.3
+     - 119.4
      - 114.3
-     - 69.0
-     - 106.7
+     - 68.8
+     - 106.8
    * - loop phase margin, low mode (deg)
-     - 108.8
-     - 77.6
+     - 108.9
+     - 77.7
      - 59.0
      - 107.6
    * - loop unity-gain frequency, high mode (MHz)
      - 65
-     - 157
-     - 386
+     - 158
+     - 387
      - 18
    * - loop unity-gain frequency, low mode (MHz)
      - 68
      - 222
-     - 297
+     - 298
      - 33
    * - wake, high mode (ns)
      - 28.8
@@ -117,7 +117,7 @@ The figures are from `signoff run signoff/crossings.toml` in the clean-clone `.c
      - 32.3
      - 51.7
    * - wake, low mode (ns)
-     - 33.8
+     - 33.9
      - 44.4
      - 43.2
      - 44.5
@@ -137,20 +137,23 @@ The figures are from `signoff run signoff/crossings.toml` in the clean-clone `.c
      - not run
      - 0.0033
    * - envelope growth after kicks, high mode
-     - 5.2e-08
-     - 6.4e-08
-     - 1.0e-07
-     - 6.2e-08
+     - 2.1e-05
+     - 2.3e-04
+     - 1.1e-07
+     - 6.1e-08
    * - envelope growth after kicks, low mode
-     - 3.1e-07
-     - 4.9e-06
-     - 4.0e-07
+     - 2.8e-07
+     - 4.2e-06
+     - 5.1e-07
      - 4.1e-05
 
 Every row holds at every crossing. The loop's least phase margin is at passives_slow, where
 bcs HBTs at -40 C give the highest beta and the unity-gain frequency climbs to about 390 MHz.
 Its low-mode margin there is the least of any corner or crossing run, 14 degrees above the
-row. The longest wake is at passives_fast, and the lowest gain in both modes.
+row. The longest wake is at passives_fast, and the lowest gain in both modes. With the Q3 tap
+at 0.67 the envelope growth after the kicks in high mode rose to 2.1e-5 at fast_hot_low and
+2.3e-4 at slow_cold_high (5.2e-8 and 6.4e-8 on commit 27c1422), still under a thousandth of the
+row. We have not looked further.
 
 Large signal
 ------------
