@@ -27,6 +27,12 @@ def p1db_input(pin_dbm, gain_db, compression_db=1.0):
     return float(pin[lower] + fraction * (pin[upper] - pin[lower]))
 
 
+def p1db_dbm(pin_dbm, pout_dbm):
+    """Output power at the P1dB input level of a level sweep."""
+    pin, gain = gain_curve(pin_dbm, pout_dbm)
+    return float(at_level(pin, pin + gain, p1db_input(pin, gain)))
+
+
 def at_level(pin_dbm, values, level_dbm):
     """Linear interpolation of `values` (levels first) at an input level."""
     pin = np.asarray(pin_dbm, dtype=float)

@@ -413,9 +413,7 @@ def whole_sweep(runner, start_dbm, p1db_in):
 # FIGURES
 
 def transistor_p1db(whole):
-    pin, gain = compression.gain_curve(whole["pin_dbm"], whole["pout_dbm"])
-    level = compression.p1db_input(pin, gain)
-    return float(compression.at_level(pin, pin + gain, level))
+    return compression.p1db_dbm(whole["pin_dbm"], whole["pout_dbm"])
 
 
 def model_figures(folder):

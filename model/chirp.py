@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from model import envelope, figures
-from model.linearity import CORNERS, cascade, corner_folder, fail, guarded, write_summary
+from model.linearity import CORNERS, cascade, corner_folder, fail, guarded, write_figure, write_summary
 
 # BURST TIMING
 # One chirp a millisecond, as a level radar measures, with the macro powered down in between.
@@ -94,16 +94,6 @@ def sequence(burst, settled, since):
 
 # PLOTS
 
-def write(figure, title, out):
-    import matplotlib.pyplot as plt
-
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    figure.savefig(out, dpi=80)
-    plt.close(figure)
-
-
 def plots(corners, burst_out, wake_out, title):
     import matplotlib
 
@@ -127,7 +117,7 @@ def plots(corners, burst_out, wake_out, title):
         axis.set_ylabel("output (dBm)")
         axis.grid(True)
     chirp_axis.legend(fontsize=6)
-    write(figure, f"one burst at {INPUT_DBM:g} dBm, chirp from {GUARD_S * 1e9:g} ns for {CHIRP_S * 1e6:g} us, {title}", burst_out)
+    write_figure(figure, f"one burst at {INPUT_DBM:g} dBm, chirp from {GUARD_S * 1e9:g} ns for {CHIRP_S * 1e6:g} us, {title}", burst_out)
 
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for index, item in enumerate(corners):
@@ -140,7 +130,7 @@ def plots(corners, burst_out, wake_out, title):
     axis.set_ylabel("small-signal gain against settled (dB)")
     axis.grid(True)
     axis.legend(fontsize=6)
-    write(figure, f"model wake envelope, {title}", wake_out)
+    write_figure(figure, f"model wake envelope, {title}", wake_out)
 
 
 def main(argv=None):

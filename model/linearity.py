@@ -11,9 +11,6 @@ from model.cascade import Cascade
 from model.forms import Curve
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
-STACK = ["source_v", "base_re", "base_im", "out_re", "out_im", "isup_a", "settle_pct"]
-DRIVER = ["pin_dbm", "source_v", "base_re", "base_im", "settle_pct"]
-WHOLE = ["pin_dbm", "pout_dbm", "gain_db", "phase_deg", "isup_a", "settle_pct"]
 RECORDS = ("stack.csv", "driver.csv", "whole.csv", "small.csv", "noise.csv", "wake.csv")
 SUMMARY = ["corner", "model_p1db_dbm", "transistor_p1db_dbm", "ampm_p1db_deg", "model_psat_dbm",
            "large_high_p1db_dbm", "run", "large_high_run"]
@@ -41,51 +38,32 @@ def present(folder):
     return folder
 
 
-def read(folder, name, columns):
+def read(reader, folder, name):
+    """One record through the model bench's own reader, a failure naming the file."""
     path = os.path.join(folder, name)
     try:
-        return records.read(path, columns)
+        return reader(path)
     except (OSError, ValueError) as error:
         fail(str(error) if path in str(error) else f"{path}: {error}")
 
 
-def rising(values, path, what):
-    if np.any(np.diff(values) <= 0):
-        fail(f"{path}: {what} does not rise from row to row")
-
-
 def cascade(folder):
-    """Driver and stack curves and their cascade. The stack's output is taken against its base's
-    phase, since the cascade turns the stack's phasor by the phase that the driver gives the base."""
-    driver = read(folder, "driver.csv", DRIVER)
-    stack = read(folder, "stack.csv", STACK)
-    rising(driver["source_v"], os.path.join(folder, "driver.csv"), "the source amplitude")
-    base = stack["base_re"] + 1j * stack["base_im"]
-    output = stack["out_re"] + 1j * stack["out_im"]
-    amplitude = np.abs(base)
-    rising(amplitude, os.path.join(folder, "stack.csv"), "the base amplitude")
+    """Driver and stack curves and their cascade, read as the model bench reads them."""
     try:
-        return Cascade(Curve(driver["source_v"], driver["base_re"] + 1j * driver["base_im"]),
-                       Curve(amplitude, output * np.conj(base) / amplitude))
+        return Cascade(Curve(*read(records.read_driver, folder, "driver.csv")),
+                       Curve(*read(records.read_stack, folder, "stack.csv")))
     except ValueError as error:
         fail(f"{folder}: {error}")
 
 
 def whole(folder):
-    data = read(folder, "whole.csv", WHOLE)
-    path = os.path.join(folder, "whole.csv")
-    rising(data["pin_dbm"], path, "the input level")
-    if np.any(np.abs(data["pout_dbm"] - data["pin_dbm"] - data["gain_db"]) > 1e-6):
-        fail(f"{path}: gain_db is not pout_dbm less pin_dbm")
-    return data
+    return read(records.read_whole, folder, "whole.csv")
 
 
 def p1db_of(pin_dbm, pout_dbm, place):
     """Output P1dB of a level sweep, read as the large benches' post reads it."""
     try:
-        pin, gain = compression.gain_curve(pin_dbm, pout_dbm)
-        level = compression.p1db_input(pin, gain)
-        return float(compression.at_level(pin, pin + gain, level))
+        return compression.p1db_dbm(pin_dbm, pout_dbm)
     except ValueError as error:
         fail(f"{place}: {error}")
 
@@ -157,6 +135,16 @@ def corner_curves(run, corner, large=None):
 
 # OUTPUT
 
+def write_figure(figure, title, out):
+    import matplotlib.pyplot as plt
+
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
 def plot(curves, out, title):
     import matplotlib
 
@@ -178,11 +166,7 @@ def plot(curves, out, title):
         axis.set_ylabel(label)
         axis.grid(True)
     phase_axis.legend(fontsize=5)
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    figure.savefig(out, dpi=80)
-    plt.close(figure)
+    write_figure(figure, title, out)
 
 
 def write_summary(path, columns, rows):
