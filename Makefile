@@ -48,8 +48,9 @@ plots:
 	$(PYTHON) -m measure.plots doc/plots build/signoff/pa/spec
 
 # Both read whole runs only. --partial, with other folders, shows what a partial run gives.
+# ORIGIN names what made the run folders, for example: make datasheet ORIGIN="clean-clone .ci/run of commit 30ab6b7"
 datasheet:
-	$(PYTHON) -m measure.datasheet --pa build/signoff/pa --stack build/signoff/pa_stack --crossings build/signoff/crossings --out doc/datasheet.md
+	$(PYTHON) -m measure.datasheet --pa build/signoff/pa --stack build/signoff/pa_stack --crossings build/signoff/crossings --out doc/datasheet.md $(if $(ORIGIN),--origin "$(ORIGIN)")
 
 # The model's full AM-AM, AM-PM and chirp bursts, outside CI. Each writes build/NAME/summary.csv, or
 # build/NAME/failure.txt with the reason, for make datasheet.

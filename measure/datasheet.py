@@ -433,6 +433,7 @@ def main(argv=None):
     parser.add_argument("--linearity", default="build/linearity", help="folder that make linearity writes")
     parser.add_argument("--chirp", default="build/chirp", help="folder that make chirp writes")
     parser.add_argument("--touchstone", default="build/touchstone", help="folder for the Touchstone files")
+    parser.add_argument("--origin", help="what made the run folders, for example a CI run and its commit")
     parser.add_argument("--partial", action="store_true", help="accept runs that are not whole, and say so in the datasheet")
     args = parser.parse_args(argv)
     whole = not args.partial
@@ -465,6 +466,8 @@ def main(argv=None):
     if args.partial:
         partial = ("\nThis datasheet is partial. It was generated with --partial from runs that are not all\n"
                    "whole, so rows and corners may be missing, and it is not the product's datasheet.\n")
+    if args.origin:
+        partial += f"\nThe run folders hold the {args.origin}.\n"
     text = HEAD.format(
         partial=partial,
         runs="\n".join([run_line(run) for run in pa_runs] + [run_line(stack_run), run_line(crossings_run)]),

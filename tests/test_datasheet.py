@@ -301,3 +301,9 @@ def test_several_folders_need_partial(tmp_path):
         generate(root, pa=[str(root / "pa"), str(root / "pa")])
     with pytest.raises(SystemExit, match="in both"):
         generate(root, "--partial", pa=[str(root / "pa"), str(root / "pa")])
+
+
+def test_origin_of_the_runs_is_named(tmp_path):
+    root = copy_runs(tmp_path)
+    assert "The run folders hold the clean-clone .ci/run of commit 0123abc." in generate(root, "--origin", "clean-clone .ci/run of commit 0123abc")
+    assert "The run folders hold" not in generate(root)
