@@ -25,8 +25,8 @@ layout:
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/gds/pa_stack.gds doc/plots/pa_stack_layout.png
 
-# The configurations run side by side: pa takes every core, and the short ones fill the
-# cores that its last sweeps leave idle.
+# The configurations start together, pa on every core and the others on two each, so the
+# short ones overlap pa's runs instead of following them.
 signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \

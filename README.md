@@ -70,7 +70,8 @@ The design follows the plan with these differences, each found in simulation.
   at the thirds. The span is 0.9 V at fast_hot and under 0.2 V at the slow corners, so the taps
   move DC from Q1 to Q2 and Q3 at 3.6 V, where the peaks are set, and leave 3.0 V nearly alone.
   The Q3 tap went from 0.59 to 0.67 for the passives_slow crossing (wcs cmim with bcs HBTs at
-  -40 C), where the swing moves up the stack and Q3 peaked at 1.640 V.
+  -40 C), where the swing moves up the stack and Q3 peaked at 1.640 V (`make crossings-large` on
+  commit 27c1422, extracted core; 1.587 V on commit df3b0de).
 - At slow_hot the stack compressed on the drive of the Q1 bases, not on the balance. The series
   damper at b1 went from 20 to 5 ohm once the upper-base dampers were gone (the Q1 bases then
   show positive resistance at the carrier), and the Q2 and Q3 feeds from 300 to 100 ohm. On the
@@ -83,9 +84,9 @@ The design follows the plan with these differences, each found in simulation.
   shorting the ballast. pa_stack has no wake port, and a ballast short alone gained little in
   a trial because the upper ladder settles on its own time constant.
 - The foot current source is a pmos copy of pgate. In high mode at 3.0 V the foot sits 0.19 to
-  0.32 V under vdd, so the copy gives 0.57 to 0.68 mA of its 0.9 mA at the slow corners. C2, C3
-  and the taps are set with that current. A foot mirror of its own restored the current in two
-  attempts but raised the slow_hot spread to 14.9 % and missed the settling at slow_cold, so the
+  0.32 V under vdd, so the copy gives 0.57 to 0.68 mA of its 0.9 mA at the slow corners (.op
+  probes on commit ca6b1d8, extracted core). C2, C3 and the taps are set with that current. A
+  foot mirror of its own restored the current in two attempts but raised the slow_hot spread to 14.9 % and missed the settling at slow_cold, so the
   pmos copy stays (doc/failures.rst, Foot current short at the slow corners).
 - Wide MOS are drawn as 5 or 10 um fingers with their junction areas, and every enabled bench
   starts its operating point from typical node voltages (benches/operating_point.inc), since
@@ -157,9 +158,10 @@ maps the driver and stack currents after the enable edge through those gains, an
 lowest recorded current a block's gain falls in proportion to its current, as a bipolar stage's
 transconductance does. Output noise is the .noise density into the load at 24.125 GHz. ngspice
 has no periodic noise analysis, so this is an estimate about the enabled operating point. The
-rppd resistors contribute noise in the .noise listing (body and contact thermal noise and 1/f
-terms). At tt the 53 rppd instances give 37 % of the output noise power over 24.0 to 24.25 GHz,
-most of it from the driver's base stopper (21 %) and mirror feed (14 %).
+rppd resistors contribute noise (body and contact thermal noise and 1/f terms). A .noise listing
+of each device's share, made by hand at tt with the extracted core while the model bench was
+written and not part of CI, gave the 53 rppd instances 37 % of the output noise power over 24.0
+to 24.25 GHz, most of it from the driver's base stopper (21 %) and mirror feed (14 %).
 
 The model bench (`model` in signoff/pa.toml, `python3 -m model.bench`) runs at every corner
 from the corner's header and netlist, so pa_stack is the extracted core. Its stack record takes
