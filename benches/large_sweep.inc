@@ -22,15 +22,18 @@ rsrc src rfin 50
 rload rfout 0 50
 
 .option method=gear
+.param loop_start=0
+.ic v(xdut.xbias.amplifier)={loop_start}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.col) v(xdut.xdriver.mid) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xstack.f2c) v(xdut.xstack.f2)
+save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.col) v(xdut.xdriver.mid) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xstack.f2c) v(xdut.xstack.f2) v(xdut.xbias.amplifier)
 
 * level stepping
 * The second level is 2 dB above the first, then 4 dB steps while the gain has fallen
 * less than 0.05 dB from the first level's, 2 dB steps until it has fallen 0.3 dB, 1 dB steps to 0.6 dB,
-* 0.5 dB steps to 1.2 dB of compression, then two 4 dB steps past it; bounded at 32 levels.
+* 0.5 dB steps to 1.2 dB of compression, then one 8 dB step past it for Psat; bounded at 32 levels.
+* That last level starts at 48 ns, since every corner's level 4 dB past P1dB took 24 or 48 ns.
 * The deck sets the first level, start_dbm, at least 12 dB below the lowest P1dB input of its mode.
 let pin = start_dbm
 let n = 0
@@ -40,7 +43,8 @@ let gain0 = 0
 let omega = 2*pi*24.125e9
 let window = 24/24.125e9
 let moved = 0
-let reached = 12n
+let reached = 8n
+let loop_v = 0
 while n < 32
 
   * settling
@@ -88,7 +92,7 @@ while n < 32
   end
   if stage = 3
     let past = past + 1
-    if past > 2
+    if past > 1
       break
     end
   end
@@ -101,7 +105,8 @@ while n < 32
     end
   end
   if stage = 3
-    let step = 4
+    let step = 8
+    let reached = 48n
   end
   if stage = 1
     let step = 1

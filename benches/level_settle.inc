@@ -1,15 +1,31 @@
-* The deck that includes this file sets amp (the peak of vrf) and window (24 carrier cycles),
-* and carries reached and moved from the level below.
+* The deck that includes this file holds .ic v(xdut.xbias.amplifier)={loop_start}, sets amp
+* (the peak of vrf) and window (24 carrier cycles), and carries reached, moved and loop_v from
+* the level below (loop_v = 0 at the first level).
 * Each level runs until the stack current moves less than 0.5 % over its last
-* 5 ns, doubling up to 48 ns. It starts from the length that the level below
-* ended at (24 ns when that level moved 0.15 % or more), since a harder drive
+* 5 ns, doubling from 8 ns up to 48 ns. It starts from the length that the level below
+* ended at (16 ns when that level moved 0.15 % or more), since a harder drive
 * settles no sooner. The record is kept from 6 ns before the end, and the post
 * script judges the settling again from it.
+
+* warm start
+* The loop amplifier's output, held by the compensation capacitors, starts where the level
+* below left it. At 4 dB past P1dB at tt a level settled in 48 ns from the operating point
+* without RF and in 24 ns from the level below's value. The first level takes the operating point's.
+if loop_v = 0
+  op
+  let operating = v(xdut.xbias.amplifier)
+  setplot const
+  let loop_v = op1.operating
+end
+alterparam loop_start = $&loop_v
+reset
 alter @vrf[sin] = [ 0 $&amp 24.125e9 ]
+
+* settling
 let length = reached
 if moved > 0.15
-  if length < 24n
-    let length = 24n
+  if length < 16n
+    let length = 16n
   end
 end
 let done = 0
@@ -31,6 +47,10 @@ while done = 0
   end
   if done = 0
     let length = 2*length
+    if length > 48n
+      let length = 48n
+    end
   end
 end
 let reached = length
+meas tran loop_v avg v(xdut.xbias.amplifier) from=$&late_from to=$&length

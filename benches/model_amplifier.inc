@@ -23,3 +23,6 @@ rsrc src rfin 50
 rload rfout 0 50
 
 .option method=gear
+* the loop node's start, set by benches/level_settle.inc
+.param loop_start=0
+.ic v(xdut.xbias.amplifier)={loop_start}

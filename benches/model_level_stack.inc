@@ -1,7 +1,7 @@
-* The deck that includes this file sets amp, n, reached and moved.
+* The deck that includes this file sets amp, n, reached, moved and loop_v.
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.b1)
+save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.b1) v(xdut.xbias.amplifier)
 let window = 24/24.125e9
 
 * settling
@@ -14,4 +14,5 @@ let output = v(rfout)
 let base = v(xdut.b1)
 let isup = -i(vsup)
 let vsup = v(vsup)
-wrdata level_{$&n}.txt source output base isup vsup vsense
+let loop = v(xdut.xbias.amplifier)
+wrdata level_{$&n}.txt source output base isup vsup vsense loop

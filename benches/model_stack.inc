@@ -42,3 +42,6 @@ xcfeed vfeed 0 cap_cmim w=50u l=50u ; the driver's own feed decoupling
 rload rfout 0 50
 
 .option method=gear
+* the loop node's start, set by benches/level_settle.inc
+.param loop_start=0
+.ic v(xdut.xbias.amplifier)={loop_start}

@@ -24,10 +24,12 @@ rsrc src rfin 50
 rload rfout 0 50
 
 .option method=gear
+.param loop_start=0
+.ic v(xdut.xbias.amplifier)={loop_start}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.xstack.n1) v(xdut.xstack.n2)
+save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xbias.amplifier)
 
 * LEVEL STEPPING
 * The gain moves 17 dB between corners, so the levels follow the compression. The first
@@ -48,7 +50,8 @@ let over = 0
 let omega = 2*pi*24.125e9
 let window = 24/24.125e9
 let moved = 0
-let reached = 12n
+let reached = 8n
+let loop_v = 0
 while n < 20
 
   * settling

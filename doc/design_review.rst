@@ -96,7 +96,8 @@ row, run or test that covers it. A covering row that is not met yet stands in
        about 0.35 dB high.
      - vacuous pass near the limit
      - Each level runs until the average stack current moves less than 0.5 % over its last
-       5 ns (12 to 48 ns), and the post script names any level that has not.
+       5 ns (8 to 48 ns, the loop amplifier starting at the level below's value), and the
+       post script names any level that has not.
      - settle_high and settle_low rows; ``test_large_names_an_unsettled_level``
    * - 12
      - Nothing tied the extracted-transistor rows to the drawn core, so the schematic could
@@ -192,6 +193,7 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - The stack bench brackets P1dB with a coarse pre-scan and a few fine levels and stops one
        level past it. The model bench's block fits take a coarse pre-scan into compression,
        and its whole-amplifier check runs only at a small-signal level and around the
-       predicted P1dB. The large sweeps take 4 dB steps where the gain is flat and start each
-       level at the length the level below needed. The configurations run side by side.
+       predicted P1dB. The large sweeps take 4 dB steps where the gain is flat and one 8 dB
+       step past P1dB, and start each level at the length and the loop amplifier value that
+       the level below reached. The configurations run side by side.
      - CI time printed by ``.ci/run`` and recorded in the README

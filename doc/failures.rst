@@ -973,3 +973,66 @@ the fault is now the sense drawn at half width (tests/faults/sense_half_width.pa
 the stack current loop sets about 13.5 mA, and a `signoff sim` of the model bench at tt on a
 patched copy of commit 1dd84ce took 9 minutes and gave a model P1dB of 4.50 dBm against 4.53 dBm
 for the transistors, under the 8 dBm of model_p1db_tt.
+
+CI over 30 minutes, and Psat read from an unsettled level
+---------------------------------------------------------
+
+The clean-clone `.ci/run` of commit 30ab6b7 took 2,115 s. Read from its run folders, a high-mode
+sweep spent about half its time on the two levels past P1dB (48 ns each, the first of them run
+at 24 ns and again at 48 ns), and every level started from the operating point without RF, so
+the stack current loop's amplifier walked to its value under drive at every level (45 mV at
+4 dB past P1dB at tt). A probe of that level (ngspice on the tt deck of the CI run of 30ab6b7,
+extracted core) settled to 0.5 % in 5 ns only at 48 ns from the operating point, and in 24 ns when the
+loop amplifier's output started at the level below's value.
+
+The sweeps now start that node where the level below left it (an .ic that `alterparam` sets
+before each level), start at 8 ns instead of 12 ns, and take one 8 dB step past the level that
+passes 1.2 dB of compression instead of two 4 dB steps, starting it at 48 ns. The final level
+is the same input as before, so Psat is read at the same drive. The model bench and the stack
+bench share the settling include and start each level the same way.
+
+`signoff sim` of each run on commit 1a7e491 with the change, beside a CI run and each other
+(extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - before (CI of 30ab6b7)
+     - after
+   * - large_high tt, P1dB / vce_max / Psat
+     - 11.547 dBm / 1.4939 V / 14.166 dBm
+     - 11.541 dBm / 1.4938 V / 14.163 dBm
+   * - large_high fast_hot, P1dB / vce_max / Psat
+     - 11.067 dBm / 1.5803 V / 14.183 dBm
+     - 11.064 dBm / 1.5803 V / 14.182 dBm
+   * - large_high slow_hot, P1dB / PAE / Psat
+     - 9.659 dBm / 9.353 % / 13.025 dBm
+     - 9.685 dBm / 9.377 % / 12.964 dBm
+   * - large_low fast_cold, vce_max / spread
+     - 1.3505 V / 9.79 %
+     - 1.3508 V / 9.78 %
+   * - model slow_cold, p1db_error_db
+     - 0.135 dB
+     - 0.163 dB
+   * - time: large_high tt / fast_hot / slow_hot
+     - 803 / 855 / 771 s, beside 13 other runs
+     - 406 / 312 / 363 s, beside 5 to 8
+   * - time: model slow_cold
+     - 789 s
+     - 596 s
+
+Psat at slow_hot fell from 13.025 to 12.964 dBm, under its 13 dBm stretch row. Its last level,
+at -1.5 dBm in, had been read at 24 ns from the operating point, where the stack current was
+still falling within the 0.5 % that the settle row allows, so the output read 0.06 dB high.
+Started from the level below's loop value and run 48 ns, the same level reads 12.964 dBm. The
+output still rises 0.6 dB from -5.5 to -1.5 dBm there, so the figure is drive-limited rather
+than saturated. The row is a stretch row and stays on signoff/pending with this figure; no
+attempt at the circuit has been made for it.
+
+Gear integration at 1 ps steps is also why the transient gain read under the .ac gain. At tt
+the first level of large_high read 29.757 dB with gear at 1 ps, 28.931 dB with gear at 2 ps,
+30.066 dB with trapezoidal integration at 1 ps and 29.846 dB with it at 2 ps, against 30.140 dB
+from sp_high (probe runs of large_high on commit 1a7e491). Trapezoidal at 1 ps moved P1dB by
+-0.06 dB, vce_max by -4.7 mV and PAE by -0.18 points against gear, and ran no faster. We keep
+gear, which the tool notes give for the kit's MOS, and name the gap in the README.

@@ -32,7 +32,7 @@ COVER_DB = 1.5
 STACK_LEVELS = 8
 DRIVER_LEVELS = 8
 WHOLE_LEVELS = 8
-FIRST_LENGTH_S = 12e-9
+FIRST_LENGTH_S = 8e-9
 
 FAILED = re.compile(r"error|aborted|timestep too small|iteration limit", re.IGNORECASE)
 
@@ -79,12 +79,13 @@ def whole_levels(p1db_in_dbm, offsets_db=(-0.5, 0.0, 0.5)):
 
 
 def carry_from(done, level):
-    """Starting length and movement of a level from the recorded level just below it."""
+    """Starting length, movement and loop node of a level from the recorded level just below it.
+    A loop node of 0 makes the level take it from the operating point."""
     below = [entry for entry in done if entry[0] < level]
     if not below:
-        return FIRST_LENGTH_S, 0.0
+        return FIRST_LENGTH_S, 0.0, 0.0
     record = max(below, key=lambda entry: entry[0])[1]
-    return record["length_s"], record["settle_pct"]
+    return record["length_s"], record["settle_pct"], record["loop_v"]
 
 
 # RUNS
@@ -298,10 +299,10 @@ class Levels:
     # stack block
     def stack_level(self, amplitude):
         n = len(self.stack)
-        reached, moved = carry_from(self.stack, amplitude)
+        reached, moved, loop = carry_from(self.stack, amplitude)
         lines = stack_lines(self.ohm, self.farad) + [
             ".control", f"let amp = {amplitude:.8g}", f"let n = {n}", f"let reached = {reached:.6g}",
-            f"let moved = {moved:.6g}", include(BENCHES, "model_level_stack.inc"), ".endc"]
+            f"let moved = {moved:.6g}", f"let loop_v = {loop:.8g}", include(BENCHES, "model_level_stack.inc"), ".endc"]
         folder = self.runner.run("stack", f"level_{n}", f"model: stack block at {amplitude:.4g} V", lines,
                                  [f"level_{n}.txt"])
         level = records.read_level(os.path.join(folder, f"level_{n}.txt"))
@@ -372,9 +373,10 @@ class Levels:
 
 
 def amplifier_level(runner, done, group, n, pin):
-    reached, moved = carry_from(done, pin)
+    reached, moved, loop = carry_from(done, pin)
     lines = amplifier_lines() + [".control", f"let pin = {pin:.6g}", f"let n = {n}", f"let reached = {reached:.6g}",
-                                 f"let moved = {moved:.6g}", include(BENCHES, "model_level_amplifier.inc"), ".endc"]
+                                 f"let moved = {moved:.6g}", f"let loop_v = {loop:.8g}",
+                                 include(BENCHES, "model_level_amplifier.inc"), ".endc"]
     folder = runner.run(group, f"level_{n}", f"model: whole amplifier at {pin:.2f} dBm", lines, [f"level_{n}.txt"])
     path = os.path.join(folder, f"level_{n}.txt")
     level = records.read_level(path)

@@ -125,13 +125,14 @@ def read_wake(path):
 
 def read_level(path, cycles=24, settle_span=5e-9):
     """Phasors of a level file over its last `cycles` carrier cycles, each against the source's
-    phase, with the supply current and the settling of the stack current over the last 5 ns."""
+    phase, with the supply current, the loop node and the settling of the stack current over the
+    last 5 ns."""
     if not os.path.isfile(path):
         raise ValueError(f"no level record {path}")
     with open(path) as handle:
         header = handle.readline().split()
-    names = [name for name in ("source", "output", "base", "isup", "vsense") if name in header]
-    for name in ("source", "base", "vsense"):
+    names = [name for name in ("source", "output", "base", "isup", "vsense", "loop") if name in header]
+    for name in ("source", "base", "vsense", "loop"):
         if name not in names:
             raise ValueError(f"{path}: no column {name}")
     columns = rf.load_columns(path, ["time"] + names)
@@ -148,6 +149,7 @@ def read_level(path, cycles=24, settle_span=5e-9):
         "settle_pct": settle.moved_pct(rf.average(time, columns["vsense"], *early),
                                        rf.average(time, columns["vsense"], start, stop)),
         "length_s": float(time[-1]),
+        "loop_v": rf.average(time, columns["loop"], start, stop),
     }
     if "output" in columns:
         level["output"] = complex(rf.phasor(time, columns["output"], start, stop)) * turn

@@ -79,6 +79,7 @@ def write_level(path, source_deg, base, drift=0.0):
         "source": 0.5 * np.cos(phase + np.radians(source_deg)),
         "base": abs(base) * np.cos(phase + np.radians(source_deg) + np.angle(base)),
         "vsense": 0.135 * (1 + drift * (time - 6e-9) * 1e9),
+        "loop": 1.8 + 0.001 * np.cos(2 * phase),
     }
     with open(path, "w") as handle:
         handle.write(" time " + " ".join(columns) + "\n")
@@ -97,6 +98,7 @@ def test_level_base_against_source(tmp_path, source_deg):
     # 0.1 % per ns over the 5 ns between the two windows
     assert level["settle_pct"] == pytest.approx(0.5, rel=0.02)
     assert level["length_s"] == pytest.approx(12.5e-9, rel=1e-3)
+    assert level["loop_v"] == pytest.approx(1.8, abs=1e-5)
 
 
 def test_level_without_base_fails(tmp_path):
@@ -187,11 +189,12 @@ def test_driver_level_stops_at_target():
 
 
 def test_carry_from_level_below():
-    done = [(-20.0, {"length_s": 24e-9, "settle_pct": 0.2}), (-30.0, {"length_s": 12e-9, "settle_pct": 0.01}),
-            (-10.0, {"length_s": 48e-9, "settle_pct": 0.4})]
-    assert bench.carry_from(done, -15.0) == (24e-9, 0.2)
-    assert bench.carry_from(done, -25.0) == (12e-9, 0.01)
-    assert bench.carry_from(done, -40.0) == (bench.FIRST_LENGTH_S, 0.0)
+    done = [(-20.0, {"length_s": 24e-9, "settle_pct": 0.2, "loop_v": 1.78}),
+            (-30.0, {"length_s": 12e-9, "settle_pct": 0.01, "loop_v": 1.83}),
+            (-10.0, {"length_s": 48e-9, "settle_pct": 0.4, "loop_v": 1.70})]
+    assert bench.carry_from(done, -15.0) == (24e-9, 0.2, 1.78)
+    assert bench.carry_from(done, -25.0) == (12e-9, 0.01, 1.83)
+    assert bench.carry_from(done, -40.0) == (bench.FIRST_LENGTH_S, 0.0, 0.0)
 
 
 def test_parallel_form():

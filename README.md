@@ -176,8 +176,10 @@ In the clean-clone run of commit 30ab6b7 the model's P1dB came within 0.03 to 0.
 transistors' at the five corners (slow_hot the worst), with the extracted core. doc/datasheet.md
 gives its figures at every corner.
 The small-signal gain from the transient levels reads about 0.4 dB under the .ac gain of the same
-topology (29.71 against 30.14 dB at tt), in the model bench and in large_high alike. We have not
-found the cause.
+topology (29.75 against 30.14 dB at tt), in the model bench and in large_high alike. It is gear
+integration's numerical damping at 1 ps steps: trapezoidal integration at 1 ps read 30.07 dB,
+and moved P1dB by -0.06 dB and vce_max by -5 mV at tt (probe runs in doc/failures.rst). The
+benches keep gear, which the kit's MOS need to converge.
 
 The model's fault (tests/faults/sense_half_width.patch, the sense drawn at half width) must fail
 model_p1db_tt, the model's own P1dB held to the specification's 8 dBm at tt. A fault reruns its
