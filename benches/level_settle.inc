@@ -11,6 +11,8 @@
 * The loop amplifier's output, held by the compensation capacitors, starts where the level
 * below left it. At 4 dB past P1dB at tt a level settled in 48 ns from the operating point
 * without RF and in 24 ns from the level below's value. The first level takes the operating point's.
+* A vector made after an analysis lives in that analysis's plot and is lost to later ones, so
+* the value goes back to const, where the deck's own vectors live. .ic holds only in a transient.
 if loop_v = 0
   op
   let operating = v(xdut.xbias.amplifier)

@@ -38,19 +38,17 @@ def read_level(path, cycles=24, settle_span=5e-9):
         raise SystemExit(f"{path}: stack devices missing from {header}")
     columns = rf.load_columns(path, ["time", "source", "output", "isup", "vsup", "vsense"] + devices)
     time = columns["time"]
-    start, stop = rf.cycle_window(time, cycles)
-    early = rf.cycle_window(time, cycles, end=stop - settle_span)
+    start, stop, sense, moved = settle.level_sense(time, columns["vsense"], cycles, settle_span)
     source = rf.phasor(time, columns["source"], start, stop)
     output = rf.phasor(time, columns["output"], start, stop)
     inside = (time >= start) & (time <= stop)
-    sense = rf.average(time, columns["vsense"], start, stop)
     return {
         "pin": rf.available_dbm(abs(source)),
         "pout": rf.dbm(abs(output)),
         "phase": float(np.degrees(np.angle(output / source))),
         "supply": rf.average(time, columns["vsup"] * columns["isup"], start, stop),
         "sense": sense,
-        "settle": settle.moved_pct(rf.average(time, columns["vsense"], *early), sense),
+        "settle": moved,
         "peaks": {name: float(columns[name][inside].max()) for name in devices},
         "mins": {name: float(columns[name][inside].min()) for name in devices},
         "dc": {name: rf.average(time, columns[name], start, stop) for name in devices},

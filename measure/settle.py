@@ -1,5 +1,7 @@
 import numpy as np
 
+from measure import rf
+
 
 def settling_time(time, value, edge, final, tolerance=0.05):
     """Time from `edge` until `value` enters and stays within `tolerance` of `final`."""
@@ -40,3 +42,12 @@ def moved_pct(before, after):
     if before == 0:
         raise ValueError("reference value is zero")
     return float(abs(after / before - 1.0) * 100.0)
+
+
+def level_sense(time, sense, cycles=24, settle_span=5e-9):
+    """A level record's window of its last `cycles` carrier cycles, the stack sense voltage
+    averaged over it, and how far that average moved from the window `settle_span` earlier, in %."""
+    start, stop = rf.cycle_window(time, cycles)
+    early = rf.cycle_window(time, cycles, end=stop - settle_span)
+    late = rf.average(time, sense, start, stop)
+    return start, stop, late, moved_pct(rf.average(time, sense, *early), late)

@@ -137,8 +137,7 @@ def read_level(path, cycles=24, settle_span=5e-9):
             raise ValueError(f"{path}: no column {name}")
     columns = rf.load_columns(path, ["time"] + names)
     time = columns["time"]
-    start, stop = rf.cycle_window(time, cycles)
-    early = rf.cycle_window(time, cycles, end=stop - settle_span)
+    start, stop, _, moved = settle.level_sense(time, columns["vsense"], cycles, settle_span)
     source = complex(rf.phasor(time, columns["source"], start, stop))
     if abs(source) <= 0:
         raise ValueError(f"{path}: the source does not swing")
@@ -146,8 +145,7 @@ def read_level(path, cycles=24, settle_span=5e-9):
     level = {
         "source_v": abs(source),
         "base": complex(rf.phasor(time, columns["base"], start, stop)) * turn,
-        "settle_pct": settle.moved_pct(rf.average(time, columns["vsense"], *early),
-                                       rf.average(time, columns["vsense"], start, stop)),
+        "settle_pct": moved,
         "length_s": float(time[-1]),
         "loop_v": rf.average(time, columns["loop"], start, stop),
     }
