@@ -1036,3 +1036,6 @@ the first level of large_high read 29.757 dB with gear at 1 ps, 28.931 dB with g
 from sp_high (probe runs of large_high on commit 1a7e491). Trapezoidal at 1 ps moved P1dB by
 -0.06 dB, vce_max by -4.7 mV and PAE by -0.18 points against gear, and ran no faster. We keep
 gear, which the tool notes give for the kit's MOS, and name the gap in the README.
+
+The clean-clone `.ci/run` of commit a033e95, which holds the change, took 1,725 s against
+2,115 s, with every configuration SIGNOFF PASS and Psat at slow_hot at 12.964 dBm as above.
