@@ -278,7 +278,9 @@ IHP SG13G2 kit under `$PDK_ROOT`, and `$PYTHON_EXE` naming a Python with the kla
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The clean-clone `.ci/run` of commit a033e95 took 1,725 s (28.8 minutes) on 8 cores with nothing
-beside it, under the 30 minutes aimed at (2,115 s for commit 30ab6b7 before it). The four
+beside it, under the 30 minutes aimed at (2,115 s for commit 30ab6b7 before it). The run of
+commit 1d9e6dc, whose later changes are a shared level reader and documents, gave the same
+figures in 1,443 s (24.1 minutes), the DRC and the model runs each finishing sooner. The four
 configurations run side by side. Each large-signal level starts the stack current loop's
 amplifier at the value the level below left it, and from 8 ns, and the sweeps take one 8 dB
 step past P1dB (doc/failures.rst has the figures before and after). A high-mode sweep now takes
