@@ -1,5 +1,9 @@
-PYTHON ?= python3
-PYTHON_EXE ?= python3
+# PYTHON ENVIRONMENT
+# Every target runs in the pinned environment in .venv, which holds klayout for the layout
+# script as well, so a fresh clone needs no Python of its own beyond python3.
+VENV := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MODEL_RUN ?= build/signoff/pa
 MODEL_CORNERS ?= tt slow_cold slow_hot fast_hot fast_cold
 LARGE_RUN ?= $(wildcard $(MODEL_RUN)/spec/large_high)
@@ -9,29 +13,37 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: main test pytest signoff layout layout-plot crossings-large plots datasheet results linearity chirp clean
 
-main:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+main: $(VENV)/installed build/gds/pa_stack.gds
 	signoff sim signoff/pa.toml large_high --corner tt --samples 0
 
 test: pytest signoff
 
-pytest:
+pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core is rebuilt every time, since it reads its sizes from the schematic. The kit's
 # PCells write one fixed file in /tmp, so two builds at once take turns on a lock.
-layout:
-	flock /tmp/pa_layout.lock env KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/pa_stack.py build/gds/pa_stack.gds
+layout: $(VENV)/installed
+	flock /tmp/pa_layout.lock env KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) layout/pa_stack.py build/gds/pa_stack.gds
+
+build/gds/pa_stack.gds: $(VENV)/installed layout/pa_stack.py circuits/pa_stack.sp
+	$(MAKE) layout
 
 layout-plot: layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/gds/pa_stack.gds doc/plots/pa_stack_layout.png
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) layout/plot.py build/gds/pa_stack.gds doc/plots/pa_stack_layout.png
 
-# The configurations start together, pa on every core and the others on two each, so the
-# short ones overlap pa's runs instead of following them.
+# The configurations start together, pa on every core, rugged on four and the others on two
+# each, so the short ones overlap pa's runs instead of following them.
 signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		case $$name in pa) cores=8 ;; *) cores=2 ;; esac; \
+		case $$name in pa) cores=8 ;; rugged) cores=4 ;; *) cores=2 ;; esac; \
 		( signoff run $$config -j $$cores > build/signoff-$$name.log 2>&1; \
 		  echo $$? > build/signoff-$$name.status ) & \
 	done; wait; \
@@ -45,12 +57,12 @@ crossings-large: layout
 	signoff sim runs/crossings_large.toml large_high --corner fast_hot_low,passives_slow,passives_fast --samples 0 -j 3
 
 plots:
-	$(PYTHON) -m measure.plots doc/plots build/signoff/pa/spec
+	$(PYTHON) -m report.plots doc/plots build/signoff/pa/spec
 
 # Both read whole runs only. --partial, with other folders, shows what a partial run gives.
 # ORIGIN names what made the run folders, for example: make datasheet ORIGIN="clean-clone .ci/run of commit 30ab6b7"
 datasheet:
-	$(PYTHON) -m measure.datasheet --pa build/signoff/pa --stack build/signoff/pa_stack --crossings build/signoff/crossings --out doc/datasheet.md $(if $(ORIGIN),--origin "$(ORIGIN)")
+	$(PYTHON) -m report.datasheet --pa build/signoff/pa --stack build/signoff/pa_stack --crossings build/signoff/crossings --out doc/datasheet.md $(if $(ORIGIN),--origin "$(ORIGIN)")
 
 # The model's full AM-AM, AM-PM and chirp bursts, outside CI. Each writes build/NAME/summary.csv, or
 # build/NAME/failure.txt with the reason, for make datasheet.
@@ -61,7 +73,7 @@ chirp:
 	$(PYTHON) -m model.chirp $(MODEL_RUN) build/chirp --corners $(MODEL_CORNERS) --plots $(PLOTS)
 
 results:
-	$(PYTHON) -m measure.results --run build/signoff/pa --config signoff/pa.toml --readme README.md
+	$(PYTHON) -m report.results --run build/signoff/pa --config signoff/pa.toml --readme README.md
 
 clean:
 	rm -rf build

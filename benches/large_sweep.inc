@@ -1,5 +1,9 @@
 * The deck that includes this file drives mode_s and sets start_dbm, the first level.
-xdut rfin rfout vdd 0 en mode iref pa_top
+xdut rfin rfout vdd 0 en mode iref vdet pa_top
+
+* ADC LOAD
+rvdet vdet 0 100k
+cvdet vdet 0 1p
 
 * SUPPLY
 vsup vsup 0 {vdd}
@@ -22,12 +26,11 @@ rsrc src rfin 50
 rload rfout 0 50
 
 .option method=gear
-.param loop_start=0
-.ic v(xdut.xbias.amplifier)={loop_start}
+.include benches/loop_start.inc
 .control
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.col) v(xdut.xdriver.mid) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xstack.f2c) v(xdut.xstack.f2) v(xdut.xbias.amplifier)
+save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.col) v(xdut.xdriver.mid) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xstack.f2c) v(xdut.xstack.f2) v(xdut.xbias.amplifier) v(vdet)
 
 * level stepping
 * The second level is 2 dB above the first, then 4 dB steps while the gain has fallen
@@ -62,7 +65,8 @@ while n < 32
   let vce_f2 = v(xdut.xstack.f2c) - v(xdut.xstack.f2)
   let vce_d1 = v(xdut.xdriver.mid)
   let vce_d2 = v(xdut.col) - v(xdut.xdriver.mid)
-  wrdata level_{$&n}.txt source output isup vsup vsense vce_q1 vce_q2 vce_q3 vce_f2 vce_d1 vce_d2
+  let vdet = v(vdet)
+  wrdata level_{$&n}.txt source output isup vsup vsense vdet vce_q1 vce_q2 vce_q3 vce_f2 vce_d1 vce_d2
 
   let oc = output*cos(omega*time)
   let os = output*sin(omega*time)

@@ -1,4 +1,4 @@
-* The deck that includes this file holds .ic v(xdut.xbias.amplifier)={loop_start}, sets amp
+* The deck that includes this file includes benches/loop_start.inc, sets amp
 * (the peak of vrf) and window (24 carrier cycles), and carries reached, moved and loop_v from
 * the level below (loop_v = 0 at the first level).
 * Each level runs until the stack current moves less than 0.5 % over its last

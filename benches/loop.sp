@@ -4,19 +4,28 @@ loop: loop gain of the stack current loop, both modes
 * The loop is broken at vb1, between the bias follower and the Q1 ballast, in a copy of
 * pa_top whose only difference is that break. The macro itself runs beside it in high
 * mode, and the two vb1 operating points are printed together.
-.subckt pa_top_probed rfin rfout vdd gnd en mode iref vb1_bias vb1_stack
-xctrl en mode vdd gnd on on_b hi hi_b wake pa_ctrl
-xbias iref on on_b hi hi_b wake vdd gnd vs vb1_bias vbd1 vbd2 lad foot pa_bias
+.subckt pa_top_probed rfin rfout vdd gnd en mode iref vdet vb1_bias vb1_stack
+xctrl en mode vdd gnd on on_b hi hi_b wake ready_b preset pa_ctrl
+xbias iref on on_b hi hi_b wake ready_b preset vdd gnd vs vb1_bias vbd1 vbd2 lad foot pgate pa_bias
 xmatch_in rfin b gnd pa_match_in
-xdriver b vbd1 vbd2 col vfeed vdd gnd pa_driver
+xdriver b vbd1 vbd2 col vfeed vdd gnd wake preset pa_driver
 xmatch_inter col vfeed b1 gnd pa_match_inter
 xstack b1 vb1_stack out lad foot gnd pa_stack
 xmatch_out out vdd vs rfout gnd pa_match_out
+xdetector out iref pgate vdd gnd vdet pa_detector
 .ends pa_top_probed
 
-xdut rfin rfout vdd 0 en on iref pa_top
-xhigh rfin_h rfout_h vdd_h 0 en on iref_h bias_h stack_h pa_top_probed
-xlow rfin_l rfout_l vdd_l 0 en off iref_l bias_l stack_l pa_top_probed
+xdut rfin rfout vdd 0 en on iref vdet pa_top
+
+* ADC LOAD
+rvdet vdet 0 100k
+cvdet vdet 0 1p
+xhigh rfin_h rfout_h vdd_h 0 en on iref_h vdet_h bias_h stack_h pa_top_probed
+rvdet_h vdet_h 0 100k
+cvdet_h vdet_h 0 1p
+xlow rfin_l rfout_l vdd_l 0 en off iref_l vdet_l bias_l stack_l pa_top_probed
+rvdet_l vdet_l 0 100k
+cvdet_l vdet_l 0 1p
 
 * PROBES
 vinj_h stack_h bias_h dc 0 ac 1

@@ -1,5 +1,9 @@
 * The deck that includes this file gives the circuits (pa_top among them).
-xdut rfin rfout vdd 0 en mode iref pa_top
+xdut rfin rfout vdd 0 en mode iref vdet pa_top
+
+* ADC LOAD
+rvdet vdet 0 100k
+cvdet vdet 0 1p
 
 * SUPPLY
 vsup vsup 0 {vdd}
@@ -23,6 +27,3 @@ rsrc src rfin 50
 rload rfout 0 50
 
 .option method=gear
-* the loop node's start, set by benches/level_settle.inc
-.param loop_start=0
-.ic v(xdut.xbias.amplifier)={loop_start}

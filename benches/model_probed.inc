@@ -3,18 +3,23 @@
 * until a run turns its ac on, so otherwise the circuit is pa_top's.
 
 * PROBED AMPLIFIER
-.subckt model_probed_top rfin rfout vdd gnd en mode iref
-xctrl en mode vdd gnd on on_b hi hi_b wake pa_ctrl
-xbias iref on on_b hi hi_b wake vdd gnd vs vb1 vbd1 vbd2 lad foot pa_bias
+.subckt model_probed_top rfin rfout vdd gnd en mode iref vdet
+xctrl en mode vdd gnd on on_b hi hi_b wake ready_b preset pa_ctrl
+xbias iref on on_b hi hi_b wake ready_b preset vdd gnd vs vb1 vbd1 vbd2 lad foot pgate pa_bias
 xmatch_in rfin b gnd pa_match_in
-xdriver b vbd1 vbd2 driver_col vfeed vdd gnd pa_driver
+xdriver b vbd1 vbd2 driver_col vfeed vdd gnd wake preset pa_driver
 vprobe col driver_col dc 0 ; ammeter into the driver
 iprobe gnd col dc 0 ac 0 ; probe current into col
 xmatch_inter col vfeed b1 gnd pa_match_inter
 xstack b1 vb1 out lad foot gnd pa_stack
 xmatch_out out vdd vs rfout gnd pa_match_out
+xdetector out iref pgate vdd gnd vdet pa_detector
 .ends model_probed_top
-xdut rfin rfout vdd 0 en mode iref model_probed_top
+xdut rfin rfout vdd 0 en mode iref vdet model_probed_top
+
+* ADC LOAD
+rvdet vdet 0 100k
+cvdet vdet 0 1p
 
 * SUPPLY
 vsup vsup 0 {vdd}

@@ -4,11 +4,15 @@
 
 * STACK BLOCK
 .subckt model_stack_block col vfeed rfout vdd gnd en mode iref
-xctrl en mode vdd gnd on on_b hi hi_b wake pa_ctrl
-xbias iref on on_b hi hi_b wake vdd gnd vs vb1 vbd1 vbd2 lad foot pa_bias
+xctrl en mode vdd gnd on on_b hi hi_b wake ready_b preset pa_ctrl
+xbias iref on on_b hi hi_b wake ready_b preset vdd gnd vs vb1 vbd1 vbd2 lad foot pgate pa_bias
 xmatch_inter col vfeed b1 gnd pa_match_inter
 xstack b1 vb1 out lad foot gnd pa_stack
 xmatch_out out vdd vs rfout gnd pa_match_out
+* The detector loads out as in pa_top.
+xdetector out iref pgate vdd gnd vdet pa_detector
+rvdet vdet gnd 100k
+cvdet vdet gnd 1p
 .ends model_stack_block
 xdut col vfeed rfout vdd 0 en mode iref model_stack_block
 
@@ -42,6 +46,3 @@ xcfeed vfeed 0 cap_cmim w=50u l=50u ; the driver's own feed decoupling
 rload rfout 0 50
 
 .option method=gear
-* the loop node's start, set by benches/level_settle.inc
-.param loop_start=0
-.ic v(xdut.xbias.amplifier)={loop_start}

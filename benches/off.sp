@@ -1,7 +1,13 @@
 off: power-down current, mode high and mode open
 .include circuits/pa_top.sp
-xdut rfin rfout vdd 0 en mode iref pa_top
-xopen rfin2 rfout2 vdd2 0 en2 mode2 iref2 pa_top
+xdut rfin rfout vdd 0 en mode iref vdet pa_top
+
+* ADC LOAD
+rvdet vdet 0 100k
+cvdet vdet 0 1p
+xopen rfin2 rfout2 vdd2 0 en2 mode2 iref2 vdet2 pa_top
+rvdet2 vdet2 0 100k
+cvdet2 vdet2 0 1p
 
 * SUPPLY
 vsup vsup 0 {vdd}

@@ -13,3 +13,6 @@
 .nodeset v(xdut.xdriver.base2)={1.91-0.07*high_mode}
 .nodeset v(xdut.col)={vdd-1.26}
 .nodeset v(xdut.vfeed)={vdd-1.25}
+.nodeset v(xdut.xdriver.wake_b)={vdd}
+.nodeset v(xdut.xdriver.preset_b)={vdd}
+.nodeset v(xdut.xdriver.bleed_gate)=0

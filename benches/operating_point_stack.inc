@@ -14,9 +14,17 @@
 .nodeset v(xdut.xctrl.wake_b)={vdd}
 .nodeset v(xdut.xctrl.wake_series)={vdd-0.61+0.06*high_mode}
 .nodeset v(xdut.xbias.wake_b)={vdd}
+.nodeset v(xdut.xctrl.ready)={vdd}
+.nodeset v(xdut.ready_b)=0
+.nodeset v(xdut.xctrl.ready_delay)={vdd}
+.nodeset v(xdut.xctrl.ready_delay_b)=0
+.nodeset v(xdut.xctrl.preset_b)={vdd}
+.nodeset v(xdut.preset)=0
+.nodeset v(xdut.xbias.preset_b)={vdd}
+.nodeset v(xdut.xbias.header_gate)=0
 
 * bias references
-.nodeset v(xdut.xbias.pgate)={vdd-1.21}
+.nodeset v(xdut.pgate)={vdd-1.21}
 .nodeset v(xdut.vbd1)=0.82
 .nodeset v(xdut.xbias.driver_base)=0.81
 .nodeset v(xdut.vbd2)={1.93-0.07*high_mode}

@@ -1,5 +1,9 @@
 * The deck that includes this file drives mode_s.
-xdut rfin rfout vdd 0 en mode iref pa_top
+xdut rfin rfout vdd 0 en mode iref vdet pa_top
+
+* ADC LOAD
+rvdet vdet 0 100k
+cvdet vdet 0 1p
 
 * SUPPLY
 vsup vsup 0 {vdd}

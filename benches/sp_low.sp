@@ -1,6 +1,10 @@
 sp_low: S-parameters from 1 to 60 GHz, low mode
 .include circuits/pa_top.sp
-xdut rfin rfout vdd 0 en mode iref pa_top
+xdut rfin rfout vdd 0 en mode iref vdet pa_top
+
+* ADC LOAD
+rvdet vdet 0 100k
+cvdet vdet 0 1p
 
 * SUPPLY
 vsup vsup 0 {vdd}

@@ -1,6 +1,10 @@
 stack: the whole amplifier in high mode, levels that bracket P1dB
 .include circuits/pa_top.sp
-xdut rfin rfout vdd 0 en mode iref pa_top
+xdut rfin rfout vdd 0 en mode iref vdet pa_top
+
+* ADC LOAD
+rvdet vdet 0 100k
+cvdet vdet 0 1p
 
 * SUPPLY
 vsup vsup 0 {vdd}
@@ -24,12 +28,11 @@ rsrc src rfin 50
 rload rfout 0 50
 
 .option method=gear
-.param loop_start=0
-.ic v(xdut.xbias.amplifier)={loop_start}
+.include benches/loop_start.inc
 .control
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xbias.amplifier)
+save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xbias.amplifier) v(vdet)
 
 * LEVEL STEPPING
 * The gain moves 17 dB between corners, so the levels follow the compression. The first
@@ -67,7 +70,8 @@ while n < 20
   let vce_q1 = v(xdut.xstack.n1)
   let vce_q2 = v(xdut.xstack.n2) - v(xdut.xstack.n1)
   let vce_q3 = v(xdut.out) - v(xdut.xstack.n2)
-  wrdata level_{$&n}.txt source output isup vsup vsense vce_q1 vce_q2 vce_q3
+  let vdet = v(vdet)
+  wrdata level_{$&n}.txt source output isup vsup vsense vdet vce_q1 vce_q2 vce_q3
 
   * gain and compression
   let oc = output*cos(omega*time)

@@ -5,7 +5,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
 plan in hand. They worked concrete cases through it and reported faults that they could show.
 Findings 1 to 9 came from the first review, 10 to 12 from a second reading, 13 and 14 from
 simulating the first landed stack, 15 to 19 from the netlists and waveforms of the whole first-cut
-amplifier, and 20 to 22 from a review of the revised plan. Each finding is fixed in the plan, and the table names the
+amplifier, 20 to 22 from a review of the revised plan, 23 to 26 from a review of the built amplifier, and 27 to 31 from a review of the plan for the output detector and a second drawn block. Each finding is fixed in the plan, and the table names the
 row, run or test that covers it. A covering row that is not met yet stands in
 ``signoff/pending`` with its last figure.
 
@@ -196,4 +196,77 @@ row, run or test that covers it. A covering row that is not met yet stands in
        predicted P1dB. The large sweeps take 4 dB steps where the gain is flat and one 8 dB
        step past P1dB, and start each level at the length and the loop amplifier value that
        the level below reached. The configurations run side by side.
+     - CI time printed by ``.ci/run`` and recorded in the README
+   * - 23
+     - Overdrive. The gain spans 21.7 dB (slow_hot) to 37.8 dB (fast_cold), so a drive that
+       reaches P1dB at slow_hot overdrives fast_cold by 14 dB. At fast_cold and -10 dBm Qd2
+       peaks at 1.916 V and Q1 at 1.860 V, and the last sweep level puts Q1 at 1.85 V at
+       fast_hot.
+     - beyond the specification's range, a hazard in use
+     - A limit ahead of Qd1 and on the loop reference. The first cut (two input shunts and a
+       reference pull) held the peaks but cost PAE at fast_hot and the settle rows, so it is not
+       in the macro yet (doc/failures.rst, Overdrive and 2:1 loads beyond P1dB).
+     - vce_sweep_high and vce_sweep_low (every level of the sweeps), rugged_vce_matched at
+       50 ohm; on signoff/pending with their figures
+   * - 24
+     - Load mismatch. At fast_cold and its P1dB drive into 2:1, five of eight phases pass 1.6 V,
+       and the device that peaks moves with the phase, so one threshold on the output
+       amplitude cannot protect every phase.
+     - hazard in use
+     - Detectors on the swings that set the peaks. The first cut sensed out and the driver
+       collector and held every HBT at 1.600 V or under at 0 dBm into 50 ohm, 0 and 90 degrees
+       once settled, and is not kept for the reasons of finding 23.
+     - rugged_vce_matched and rugged_vce_reactive (signoff/rugged.toml, fast_cold and
+       fast_hot); on signoff/pending with their figures
+   * - 25
+     - The passives_slow crossing put Q3 at 1.640 V in the large sweep. It was mended (1.592 V)
+       but ran only outside CI.
+     - mended case not kept
+     - large_high runs at passives_slow in signoff/crossings.toml with the specification's
+       1.6 V peak.
+     - vce_high_passives_slow
+   * - 26
+     - On a fresh clone `make` stopped at once (no drawn core), after `make layout` the post
+       failed for want of scipy, and with $PYTHON_EXE unset `.ci/run` stopped at make layout.
+     - the README's commands fail on a fresh machine
+     - Every target builds the pinned .venv (klayout 0.30.12 included) and the drawn core it
+       needs, and `.ci/run` calls `make test`.
+     - `make pytest build/gds/pa_stack.gds` and `.ci/run` on a fresh clone with an empty HOME
+       and $PYTHON_EXE unset
+   * - 27
+     - The wake broke the 1.6 V rule. The wake benches saved only currents. A schematic probe
+       found the Q2 follower at 2.5 to 3.1 V and Qd2 at 2.5 to 2.8 V while conducting at every
+       corner, and Q3 at 2.8 to 2.9 V in low mode at the fast corners.
+     - rule unmeasured over the wake
+     - The wake pulse ramps the ladder from a small header, precharges the cascode base and
+       bleeds the driver feed with the stack held off. ready releases the stack and the preset
+       pulse sets the follower gate. The highest conducting Vce is now 1.446 V, and the wake
+       takes up to 72.6 ns (slow_hot).
+     - vce_wake_high and vce_wake_low at every corner and crossing, wake_high and wake_low
+   * - 28
+     - A limit through the driver's bias raises Qd2's DC Vce by 0.275 V a mA.
+     - planned limit cannot meet its row
+     - The driver's bias stays fixed. The first-cut limit acted through shunts at the input.
+     - drive_wake_high and the rugged rows (pending until a limit is in the macro)
+   * - 29
+     - A full-drive burst that starts after the wake runs its first cycles at full bias.
+     - planned row cannot be met as written
+     - The full-drive wake covers the whole record. The first-cut limit engaged 0.1 ns into a
+       burst, but the first nanoseconds still put Qd2 at up to 2.8 V.
+     - vce_drive_wake_high at every corner (pending); the engage time waits for the limit
+       (drive_wake_engage)
+   * - 30
+     - A drawn pa_driver would fail LVS on its wire estimates, and a capacitance-only
+       extraction leaves its emitters returned through nothing.
+     - LVS fails, stability rows vacuous for a drawn driver
+     - Not built yet: pa_driver is still a schematic, so neither case arises today.
+     - none yet
+   * - 31
+     - The planned rugged bench would add about 60 CPU minutes against a CI run already near
+       30 minutes.
+     - CI aim missed
+     - The rugged bench runs 50 ohm and five phases of 2:1 at fast_cold and fast_hot, each load
+       started from the load before's loop value, in two decks of three loads that run side by
+       side. The first six-load run took 67 CPU minutes at fast_cold and 40 at fast_hot, and
+       the full-drive wake 22 to 24 CPU minutes a corner, so CI is over its 30 minutes.
      - CI time printed by ``.ci/run`` and recorded in the README

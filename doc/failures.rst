@@ -1039,3 +1039,427 @@ gear, which the tool notes give for the kit's MOS, and name the gap in the READM
 
 The clean-clone `.ci/run` of commit a033e95, which holds the change, took 1,725 s against
 2,115 s, with every configuration SIGNOFF PASS and Psat at slow_hot at 12.964 dBm as above.
+
+Peaks at 0 dBm and into 2:1
+---------------------------
+
+The rugged bench (signoff/rugged.toml, benches/rugged.sp, since split in two decks) drives the whole amplifier in high
+mode from 0 dBm available into 50 ohm and into 2:1 VSWR at 0, 45, 90, 270 and 315 degrees. Its
+row, rugged_vce, holds every HBT to the specification's 1.6 V peak at fast_cold and fast_hot. The
+design has no limit yet, and 0 dBm is about 25 dB past the P1dB input at fast_cold (-24.7 dBm)
+and 20 dB past it at fast_hot (-19.9 dBm). Qd1's collector never rises above 0.41 to 0.53 V,
+so the cascode Qd2 holds the rest of the driver's collector swing, and every stacked device
+swings well past 1.6 V.
+
+`signoff run signoff/rugged.toml -j 2` on commit 4c66c0d (extracted core) put vce_max_v at
+3.011 V at fast_cold and 2.819 V at fast_hot, Qd2 into 2:1 at 90 degrees at both. Qd2 peaks
+highest into every load at both corners. Among the stacked devices Q1 peaks at 2.15 to 2.49 V
+and Q3 at up to 2.53 V (fast_cold, 2:1 at 45 degrees). The README gives every load's figures.
+The run ended SIGNOFF FAIL, because signoff read signoff/pending at its start, before the row
+was listed there.
+
+The run took 67.1 CPU minutes at fast_cold and 40.5 at fast_hot, against about 25 for both
+corners in the plan's CPU budget (Architecture, CPU budget). Nine of the twelve loads ran
+to 48 ns, and a load that doubled ran again from its start.
+
+No attempt at the circuit has been made. The row stays on signoff/pending until pa_detector
+attenuates the RF ahead of Qd1 and lowers the stack loop's reference.
+
+HBTs conducting over 1.6 V during the wake
+------------------------------------------
+
+In power-down Qd2 and Q3 hold the whole supply with their bases low. The wake benches saved
+only currents, so nothing showed what each HBT saw while it woke. wake_edge.inc now records
+every HBT's Vce and base-emitter voltage, and `measure.post wake` prints each device's highest Vce
+while it carries more than 10 % of its settled current, and vce_on_max_v, the highest of all
+(project rows vce_wake_high and vce_wake_low, at most 1.6 V). The current is read from the
+base-emitter voltage, since the extracted core's devices are renumbered. Against the model's own
+collector current on a schematic probe of wake_high and wake_low at fast_cold and fast_hot, this
+reading gave 8 to 10 % where the model gave 10 %, and about 5 % for Q1 in high mode, where the
+settled Vbe carries the emitter resistance drop.
+
+Read on the wake records of commit 07a10fa (`signoff sim`, extracted core), the Q2 follower
+and Qd2 passed 1.6 V at every corner in both modes, and Q3 in low mode at the fast corners.
+
+- The ladder header closed in 0.3 ns. The Q2 tap lags lad by its 0.6 pF, so the follower
+  charged b2 at 10 to 19 % of its current with 2.5 to 3.1 V across it, and in low mode Q3
+  charged n2 with 2.8 to 2.9 V across it (10 % of 4.5 mA is 0.45 mA).
+- The cascode base charged through 10 kohm and 3 kohm into 1.35 pF (17 ns) while Qd1 came up,
+  and the feed carried too little current to bring the collector down, so Qd2 conducted with
+  2.5 to 2.8 V across it. At a tenth of its current the feed drops 0.12 V, so Qd2 cannot wake
+  under 1.6 V at 3.0 to 3.6 V unless other current flows in the feed.
+
+Each attempt below ran wake_high and wake_low at the five corners (`signoff sim`, extracted
+core). The figures are vce_on_max_v, worst device in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 07a10fa
+     - attempt 1
+     - attempt 2
+     - attempt 3
+     - 4 um ramp, 6408550
+     - final, 7825488
+   * - wake_high tt
+     - 2.824 (f2)
+     - 2.753 (f2)
+     - 2.838 (f2)
+     - 1.375 (f2)
+     - 1.221 (f2)
+     - 1.226 (d2)
+   * - wake_high slow_cold
+     - 2.603 (d2)
+     - 2.568 (f2)
+     - 2.606 (f2)
+     - 1.237 (f2)
+     - 1.256 (d2)
+     - 1.255 (d2)
+   * - wake_high slow_hot
+     - 2.518 (f2)
+     - 2.483 (f2)
+     - 1.949 (f2)
+     - 1.186 (d2)
+     - 1.212 (d2)
+     - 1.216 (d2)
+   * - wake_high fast_hot
+     - 3.043 (f2)
+     - 2.966 (f2)
+     - 2.923 (f2)
+     - 1.683 (f2)
+     - 1.388 (f2)
+     - 1.430 (d1)
+   * - wake_high fast_cold
+     - 3.112 (f2)
+     - 3.048 (f2)
+     - 3.141 (f2)
+     - 1.610 (f2)
+     - 1.463 (f2)
+     - 1.406 (f2)
+   * - wake_low tt
+     - 2.846 (f2)
+     - 2.756 (f2)
+     - 2.852 (f2)
+     - 1.510 (f2)
+     - 1.230 (f2)
+     - 1.340 (f2)
+   * - wake_low slow_cold
+     - 2.584 (d2)
+     - 2.560 (f2)
+     - 2.641 (f2)
+     - 1.399 (f2)
+     - 1.260 (d2)
+     - 1.257 (d2)
+   * - wake_low slow_hot
+     - 2.559 (f2)
+     - 2.523 (f2)
+     - 2.387 (f2)
+     - 1.386 (f2)
+     - 1.224 (d2)
+     - 1.234 (d2)
+   * - wake_low fast_hot
+     - 3.070 (f2)
+     - 2.942 (f2)
+     - 2.961 (f2)
+     - 1.732 (f2)
+     - 1.453 (f2)
+     - 1.446 (f2)
+   * - wake_low fast_cold
+     - 3.102 (f2)
+     - 3.029 (f2)
+     - 3.147 (f2)
+     - 1.556 (f2)
+     - 1.477 (f2)
+     - 1.396 (f2)
+
+- Attempt 1: a 3 kohm RC on the header gate, a switched tenth of the cascode divider and a
+  195 ohm feed bleed over the wake pulse, with Qd1 held off by it. The header still closed
+  within 1 ns, and Qd1's base, slowed by the input DC block, came up only after the pulse, so
+  the feed returned to vdd first. Q3 in low mode fell to 1.2 V, the rest barely moved.
+- Attempt 2: two phases. Over the wake pulse a copy of pgate ramps lad, the cascode base is
+  joined straight to its precharged feed and the feed is bled, while ready_b holds the stack
+  current loop's amplifier and the follower low. ready_b then closes the header, and a second
+  one-shot (preset) sets the follower gate. pgate itself comes up 5 to 10 ns after the edge, so
+  the ramp barely started and the header still stepped lad by 2.7 V.
+- Attempt 3: the ramp from a 4 um pmos on on_b, sized by its channel, with Qd1 no longer held
+  and the bleed's gate charged over both pulses and left to decay in about 10 ns, so the bleed
+  hands the feed over to Qd1. At the fast corners the ramp stalls where the ladder starts to
+  conduct (2.4 V at fast_hot), and the header's last step put the follower at 1.68 to 1.73 V.
+  An 8 um ramp raised the stall but put the follower at 1.94 V at fast_cold early in the ramp.
+- The 4 um ramp with a 10 kohm RC on the header gate, which spreads the last step over about
+  1 ns, kept every device under 1.48 V at the five corners, but the crossings run put the Q2
+  follower at 1.605 V (wake_high) and 1.608 V (wake_low) at passives_slow, 2.5 ns after the
+  edge, early in the ramp.
+- Final: the ramp from a 3 um pmos. Every device stays under 1.45 V at the five corners, the Q2
+  follower or Qd1 setting the figure at the fast corners and Qd2 at the slow ones. At the
+  crossings (signoff/crossings.toml, same commit) the highest is 1.446 V (wake_low,
+  passives_slow).
+
+The wake is slower, since the stack starts only at the end of the wake pulse:
+
+.. list-table::
+   :header-rows: 1
+
+   * - t_wake_ns
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - wake_high, 07a10fa
+     - 29.2
+     - 32.6
+     - 58.3
+     - 28.5
+     - 30.2
+   * - wake_high, 7825488
+     - 45.1
+     - 50.8
+     - 72.6
+     - 39.0
+     - 32.2
+   * - wake_low, 07a10fa
+     - 40.5
+     - 42.9
+     - 35.7
+     - 37.2
+     - 35.8
+   * - wake_low, 7825488
+     - 43.3
+     - 51.2
+     - 60.9
+     - 34.9
+     - 33.1
+
+The crossings' wake times rose from 28.8 to 51.7 ns to 36.9 to 57.4 ns. The off bench at fast_hot
+gave 0.035 uA against 0.031 uA before (commit 7825488). On commit 6408550, sp_high at tt gave
+30.131 dB of gain against 30.140 dB, and large_high at tt (`--samples 0`) P1dB 11.546 dBm, PAE
+12.83 %, spread 6.20 % and vce_max 1.4941 V against 11.541 dBm, 12.81 %, 6.19 % and 1.4938 V.
+On commit 897a8c8 the loop bench at tt gave 122.9 and 100.4 degrees of margin, and burst_high at
+slow_hot, whose burst starts 100 ns after the edge, 19.983 dB of gain against 19.979 dB. The model
+bench at tt on commit 186f962 gave p1db_error_db 0.038 dB and a model RF wake of 39.5 ns,
+quiet_high at fast_cold a growth of 8.8e-08 and sp_low at tt 22.40 dB of gain.
+
+Overdrive and 2:1 loads beyond P1dB
+-----------------------------------
+
+The landed design passed 1.6 V beyond P1dB and into 2:1 (README, Output detector).
+Each attempt below is a probe level of the whole amplifier from the operating point, 40 ns at
+1 ps with gear, extracted core and the other blocks from their schematics, run by hand from
+the header of a `signoff sim` run folder. "Settled" is the highest peak Vce of any HBT over the
+last 10 ns, "start" over the whole record. Loads are 50 ohm and 2:1 at 0 degrees (100 ohm),
+90 degrees (40 + j30 ohm) and 270 degrees (40 - j30 ohm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt (pa_detector)
+     - case
+     - settled peak
+   * - none, landed design
+     - fast_cold, -24.7 dBm, 50 / 0 / 90 degrees
+     - Q2 1.581 / Q3 1.908 / Q2 1.617 V
+   * - a: rectifiers on out and col, 0.4 V offset, one 60 um shunt at b, pull of a quarter of the detector current
+     - fast_cold, 0 dBm, 50 ohm
+     - Qd2 1.599, Q1 1.592 V, limit at its top (3.4 V)
+   * - b: a second 60 um shunt at rfin, 0.5 V offset
+     - fast_cold, 0 dBm, 50 / 0 degrees
+     - 1.542 / Q3 1.740 V, limit at its top at 0 degrees
+   * - c: both shunts 80 um, shunt cmim at b removed, pull of the whole detector current, 0.55 V offset
+     - fast_cold, 0 dBm, 50 / 0 degrees
+     - Q2 1.611 / Q2 1.595 V
+   * - d: 0.52 V offset, pull of half the detector current
+     - fast_cold, 0 dBm, 50 / 0 / 90 degrees
+     - 1.532 / Q2 1.615 / 1.568 V
+   * - e: pull of the whole detector current again (commit 12a23c9)
+     - fast_cold 0 dBm, 0 / 270 degrees, fast_hot 0 dBm, 0 degrees / 50 ohm
+     - 1.587 / 1.545 / 1.528 / 1.495 V
+
+The first cycles of every 0 dBm probe still pass 1.6 V, up to 2.8 V at Qd2, because the source
+starts at full amplitude from the operating point. The limit passes 0.6 V within 0.08 to 0.13 ns,
+and the peaks fall under 1.6 V within 2 to 10 ns as the stack current loop follows.
+
+With commit 12a23c9, large_high (`signoff sim ... --samples 0`, extracted core) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - P1dB (dBm)
+     - PAE (%)
+     - spread (%)
+     - highest peak at any level (V)
+     - limit at P1dB (V)
+   * - tt, landed / 12a23c9
+     - 11.54 / 10.12
+     - 12.81 / 10.27
+     - 6.19 / 6.92
+     - 1.76 / 1.559
+     - 0.36
+   * - slow_hot, landed / 12a23c9
+     - 9.68 / 9.05
+     - 9.38 / 8.51
+     - 9.16 / 10.34
+     - under 1.85 / 1.545
+     - 0.22
+
+Every row of the specification stays met, but the limit was not idle at P1dB. The pull on the
+loop reference took the detector current from its first microamp, while the shunts stay off
+under about 0.6 V of `limit`, so the stack current fell before P1dB. The stretch row psat_high
+now reads 10.8 dBm at tt and 10.9 dBm at slow_hot, since the limit holds the output. The input
+shunts' off capacitance took 2 dB of small-signal gain (sp_high, tt 27.98 dB, slow_hot 19.40 dB).
+
+vdet read 0.3 to 0.4 V high and decayed at the sink's 10 mV/ns through each level: the follower
+straight onto the hold cmim and the pin's 1 pF pumped its own hold node. A 500 ohm base stopper
+and a 2 kohm resistor between a 100 fF hold node and the pin gave a settled vdet within 6 ns
+(probe levels at tt, commit 89eb86e).
+
+wake_high on commit 89eb86e read 77.2 ns at fast_cold and 82.9 ns at tt against 28 to 58 ns
+before. The 0.94 pF coupling cmim of the shunt at b, returned through 20 kohm, held the driver
+base down for 19 ns time constants after the enable edge. The return is now 2 kohm.
+
+The pull on the loop reference then moved behind the shunts' threshold: an nmos on `limit` with
+20 kohm in its source feeds a pmos mirror into the reference foot, so nothing is pulled while
+`limit` is under about 0.6 V. Probe levels as above, fast_cold at 0 dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - 50 ohm
+     - 0 degrees
+     - 90 degrees
+   * - g: pull mirror 1 to 1
+     - 1.531 V
+     - Q2 1.601 V, limit 3.24 V
+     - 1.570 V
+   * - h: pull mirror 1 to 4 (commit ee6fa04)
+     - not run
+     - 1.568 V, limit 1.67 V
+     - not run
+
+With h, fast_hot at 0 dBm read 1.507 V at 0 degrees and 1.502 V at 90 degrees. The limit bench
+(signoff sim, commit ee6fa04) read a growth of 1.014 at fast_cold and 0.544 at tt. A 120 ns run
+of the fast_cold deck showed why: `limit` settles within 30 ns and then keeps a cycle of about
+16 ns and 11 mV, the stack current loop and the pull ringing against each other. large_high at
+tt on the same commit read P1dB 10.22 dBm, PAE 9.40 %, every level under 1.578 V, vdet error
+0.42 dB, and a stack current still moving 1.24 % over the last 5 ns of a level against the
+0.5 % row.
+
+i: pull mirror 1 to 2. large_high (`signoff sim ... --samples 0`, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - P1dB (dBm)
+     - PAE (%)
+     - spread (%)
+     - highest peak at any level (V)
+     - vdet error (dB)
+     - settle (%)
+   * - tt
+     - 10.21
+     - 9.43
+     - 5.52
+     - 1.516
+     - 0.42
+     - 0.77
+   * - slow_hot
+     - 9.58
+     - 9.02
+     - 9.14
+     - 1.498
+     - 0.86
+     - 0.32
+   * - fast_hot
+     - 5.50
+     - 2.92
+     - 7.15
+     - 1.392
+     - 5.30
+     - 1.27
+
+At fast_hot the limit engaged between -24 and -22 dBm in, at 0.6 V of output amplitude, so
+P1dB missed the specification's 8 dBm. Probe levels at fast_hot and -22 dBm with one detector
+coupled to gnd at a time showed the output detector alone trips there. The cause is the offset
+sink: at 105 C the threshold node sits about 0.15 V over gnd, where the iref copy that sinks
+the offset current is in triode, so the offset shrinks. The same sweep missed the settle row at
+tt (0.77 %) and fast_hot (1.27 %). With i, fast_cold at 0 dBm read 1.574 V at 0 degrees and
+Q2 1.612 V into 50 ohm, with `limit` held at 1.45 V.
+
+k: the offset sink from a weak-inversion nmos mirror of its own, the offset 0.5 V and the pull
+mirror back at 1 to 1. Probe levels as above: fast_hot at -20 dBm into 50 ohm keeps `limit` at
+0.045 V with 0.93 V of output amplitude (the i design engaged at 0.6 V), fast_cold at 0 dBm
+reads Q2 1.600 V at 0 degrees with `limit` at 3.28 V, near its top, and fast_hot at 0 dBm
+reads Q1 1.531 V at 0 degrees. Into 50 ohm at fast_cold, the same design with a 0.52 V offset
+read 1.534 V.
+
+large_high at fast_hot on commit 73402b9 (`signoff sim ... --samples 0`, extracted core) read
+P1dB 8.97 dBm, PAE at P1dB 6.35 % against the specification's 7 %, spread 6.73 %, every level
+under 1.489 V, vdet error 3.33 dB and a stack current still moving 6.0 % over the last 5 ns of
+the level where the limit engages (settle row 0.5 %). The limit still engages at fast_hot near
+0.9 V of output amplitude, against about 1.1 V at fast_cold, between -20 and -19 dBm in, and
+the stack current loop and the pull have not settled there within the level's 48 ns. The limit
+bench on the same commit read a growth of 0.636 at fast_cold. These rows stay open: the
+threshold's drift with temperature is not yet understood, and tt and slow_hot were not swept
+again on this commit.
+
+On commit 73402b9, wake_high read 38.1 ns at fast_cold and 40.8 ns at tt with the 2 kohm shunt
+returns (77.2 and 82.9 ns with 20 kohm), idd 33.56 mA at tt, sp_high 27.55 dB at tt and 19.00 dB
+at slow_hot with K at least 26.5, and off 0.034 uA at fast_hot (`signoff sim`, extracted core).
+
+large_high on commit 73402b9 at tt and slow_hot (`signoff sim ... --samples 0`, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - P1dB (dBm)
+     - PAE (%)
+     - spread (%)
+     - highest peak at any level (V)
+     - limit at P1dB (V)
+     - vdet error (dB)
+     - settle (%)
+   * - tt
+     - 11.33
+     - 12.13
+     - 6.33
+     - 1.562
+     - 0.53
+     - 0.42
+     - 0.93
+   * - slow_hot
+     - 9.63
+     - 9.14
+     - 9.22
+     - 1.604
+     - 0.00
+     - 0.86
+     - 0.23
+
+The specification's P1dB, PAE and balance rows are met at both corners, within 0.05 dB of the
+landed P1dB at slow_hot, where the limit is idle at P1dB. The last slow_hot level (1 dBm in)
+puts one HBT at 1.604 V with `limit` at 0.69 V, under the shunts' full range, and the level
+where the limit engages at tt moves 0.93 % over its last 5 ns.
+
+The limit is not kept in the macro. Its off capacitance at the driver base cost 2 dB of
+small-signal gain, PAE at P1dB at fast_hot fell under the specification's 7 %, the levels where
+it engaged did not settle to 0.5 %, and the first nanoseconds of a full-drive burst still passed
+1.6 V. Those are binding or project rows that the landed design meets, so the macro keeps the
+vdet follower alone (pa_detector without the rectifiers, shunts and reference pull), and the
+input match keeps its 50 fF shunt cmim. The threshold's move with temperature (near 1.1 V of
+output amplitude at fast_cold and 0.9 V at fast_hot) was not explained in these runs, and a
+limit that meets every row is still to be built.
+
+Rugged bench as the critical path of CI
+---------------------------------------
+
+The six-load rugged deck ran 67 CPU minutes at fast_cold in one run (commit 4c66c0d), longer
+than the whole of CI before it. The loads now sit in two decks of three (rugged_matched and
+rugged_reactive) that share benches/rugged.inc, so a corner's halves run side by side, and
+signoff/rugged.toml runs on four cores. Each deck's first load starts from the operating point
+and runs 48 ns, so the two decks together simulate one first load more than the single deck
+did. The settling rule and the loads are unchanged.

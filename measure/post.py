@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from measure import compression, rf, ringdown, settle, stability
+from measure import compression, conduction, detector, rf, ringdown, rugged, settle, stability
 
 
 def run_dir():
@@ -36,7 +36,7 @@ def read_level(path, cycles=24, settle_span=5e-9):
     devices = [name for name in header if name.startswith("vce_")]
     if not {"vce_q1", "vce_q2", "vce_q3"} <= set(devices):
         raise SystemExit(f"{path}: stack devices missing from {header}")
-    columns = rf.load_columns(path, ["time", "source", "output", "isup", "vsup", "vsense"] + devices)
+    columns = rf.load_columns(path, ["time", "source", "output", "isup", "vsup", "vsense", "vdet"] + devices)
     time = columns["time"]
     start, stop, sense, moved = settle.level_sense(time, columns["vsense"], cycles, settle_span)
     source = rf.phasor(time, columns["source"], start, stop)
@@ -49,6 +49,7 @@ def read_level(path, cycles=24, settle_span=5e-9):
         "supply": rf.average(time, columns["vsup"] * columns["isup"], start, stop),
         "sense": sense,
         "settle": moved,
+        "vdet": rf.average(time, columns["vdet"], start, stop),
         "peaks": {name: float(columns[name][inside].max()) for name in devices},
         "mins": {name: float(columns[name][inside].min()) for name in devices},
         "dc": {name: rf.average(time, columns[name], start, stop) for name in devices},
@@ -99,9 +100,14 @@ def large(folder, rise, settle_limit_pct=0.5):
     emit("spread_pct", compression.spread_pct(stack_peaks))
     emit("vce_max_v", compression.vce_max(pin, peaks, p1db_in))
     emit("psat_dbm", float(pout.max()))
+    emit("vdet_p1db_v", at([l["vdet"] for l in levels]))
     emit("ampm_p1db_deg", abs(float(np.degrees(at(phase) - phase[0]))))
     emit("levels", len(levels))
+    level_index, device_index = np.unravel_index(int(np.argmax(peaks)), peaks.shape)
+    print(f"highest peak of any level: {names[device_index]} at {levels[level_index]['pin']:.2f} dBm")
+    emit("vce_all_v", float(peaks.max()))
     emit("settle_max_pct", max(level["settle"] for level in levels))
+    vdet_error(pout, [l["vdet"] for l in levels], p1db)
     for index, name in enumerate(names):
         emit(f"{name}_p1db_v", float(compression.at_level(pin, peaks[:, index], p1db_in)))
         emit(f"{name}_dc_v", levels[0]["dc"][name])
@@ -112,6 +118,17 @@ def large(folder, rise, settle_limit_pct=0.5):
     if rise:
         sense = [l["sense"] for l in levels]
         emit("stack_rise_pct", (at(sense) / sense[0] - 1.0) * 100.0)
+
+
+def vdet_error(pout, vdet, p1db):
+    """vdet_error_db, or a plain line where a level's vdet lies under the formula's floor, so the
+    row gets no value and fails while the sweep's other figures stand."""
+    try:
+        error = detector.error_db(pout, vdet, p1db)
+    except ValueError as reason:
+        print(f"vdet_error_db not given: {reason}")
+        return
+    emit("vdet_error_db", error)
 
 
 STACK = ("vce_q1", "vce_q2", "vce_q3")
@@ -197,8 +214,15 @@ def loop(folder):
 
 # WAKE-UP
 
+def conduction_figures(time, columns, edge, window):
+    devices, highest = conduction.figures(time, columns, edge, window, conduction.corner_kelvin())
+    for device, value in devices.items():
+        emit(f"vce_on_{device}_v", value)
+    emit("vce_on_max_v", highest)
+
+
 def wake(folder, settled_from=250e-9):
-    columns = rf.load_columns(os.path.join(folder, "wake.txt"), ["time", "en", "vsup", "isup", "istack", "idriver"])
+    columns = rf.load_columns(os.path.join(folder, "wake.txt"), ["time", "en", "vsup", "isup", "istack", "idriver"] + conduction.columns())
     time = columns["time"]
     edge = settle.edge_time(time, columns["en"], 0.5 * columns["vsup"][-1])
     window = time >= settled_from
@@ -217,6 +241,21 @@ def wake(folder, settled_from=250e-9):
         emit(f"t_{name}_ns", times[-1] * 1e9)
     emit("t_wake_ns", max(times) * 1e9)
     emit("idd_ma", float(np.mean(columns["isup"][window])) * 1e3)
+    conduction_figures(time, columns, edge, window)
+
+
+# FULL-DRIVE WAKE
+
+def drive(folder, settled_from=140e-9):
+    """Every HBT's highest Vce over the whole record while it conducts over a tenth of its settled
+    current, with the settled current averaged over the carrier from `settled_from` on."""
+    columns = rf.load_columns(os.path.join(folder, "drive.txt"), ["time", "en", "vsup"] + conduction.columns())
+    time = columns["time"]
+    settle.edge_time(time, columns["en"], 0.5 * columns["vsup"][-1])
+    window = time >= settled_from
+    if window.sum() < 10:
+        raise SystemExit("record too short for a settled value")
+    conduction_figures(time, columns, time[0], window)
 
 
 # ENABLE BURST
@@ -272,14 +311,19 @@ def main(argv):
         loop(folder)
     elif bench == "wake":
         wake(folder)
+    elif bench == "drive":
+        drive(folder)
     elif bench == "quiet":
         quiet(folder)
+    elif bench == "rugged":
+        names = argv[argv.index("--loads") + 1:] if "--loads" in argv else list(rugged.LOADS)
+        rugged.report(folder, emit, names)
     elif bench == "burst":
         if "--start" not in argv or argv.index("--start") + 1 >= len(argv):
             raise SystemExit("burst needs --start SECONDS")
         burst(folder, float(argv[argv.index("--start") + 1]))
     else:
-        raise SystemExit("usage: python3 -m measure.post large|sp|loop|wake|burst|quiet")
+        raise SystemExit("usage: python3 -m measure.post large|sp|loop|wake|drive|burst|quiet|rugged")
 
 
 if __name__ == "__main__":

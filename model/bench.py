@@ -139,13 +139,16 @@ def include(*parts):
 
 def amplifier_lines(probed=False):
     lines = [include(CIRCUITS, "pa_top.sp")] if not probed else []
-    lines.append(include(BENCHES, "model_probed.inc" if probed else "model_amplifier.inc"))
+    if probed:
+        lines.append(include(BENCHES, "model_probed.inc"))
+    else:
+        lines += [include(BENCHES, "model_amplifier.inc"), include(BENCHES, "loop_start.inc")]
     return lines + [".param high_mode=1", include(BENCHES, "operating_point.inc")]
 
 
 def stack_lines(ohm, farad):
     return [f".param driver_ohm={ohm:.8g} driver_farad={farad:.8g}", include(BENCHES, "model_stack.inc"),
-            ".param high_mode=1", include(BENCHES, "operating_point_stack.inc")]
+            include(BENCHES, "loop_start.inc"), ".param high_mode=1", include(BENCHES, "operating_point_stack.inc")]
 
 
 # SMALL SIGNAL

@@ -1,11 +1,10 @@
-import argparse
 import os
 import sys
 
 import numpy as np
 
 from model import envelope, figures
-from model.linearity import CORNERS, cascade, corner_folder, fail, guarded, write_figure, write_summary
+from model.linearity import CORNERS, cascade, corner_folder, fail, guarded, record_parser, write_figure, write_summary
 
 # BURST TIMING
 # One chirp a millisecond, as a level radar measures, with the macro powered down in between.
@@ -134,10 +133,7 @@ def plots(corners, burst_out, wake_out, title):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.chirp")
-    parser.add_argument("run", help="run folder that holds spec/model/CORNER/model/")
-    parser.add_argument("out", help="folder for summary.csv")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser = record_parser("python3 -m model.chirp")
     parser.add_argument("--plots", default="doc/plots")
     args = parser.parse_args(argv)
 

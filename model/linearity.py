@@ -192,11 +192,17 @@ def guarded(out, run, work):
         raise SystemExit(message) from None
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.linearity")
+def record_parser(prog):
+    """The arguments shared by the commands that read the model bench's records."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("run", help="run folder that holds spec/model/CORNER/model/")
     parser.add_argument("out", help="folder for summary.csv")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    return parser
+
+
+def main(argv=None):
+    parser = record_parser("python3 -m model.linearity")
     parser.add_argument("--large", help="large_high bench folder with one folder a corner")
     parser.add_argument("--plot", default="doc/plots/linearity.png")
     args = parser.parse_args(argv)

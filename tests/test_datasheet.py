@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 import skrf
 
-from measure import datasheet, runs
+from report import datasheet, runs
 from model import chirp, linearity
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -209,11 +209,17 @@ def test_swapped_folders_fail(tmp_path):
 
 # MISSING AND GARBLED INPUTS
 
-@pytest.mark.parametrize("folder", ["pa/spec/sp_high/tt", "pa/spec/large_high/tt_sample_2", "crossings/spec/sp_high/passives_slow", "pa_stack/spec/stack/tt"])
-def test_missing_cells_fails(tmp_path, folder):
+@pytest.mark.parametrize("path, message", [
+    ("pa/spec/sp_high/tt/cells.spice", "cells.spice is missing"),
+    ("pa/spec/large_high/tt_sample_2/cells.spice", "cells.spice is missing"),
+    ("crossings/spec/sp_high/passives_slow/cells.spice", "cells.spice is missing"),
+    ("pa_stack/spec/stack/tt/cells.spice", "cells.spice is missing"),
+    ("crossings/spec/values.csv", "values.csv is missing"),
+])
+def test_missing_file_fails(tmp_path, path, message):
     root = copy_runs(tmp_path)
-    os.remove(root / folder / "cells.spice")
-    with pytest.raises(SystemExit, match="cells.spice is missing"):
+    os.remove(root / path)
+    with pytest.raises(SystemExit, match=message):
         generate(root)
 
 
@@ -231,25 +237,15 @@ def test_garbled_cells_fails_the_datasheet(tmp_path):
         generate(root)
 
 
-@pytest.mark.parametrize("name, message", [("values_garbled.csv", "'eighteen' is not a number"), ("values_short.csv", "4 fields, not 5")])
-def test_garbled_values_fail(tmp_path, name, message):
+@pytest.mark.parametrize("name, target, message", [
+    ("values_garbled.csv", "values.csv", "'eighteen' is not a number"),
+    ("values_short.csv", "values.csv", "4 fields, not 5"),
+    ("table_wrong_worst.md", "table.md", "worst of gain_high is 27.7"),
+])
+def test_garbled_or_inconsistent_tables_fail(tmp_path, name, target, message):
     root = copy_runs(tmp_path)
-    shutil.copy(os.path.join(CASES, name), root / "pa" / "spec" / "values.csv")
+    shutil.copy(os.path.join(CASES, name), root / "pa" / "spec" / target)
     with pytest.raises(SystemExit, match=message):
-        generate(root)
-
-
-def test_missing_values_fails(tmp_path):
-    root = copy_runs(tmp_path)
-    os.remove(root / "crossings" / "spec" / "values.csv")
-    with pytest.raises(SystemExit, match="values.csv is missing"):
-        generate(root)
-
-
-def test_table_with_the_wrong_worst_fails(tmp_path):
-    root = copy_runs(tmp_path)
-    shutil.copy(os.path.join(CASES, "table_wrong_worst.md"), root / "pa" / "spec" / "table.md")
-    with pytest.raises(SystemExit, match="worst of gain_high is 27.7"):
         generate(root)
 
 

@@ -71,6 +71,7 @@ def write_level(folder, index, pin_dbm):
     output = rapp(10.0 * source / 2, 1.0, 1.5, 2.0)
     columns = {"source": source * np.cos(phase), "output": output * np.cos(phase - 0.1), "isup": np.full_like(time, 0.03),
                "vsup": np.full_like(time, 3.3), "vsense": np.full_like(time, 0.14),
+               "vdet": np.full_like(time, 0.3 + 0.4 * output), "limit": np.full_like(time, 0.05),
                "vce_q1": 1 + output / 3 * np.cos(phase), "vce_q2": 1 + output / 3 * np.cos(phase), "vce_q3": 1 + output / 3 * np.cos(phase)}
     with open(folder / f"level_{index}.txt", "w") as handle:
         handle.write(" time " + " ".join(columns) + "\n")

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from measure import compression, post, rf
+from measure import compression, conduction, detector, post, rf
 
 GAIN = 10.0
 LIMIT = 1.0
@@ -15,27 +15,39 @@ def amplifier(source_amplitude):
     return LIMIT * np.tanh(GAIN * incident / LIMIT)
 
 
-def write_level(folder, index, pin_dbm, shift_deg=0.0, drift=0.0):
-    """One level's record of 6.5 ns; `drift` is the sense drop's relative rise per ns."""
+def level_time(pin_dbm):
+    """A level's time base of 6.5 ns, carrier phase, source peak and the limiter's output peak."""
     source_amplitude = 2.0 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
     time = np.arange(0, 6.5e-9, 1e-12) + 6e-9
-    phase = 2 * np.pi * rf.CARRIER_HZ * time
-    output_amplitude = amplifier(source_amplitude)
+    return time, 2 * np.pi * rf.CARRIER_HZ * time, source_amplitude, amplifier(source_amplitude)
+
+
+def write_columns(folder, index, time, columns):
+    with open(folder / f"level_{index}.txt", "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for row in zip(time, *columns.values()):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def write_level(folder, index, pin_dbm, shift_deg=0.0, drift=0.0, vdet_shift=0.0, columns_left_out=()):
+    """One level's record; `drift` is the sense drop's relative rise per ns, and vdet reads the
+    output amplitude through the transfer formula, `vdet_shift` volts high."""
+    time, phase, source_amplitude, output_amplitude = level_time(pin_dbm)
     columns = {
         "source": source_amplitude * np.cos(phase),
         "output": output_amplitude * np.cos(phase + np.radians(shift_deg)),
         "isup": np.full_like(time, 0.03),
         "vsup": np.full_like(time, 3.3),
         "vsense": 0.19 * (1 + output_amplitude / 10) * (1 + drift * (time - 6e-9) * 1e9),
+        "vdet": np.full_like(time, detector.vdet_of_amplitude(output_amplitude) + vdet_shift),
         "vce_q1": 1.0 + output_amplitude / 3 * np.cos(phase),
         "vce_q2": 1.0 + 1.1 * output_amplitude / 3 * np.cos(phase),
         "vce_q3": 0.9 + output_amplitude / 3 * np.cos(phase),
         "vce_d1": 0.8 + 0.1 * np.cos(phase),
     }
-    with open(folder / f"level_{index}.txt", "w") as handle:
-        handle.write(" time " + " ".join(columns) + "\n")
-        for row in zip(time, *columns.values()):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    for name in columns_left_out:
+        del columns[name]
+    write_columns(folder, index, time, columns)
     return output_amplitude
 
 
@@ -73,6 +85,26 @@ def test_large_on_a_known_limiter(tmp_path, capsys):
     assert figures["ampm_p1db_deg"] == pytest.approx(0.0, abs=0.1)
     assert figures["vce_q1_dc_v"] == pytest.approx(1.0, abs=1e-3)
     assert figures["stack_rise_pct"] > 0
+
+
+def test_every_level_peak_is_the_last_level_of_q2(tmp_path, capsys):
+    figures = run_large(tmp_path, capsys)
+    assert figures["vce_all_v"] == pytest.approx(1.0 + 1.1 * amplifier(2.0 * np.sqrt(0.1)) / 3, abs=2e-3)
+
+
+@pytest.mark.parametrize("device", ["vce_q1", "vce_d1"])
+def test_every_level_peak_names_the_device_that_sets_it(tmp_path, capsys, device):
+    for index, level in enumerate(LEVELS):
+        write_level(tmp_path, index, level)
+    lifted = tmp_path / "level_3.txt"
+    rows = [line.split() for line in lifted.read_text().splitlines()]
+    column = rows[0].index(device)
+    rows[-100][column] = "2.5"
+    lifted.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    post.large(str(tmp_path), rise=False)
+    out = capsys.readouterr().out
+    assert f"highest peak of any level: {device} at {LEVELS[3]:.2f} dBm" in out
+    assert "vce_all_v = 2.5" in out
 
 
 def test_large_phase_turns_with_level(tmp_path, capsys):
@@ -124,7 +156,28 @@ def test_large_names_a_falling_unsettled_level(tmp_path, capsys):
     assert figures["settle_max_pct"] == pytest.approx(0.6 / 0.994, rel=0.02)
 
 
-def write_wake(folder, tau_stack, tau_driver, idle=0.0):
+def device_columns(time, edge, celsius=27.0, excursions=None, drop=()):
+    """Each HBT off before `edge`, then settled at Vbe 0.85 V and Vce 1.0 V. An excursion
+    {device: (vce, fraction)} holds the device at that Vce and that fraction of its settled current
+    from 30 to 32 ns."""
+    thermal = 8.617333e-5 * (celsius + 273.15)
+    columns = {}
+    for device in conduction.DEVICES:
+        vce = np.where(time < edge, 3.3, 1.0)
+        vbe = np.where(time < edge, 0.0, 0.85)
+        if excursions and device in excursions:
+            value, fraction = excursions[device]
+            inside = (time >= 30e-9) & (time <= 32e-9)
+            vce = np.where(inside, value, vce)
+            vbe = np.where(inside, 0.85 + thermal * np.log(fraction), vbe)
+        columns[f"vce_{device}"] = vce
+        columns[f"vbe_{device}"] = vbe
+    for name in drop:
+        del columns[name]
+    return columns
+
+
+def write_wake(folder, tau_stack, tau_driver, idle=0.0, **devices):
     time = np.arange(0, 320e-9, 50e-12)
     edge = 20.5e-9
     en = np.clip((time - 20e-9) / 1e-9, 0, 1) * 3.3
@@ -136,14 +189,16 @@ def write_wake(folder, tau_stack, tau_driver, idle=0.0):
         "istack": 0.19 * rise(tau_stack),
         "idriver": 1.2 * rise(tau_driver),
     }
+    columns.update(device_columns(time, edge, **devices))
     with open(folder / "wake.txt", "w") as handle:
         handle.write(" time " + " ".join(columns) + "\n")
         for row in zip(time, *columns.values()):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
-def run_wake(folder, capsys, monkeypatch):
+def run_wake(folder, capsys, monkeypatch, celsius="27"):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_TEMP", celsius)
     post.wake(str(folder))
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if " = " in line}
 
@@ -169,6 +224,46 @@ def test_wake_without_a_record_fails(tmp_path, capsys, monkeypatch):
         run_wake(tmp_path, capsys, monkeypatch)
 
 
+@pytest.mark.parametrize("celsius", ["-40", "105"])
+def test_wake_counts_a_device_at_a_fifth_of_its_current_and_not_at_a_twentieth(tmp_path, capsys, monkeypatch, celsius):
+    write_wake(tmp_path, 10e-9, 4e-9, celsius=float(celsius), excursions={"q3": (1.9, 0.05), "d2": (2.2, 0.2)})
+    figures = run_wake(tmp_path, capsys, monkeypatch, celsius)
+    assert figures["vce_on_q3_v"] == pytest.approx(1.0)
+    assert figures["vce_on_d2_v"] == pytest.approx(2.2)
+    assert figures["vce_on_max_v"] == pytest.approx(2.2)
+
+
+def test_wake_takes_the_highest_device_in_both_orders(tmp_path, capsys, monkeypatch):
+    write_wake(tmp_path, 10e-9, 4e-9, excursions={"q1": (1.7, 0.5), "f2": (1.8, 0.5)})
+    figures = run_wake(tmp_path, capsys, monkeypatch)
+    assert figures["vce_on_max_v"] == pytest.approx(1.8)
+    assert figures["vce_on_q1_v"] == pytest.approx(1.7)
+    write_wake(tmp_path, 10e-9, 4e-9, excursions={"q1": (1.8, 0.5), "f2": (1.7, 0.5)})
+    figures = run_wake(tmp_path, capsys, monkeypatch)
+    assert figures["vce_on_max_v"] == pytest.approx(1.8)
+    assert figures["vce_on_f2_v"] == pytest.approx(1.7)
+
+
+def test_wake_ignores_vce_before_the_edge(tmp_path, capsys, monkeypatch):
+    write_wake(tmp_path, 10e-9, 4e-9)
+    figures = run_wake(tmp_path, capsys, monkeypatch)
+    assert figures["vce_on_max_v"] == pytest.approx(1.0)
+
+
+def test_wake_without_a_device_column_fails(tmp_path, capsys, monkeypatch):
+    write_wake(tmp_path, 10e-9, 4e-9, drop=("vbe_foot_replica",))
+    with pytest.raises((SystemExit, ValueError), match="vbe_foot_replica"):
+        run_wake(tmp_path, capsys, monkeypatch)
+
+
+def test_wake_without_a_temperature_fails(tmp_path, capsys, monkeypatch):
+    write_wake(tmp_path, 10e-9, 4e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_TEMP"):
+        post.wake(str(tmp_path))
+
+
 def test_large_starting_in_compression_fails(tmp_path):
     for index, level in enumerate(np.arange(-16.0, 0.0, 2.0)):
         write_level(tmp_path, index, level)
@@ -192,16 +287,14 @@ def test_large_with_one_level_fails():
 def write_stack_level(folder, index, pin_dbm, shares, lags_deg, flat_q1=False, nan_at=None):
     """A level whose stacked devices swing `shares` of the output amplitude at `lags_deg` behind Q1,
     with a driver, cascode and follower of known least Vce."""
-    source_amplitude = 2.0 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
-    time = np.arange(0, 6.5e-9, 1e-12) + 6e-9
-    phase = 2 * np.pi * rf.CARRIER_HZ * time
-    output_amplitude = amplifier(source_amplitude)
+    time, phase, source_amplitude, output_amplitude = level_time(pin_dbm)
     columns = {
         "source": source_amplitude * np.cos(phase),
         "output": output_amplitude * np.cos(phase),
         "isup": np.full_like(time, 0.03),
         "vsup": np.full_like(time, 3.3),
         "vsense": np.full_like(time, 0.135),
+        "vdet": np.full_like(time, detector.vdet_of_amplitude(output_amplitude)),
     }
     for number, (dc, share, lag) in enumerate(zip((1.0, 1.05, 0.95), shares, lags_deg), start=1):
         swing = share * output_amplitude * np.cos(phase - np.radians(lag))
@@ -211,10 +304,7 @@ def write_stack_level(folder, index, pin_dbm, shares, lags_deg, flat_q1=False, n
     columns["vce_d2"] = 1.1 + 0.4 * output_amplitude * np.cos(phase) + 0.1 * output_amplitude * np.cos(2 * phase)
     if nan_at is not None:
         columns[nan_at][100] = np.nan
-    with open(folder / f"level_{index}.txt", "w") as handle:
-        handle.write(" time " + " ".join(columns) + "\n")
-        for row in zip(time, *columns.values()):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    write_columns(folder, index, time, columns)
     return output_amplitude
 
 
@@ -262,3 +352,44 @@ def test_stack_division_without_a_q1_swing_fails(tmp_path, capsys):
 def test_stack_division_with_a_nan_fails(tmp_path, capsys):
     with pytest.raises(ValueError):
         run_stack(tmp_path, capsys, (0.33, 0.33, 0.34), (0.0, 0.0, 0.0), nan_at="vce_q2")
+
+
+def write_drive(folder, excursions=None, drop=()):
+    time = np.arange(0, 170e-9, 50e-12)
+    edge = 20.5e-9
+    columns = {"en": np.clip((time - 20e-9) / 1e-9, 0, 1) * 3.6, "vsup": np.full_like(time, 3.6)}
+    columns.update(device_columns(time, edge, celsius=-40.0, excursions=excursions, drop=drop))
+    with open(folder / "drive.txt", "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for row in zip(time, *columns.values()):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def run_drive(folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    post.drive(str(folder))
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if " = " in line}
+
+
+def test_drive_counts_a_fifth_and_not_a_twentieth(tmp_path, capsys, monkeypatch):
+    write_drive(tmp_path, excursions={"q2": (1.9, 0.05), "q3": (1.75, 0.2)})
+    figures = run_drive(tmp_path, capsys, monkeypatch)
+    assert figures["vce_on_q2_v"] == pytest.approx(1.0)
+    assert figures["vce_on_max_v"] == pytest.approx(1.75)
+
+
+def test_drive_without_a_device_column_fails(tmp_path, capsys, monkeypatch):
+    write_drive(tmp_path, drop=("vce_d2",))
+    with pytest.raises((SystemExit, ValueError), match="vce_d2"):
+        run_drive(tmp_path, capsys, monkeypatch)
+
+
+def test_vdet_under_its_floor_gives_no_figure_and_keeps_the_others(tmp_path, capsys):
+    for index, level in enumerate(LEVELS):
+        write_level(tmp_path, index, level, vdet_shift=-0.5)
+    post.large(str(tmp_path), rise=False)
+    out = capsys.readouterr().out
+    assert "vdet_error_db not given" in out
+    assert "vdet_error_db = " not in out
+    assert "vce_all_v = " in out and "p1db_dbm = " in out

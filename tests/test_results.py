@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from measure import results
+from report import results
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -59,13 +59,16 @@ def test_missing_file_fails(tmp_path, name):
         rewrite(tmp_path, root)
 
 
-def test_garbled_values_fail(tmp_path):
+@pytest.mark.parametrize("name, target, message", [
+    ("values_garbled.csv", "values.csv", "'eighteen' is not a number"),
+    ("table_wrong_worst.md", "table.md", "worst of gain_high is 27.7, values.csv gives 18.95 at slow_hot"),
+])
+def test_garbled_or_inconsistent_tables_fail(tmp_path, name, target, message):
     root = setup(tmp_path)
-    shutil.copy(os.path.join(CASES, "values_garbled.csv"), root / "pa" / "spec" / "values.csv")
-    with pytest.raises(SystemExit, match="'eighteen' is not a number"):
+    shutil.copy(os.path.join(CASES, name), root / "pa" / "spec" / target)
+    with pytest.raises(SystemExit, match=message):
         rewrite(tmp_path, root)
-    before = (tmp_path / "README.md").read_text()
-    assert "| old | table |" in before
+    assert "| old | table |" in (tmp_path / "README.md").read_text()
 
 
 def test_garbled_table_fails(tmp_path):
@@ -73,13 +76,6 @@ def test_garbled_table_fails(tmp_path):
     path = root / "pa" / "spec" / "table.md"
     path.write_text(path.read_text().replace("| tt | 33.44 | 33.44 |", "| tt | 33.44 |"))
     with pytest.raises(SystemExit, match="7 cells, not 8"):
-        rewrite(tmp_path, root)
-
-
-def test_wrong_worst_fails(tmp_path):
-    root = setup(tmp_path)
-    shutil.copy(os.path.join(CASES, "table_wrong_worst.md"), root / "pa" / "spec" / "table.md")
-    with pytest.raises(SystemExit, match="worst of gain_high is 27.7, values.csv gives 18.95 at slow_hot"):
         rewrite(tmp_path, root)
 
 

@@ -15,8 +15,9 @@ current, and the enable pin powers the macro down between chirp bursts.
                         |                    vbd1 vbd2 |  vb1  lad  foot    | vs (sense)
                         v                       |   |  v    v    v         |
  rfin -> pa_match_in -> pa_driver -> pa_match_inter -> pa_stack -> pa_match_out -> rfout
-                                                                        ^
-                                                            vdd -- sense rppd
+                                                           | out        ^
+                                                           v            |
+                                           vdet <- pa_detector    vdd -- sense rppd
 ```
 
 ## Blocks
@@ -24,17 +25,18 @@ current, and the enable pin powers the macro down between chirp bursts.
 | block | file | contents |
 |---|---|---|
 | pa_top | circuits/pa_top.sp | instances only |
-| pa_ctrl | circuits/pa_ctrl.sp | sg13_hv enable decode, mode gated by en, wake one-shot |
+| pa_ctrl | circuits/pa_ctrl.sp | sg13_hv enable decode, mode gated by en, wake and preset one-shots |
 | pa_bias | circuits/pa_bias.sp | iref copies, stack current loop, driver mirror reference, ladder header, foot current, power-down switches |
 | pa_match_in | circuits/pa_match_in.sp | L-match from 50 ohm to the driver base |
 | pa_driver | circuits/pa_driver.sp | cascode driver with rppd collector drop |
 | pa_match_inter | circuits/pa_match_inter.sp | interstage coil, series cmim, series damper to the Q1 bases |
 | pa_stack | circuits/pa_stack.sp | Q1 to Q3, C2 and C3, Q2 follower, ladder with Q3 base-current replica, Q1 ballast |
 | pa_match_out | circuits/pa_match_out.sp | sense rppd, shunt coil, series cmim |
+| pa_detector | circuits/pa_detector.sp | vdet follower on a divider from the top collector, with its matched reference branch |
 | pa_coil | circuits/pa_coil.sp | coil with Q = 15 at 24.125 GHz |
 
 The enable, mode and wake control is transistor logic in pa_ctrl with no clock and no state
-beyond the wake one-shot, so the project has no RTL, synthesis flow or logic fault.
+beyond its two one-shots, so the project has no RTL, synthesis flow or logic fault.
 
 ## Ports
 
@@ -47,6 +49,7 @@ beyond the wake one-shot, so the project has no RTL, synthesis flow or logic fau
 | en | CMOS to vdd | high = active, open = power-down |
 | mode | CMOS to vdd | high = high-power range, ignored in power-down |
 | iref | 100 uA into the pin | sunk to gnd in power-down |
+| vdet | DC, about 0.35 V with no RF | output power reading by the transfer formula below, for an ADC input (every bench loads it with 100 kohm and 1 pF); 0.74 V at P1dB at tt (large_high, signoff sim on commit ad3b98f, extracted core) |
 
 pa_stack has one port more than the first plan: `foot`, the ladder foot, into which pa_bias
 sources a mode-switched copy of iref (0.9 mA high, 0.15 mA low). The replica and the foot
@@ -80,7 +83,7 @@ The design follows the plan with these differences, each found in simulation.
   and the driver does not compress before the stack.
 - The Q3 replica's base resistor is 90 times the resistance that Q3's base current saw (feed
   and tap), since a lift at the ladder foot reaches the Q3 tap as one third of itself.
-- The wake pulse presets the follower gate to a replica of its settled level instead of
+- The preset pulse sets the follower gate to a replica of its settled level instead of
   shorting the ballast. pa_stack has no wake port, and a ballast short alone gained little in
   a trial because the upper ladder settles on its own time constant.
 - The foot current source is a pmos copy of pgate. In high mode at 3.0 V the foot sits 0.19 to
@@ -91,6 +94,96 @@ The design follows the plan with these differences, each found in simulation.
 - Wide MOS are drawn as 5 or 10 um fingers with their junction areas, and every enabled bench
   starts its operating point from typical node voltages (benches/operating_point.inc), since
   Newton from zero drives the kit's HBT self-heating to a NaN temperature.
+
+## Wake-up
+
+In power-down Qd2 and Q3 hold the whole supply with their bases low, and the stack's inner
+nodes and the driver's collector feed sit far from their settled levels. The wake is sequenced
+so that no HBT carries more than a tenth of its settled current with over 1.6 V across it.
+
+| phase | from the enable edge | what happens |
+|---|---|---|
+| wake pulse | 0 to about 9 ns | a 3 um pmos ramps the ladder over several ns, so the Q2 tap (0.6 pF) and the followers keep up; a twentieth of the cascode divider, joined straight to the cascode base, precharges it within 2 ns; a 560 ohm bleed pulls the driver's collector feed below Qd2's settled collector; the loop amplifier and the Q1 follower are held low by ready_b |
+| ready | about 9 ns on | the main ladder header closes through a 10 kohm gate RC, which spreads lad's last step over about 1 ns; the stack loop is released |
+| preset pulse | about 9 to 18 ns | the follower gate is joined to its replica, so Q1 comes up with n1 and n2 already near their levels; the bleed stays on |
+| after it | to about 30 ns | the bleed's gate decays in about 10 ns while Qd1's current, slowed by the input DC block and the iref copies, comes up, so the feed is handed over to Qd1 |
+
+The wake benches record every HBT's Vce and base-emitter voltage, and `measure.post wake` prints
+each device's highest Vce while it carries more than 10 % of its settled current. The current is
+read from Vbe, since the extracted core's devices are renumbered. Against the model's own
+collector current on a schematic probe it reads 8 to 10 % where the model gives 10 %, and about
+5 % for Q1 in high mode, so a device can conduct a little more than a tenth before it counts.
+`signoff sim` of each bench on commit 7825488, extracted core (doc/failures.rst has the
+attempts):
+
+| figure | tt | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| wake_high vce_on_max_v (V) | 1.226 | 1.255 | 1.216 | 1.430 | 1.406 |
+| wake_low vce_on_max_v (V) | 1.340 | 1.257 | 1.234 | 1.446 | 1.396 |
+| wake_high t_wake_ns | 45.1 | 50.8 | 72.6 | 39.0 | 32.2 |
+| wake_low t_wake_ns | 43.3 | 51.2 | 60.9 | 34.9 | 33.1 |
+
+At the four crossings of signoff/crossings.toml the highest is 1.446 V (wake_low at
+passives_slow) and the slowest wake 57.4 ns (wake_high at passives_fast).
+
+Before, the Q2 follower reached 2.5 to 3.1 V and Qd2 2.5 to 2.8 V at every corner while
+conducting. The stack now starts only at the end of the wake pulse, so the wake takes up to
+18 ns longer than the 28 to 58 ns it took before, and slow_hot sets it at 72.6 ns against the
+specification's 100 ns. The power-down current at fast_hot is 0.035 uA.
+
+drive_wake_high steps en with a 0 dBm source (50 ohm, 24.125 GHz) already running, in high mode,
+and records 170 ns at 1 ps steps, the wake and at least 50 ns after it has settled. Its post
+prints the same vce_on_max_v over the whole record, with each device's settled current averaged
+over the carrier from 140 ns. The row vce_drive_wake_high (at most 1.6 V, every corner) is on
+signoff/pending, since the output detector and its limit are not built yet. Without them Q1
+reads 1.917 V at tt, and 1.909 V of that remains once the wake has settled, so the figure is the
+overdrive itself, 17 dB past the tt P1dB input, and not the wake (`signoff sim` with the
+circuits of commit 6408550, extracted core). At fast_cold Q1 reads 2.442 V 29 ns after the edge,
+while the loop settles under drive, against 2.071 V once it has settled, and Qd2 1.668 V 27 ns
+after the edge, so there the wake adds 0.37 V to the overdrive (commit 897a8c8). One run took 22
+minutes of one core at tt and 24 minutes at fast_cold, against the 3 minutes a corner that the
+CPU budget planned, so at five corners the bench adds about 110 CPU minutes to CI, and its time-
+out is raised to 45 minutes in signoff/pa.toml. A low-mode copy has not been run.
+
+## Output detector
+
+pa_detector gives vdet, a DC level that follows the output power into 50 ohm, so that a radar's
+controller can read the output after a burst. It takes out from pa_top and pgate (the iref
+mirror's gate) from pa_bias, which now brings pgate out as a port. Every bench loads vdet as an
+ADC input would, with 100 kohm in parallel with 1 pF.
+
+- An npn13G2 follower sits on a cmim divider from out (15 fF over 10 fF and its own base),
+  behind a 500 ohm base stopper, into a 100 fF hold cmim with a 20 uA sink, and reaches the pin
+  through 2 kohm. A follower straight onto the pin's 1 pF pumped its own hold node in a probe
+  and read 0.3 V high, so the stopper and the resistor stay.
+- Its base is biased from a matched npn13G2 diode at 20 uA that sits on 15 kohm, so with no RF
+  vdet rests at that diode's emitter level, 0.3 V, and the sink keeps its headroom.
+- The transfer formula, in measure/detector.py, is vdet = V_ZERO + VT ln I0(K A / VT), with A
+  the output amplitude into 50 ohm, I0 the modified Bessel function of order zero, VT at 27 C,
+  V_ZERO = 0.352 V and K = 0.381, read once from two tt probe levels (-38 and -18 dBm, extracted
+  core) and fixed since. The output power in dBm is 10 + 20 log10(A). `measure.post large`
+  prints vdet_error_db, the largest error of the power read this way over the levels from 10 dB
+  under P1dB to P1dB, and the rows vdet_error_high and vdet_error_low hold it to 1 dB.
+
+The clean-clone `.ci/run` of commit a146adb (extracted core) read the high-mode error at
+0.13 dB (fast_cold), 0.46 dB (tt), 0.49 dB (slow_cold), 1.12 dB (slow_hot) and 2.50 dB
+(fast_hot), so the formula's fixed VT of 27 C misses at 105 C. In low mode the output 10 dB under
+P1dB leaves vdet at or under V_ZERO at the cold corners, where the formula reads nothing, and
+the error is 12 to 15 dB at the hot corners. Both rows are on signoff/pending with these figures.
+
+A limit on the same principle was simulated and is not in the macro. Two AC-coupled rectifiers,
+on out and on the driver collector, biased 0.5 V under a matched reference diode, drove two 80 um
+sg13_hv nmos shunts (at rfin and at the driver base) and a pull on the foot of the loop's
+reference chain. With it every HBT stayed at or under 1.6 V at 0 dBm into 50 ohm and into 2:1 at
+0 and 90 degrees at fast_cold and fast_hot once the level had settled (highest 1.600 V, Q2 into
+100 ohm at fast_cold, probes on commit 73402b9, extracted core). It cost the binding rows too
+much to keep: the shunts' off capacitance took 2 dB of small-signal gain, the limit engaged near
+0.9 V of output amplitude at fast_hot against 1.1 V at fast_cold, so PAE at P1dB at fast_hot
+fell to 6.35 % against the specification's 7 %, and the levels where it engaged did not settle
+to 0.5 % in 48 ns (6.0 % at fast_hot). The first nanoseconds of a full-drive burst also still
+passed 1.6 V, up to 2.8 V on Qd2. doc/failures.rst (Overdrive and 2:1 loads beyond P1dB) has the
+attempts and their figures. Until a limit holds every row, the rows that need it (every sweep
+level, the rugged bench, the full-drive wake) stay on signoff/pending with their figures.
 
 ## Drawn core
 
@@ -191,7 +284,7 @@ model bench overlap the sweeps of signoff/pa.toml.
 The table comes from the `.ci/run` on a clean clone of commit a033e95, run on 2026-12-23 (`make results`), and doc/datasheet.md, the tt curves in doc/plots/ and the model's linearity, wake and chirp plots from the same run (`make datasheet`, `make plots`, `make linearity`, `make chirp`). Every configuration ended SIGNOFF PASS. signoff/pending holds one row, the stretch row psat_high, missed at slow_hot by 0.04 dB (12.964 dBm). A stretch row gates nothing, so the verdict stays PASS. Every row's runs used the extracted pa_stack with the other blocks from their schematics, as the Netlist column says; signoff's own Status words read "on the schematic" for these. Mismatch rows take 6 fixed seeds at tt.
 
 <!-- results begin -->
-Generated by `make results` (measure/results.py) from build/signoff/pa/spec/table.md and build/signoff/pa/spec/values.csv
+Generated by `make results` (report/results.py) from build/signoff/pa/spec/table.md and build/signoff/pa/spec/values.csv
 of signoff/pa.toml (verdict PASS). The netlist column reads extracted core where the
 cells.spice of every run folder behind the row holds pa_stack as extracted by Magic, and schematic
 where it holds pa_stack's schematic. Edit the generator, not this table.
@@ -248,6 +341,67 @@ large_high at tt and at the corners that set the thin rows, from the same run, e
 | fast_cold | 11.84 | 12.36 | -14.3, -0.0, +14.4 | -5.7, -11.6 | 1.145, 1.192, 1.036 | 0.780, 0.749, 0.524 | 1.206, 0.921 | 1.580 |
 | slow_cold | 11.48 | 14.26 | +0.4, -0.2, -0.2 | -11.2, -8.9 | 0.929, 0.945, 0.885 | 0.526, 0.529, 0.467 | 0.746, 0.552 | 1.316 |
 
+## Rugged bench
+
+The specification holds every HBT at 1.6 V peak up to P1dB into 50 ohm. A radar drives the
+macro from a fixed LO level into an antenna, so signoff/rugged.toml holds the same 1.6 V at
+0 dBm available from 50 ohm at 24.125 GHz, high mode, into 50 ohm and into 2:1 VSWR at five
+phases. It runs at fast_cold and fast_hot, where the gain is highest and 3.6 V puts the most DC
+on every device. Its two decks, benches/rugged_matched.sp (50 ohm and 2:1 at 0 and 45 degrees)
+and benches/rugged_reactive.sp (2:1 at 90, 270 and 315 degrees), share benches/rugged.inc and
+simulate the whole amplifier with the extracted pa_stack, and each load is a series R with L or
+C behind rfout.
+
+| load | Gamma | R (ohm) | X (ohm) | L (pH) | C (pF) |
+|---|---|---|---|---|---|
+| matched | 0 | 50 | 0 | 4.352 | 10 |
+| vswr2_0 | 1/3 at 0 degrees | 100 | 0 | 4.352 | 10 |
+| vswr2_45 | 1/3 at 45 degrees | 69.476 | +36.845 | 247.42 | 10 |
+| vswr2_90 | 1/3 at 90 degrees | 40 | +30 | 202.27 | 10 |
+| vswr2_270 | 1/3 at 270 degrees | 40 | -30 | 10 | 0.2093 |
+| vswr2_315 | 1/3 at 315 degrees | 69.476 | -36.845 | 10 | 0.1720 |
+
+The element that carries no reactance stays at 10 pF or 10 pH, and the other takes up its
+reactance, so X is exact at the carrier. A 1 Mohm across the capacitor gives rfout its DC path.
+The loads of a deck are switched with `alterparam` and `reset` in one run, and the two decks of
+a corner run side by side. Each load runs until the stack
+current moves less than 0.5 % over its last 5 ns, from 16 ns and doubling up to 48 ns, with the
+loop amplifier started at the value the load before left it (benches/level_settle.inc, as in the
+sweeps). The first load starts from the operating point without RF and runs 48 ns at once.
+`measure.post rugged` prints the power into each load, each device's highest Vce over the last
+24 carrier cycles, and `vce_max_v` with the load and the device that set it.
+
+The design today misses both rows (rugged_vce_matched and rugged_vce_reactive, on
+signoff/pending until a limit is in the macro). Figures from `signoff run signoff/rugged.toml
+-j 2` on commit 4c66c0d, when one deck ran all six loads, extracted core, peaks in V with the
+highest of each load in bold:
+
+| corner | load | power into the load (dBm) | Q1 | Q2 | Q3 | Q2 follower | Qd1 | Qd2 | stack current moved in the last 5 ns (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| fast_cold | 50 ohm | 16.10 | 2.151 | 1.596 | 1.752 | 1.313 | 0.414 | **2.989** | 1.98 |
+| fast_cold | 2:1 at 0 | 15.61 | 2.353 | 1.823 | 2.417 | 1.312 | 0.417 | **2.958** | 0.64 |
+| fast_cold | 2:1 at 45 | 15.00 | 2.263 | 1.977 | 2.533 | 1.321 | 0.413 | **3.002** | 0.54 |
+| fast_cold | 2:1 at 90 | 15.08 | 2.215 | 1.969 | 2.438 | 1.320 | 0.408 | **3.011** | 0.44 |
+| fast_cold | 2:1 at 270 | 15.91 | 2.289 | 1.554 | 1.805 | 1.297 | 0.418 | **2.899** | 0.53 |
+| fast_cold | 2:1 at 315 | 15.88 | 2.490 | 1.608 | 2.138 | 1.286 | 0.419 | **2.856** | 0.42 |
+| fast_hot | 50 ohm | 15.86 | 2.209 | 1.541 | 1.669 | 1.350 | 0.521 | **2.790** | 1.86 |
+| fast_hot | 2:1 at 0 | 15.34 | 2.339 | 1.821 | 2.273 | 1.354 | 0.521 | **2.784** | 0.36 |
+| fast_hot | 2:1 at 45 | 14.67 | 2.273 | 1.937 | 2.384 | 1.358 | 0.520 | **2.815** | 0.39 |
+| fast_hot | 2:1 at 90 | 14.68 | 2.231 | 1.892 | 2.274 | 1.361 | 0.517 | **2.819** | 0.20 |
+| fast_hot | 2:1 at 270 | 15.53 | 2.302 | 1.565 | 1.694 | 1.343 | 0.525 | **2.708** | 0.26 |
+| fast_hot | 2:1 at 315 | 15.58 | 2.402 | 1.663 | 2.010 | 1.348 | 0.522 | **2.715** | 0.03 |
+
+Qd2 peaks highest into every load at both corners, since Qd1's collector never rises above
+0.41 to 0.53 V and the cascode holds the rest of the driver's swing. In the stack the device
+that peaks moves with the load phase, Q3 into 45 and 90 degrees (and 0 degrees at fast_cold)
+and Q1 into the other loads. The first load at both corners and three more at fast_cold were
+read while the stack current still moved more than the sweeps' 0.5 % over the last 5 ns, with
+the load at its 48 ns bound.
+
+The run took 4,034 s, 67.1 CPU minutes at fast_cold and 40.5 at fast_hot, beside other
+simulations on the machine. `make test` starts rugged.toml with the other configurations on two
+cores, so its fast_cold run alone is longer than the 30 minutes that CI aims at.
+
 ## Crossings
 
 doc/crossings.rst gives the crossings of process, passives, supply and temperature that the
@@ -269,21 +423,23 @@ crossings-large` the large sweep once.
 | `make linearity` | the model's AM-AM and AM-PM to the end of its records at every corner, with the transistors' levels, from the model bench's records of the last signoff/pa.toml run (build/linearity/summary.csv, doc/plots/linearity.png) |
 | `make chirp` | four chirp bursts a corner on the model, each with its wake and power-down, from the same records (build/chirp/summary.csv, doc/plots/chirp_burst.png, doc/plots/wake_envelope.png) |
 
-CI runs `.ci/run`, which installs the pinned Python packages of `requirements.txt` into its own
-environment and calls `make test`. It passes when the tests pass and signoff ends in SIGNOFF
-PASS or SIGNOFF OPEN, and it prints the time of the whole run.
+Every target first builds the pinned Python environment of `requirements.txt` in .venv
+(klayout 0.30.12 among its packages, for the layout script) and the drawn core that it needs,
+so `make` and `make test` each work on a fresh clone with python3 alone. CI runs `.ci/run`,
+which installs the Debian packages it uses and calls `make test`. It passes when the tests pass
+and signoff ends in SIGNOFF PASS or SIGNOFF OPEN, and it prints the time of the whole run.
 
-The project needs `signoff`, the group's sign-off command, on the PATH, with ngspice 45, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `$PYTHON_EXE` naming a Python with the klayout module. The last line that `signoff run` prints is its verdict. Only
+The project needs `signoff`, the group's sign-off command, on the PATH, with ngspice 45 and the
+IHP SG13G2 kit under `$PDK_ROOT`. The last line that `signoff run` prints is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The clean-clone `.ci/run` of commit a033e95 took 1,725 s (28.8 minutes) on 8 cores with nothing
-beside it, under the 30 minutes aimed at (2,115 s for commit 30ab6b7 before it). The run of
-commit 1d9e6dc, whose later changes are a shared level reader and documents, gave the same
-figures in 1,443 s (24.1 minutes), the DRC and the model runs each finishing sooner. The four
-configurations run side by side. Each large-signal level starts the stack current loop's
-amplifier at the value the level below left it, and from 8 ns, and the sweeps take one 8 dB
-step past P1dB (doc/failures.rst has the figures before and after). A high-mode sweep now takes
-7 to 10 minutes beside the other runs. signoff starts pa.toml's model bench after the sweeps,
-mismatch samples and bursts, at about 1,045 s, and its five runs (5 to 11 minutes each, slow_cold
-and fast_hot the longest) set the end, with three to seven cores idle over the last 7 minutes.
+The clean-clone `.ci/run` of commit a146adb took 5,079 s (85 minutes) on 8 cores with nothing
+beside it, against the 30 minutes aimed at and CI's 120. The rugged configuration (69 minutes
+wall for its four runs on four cores) and the five full-drive wakes (22 to 24 CPU minutes each)
+set the end, and every configuration ran oversubscribed beside them. That run failed pa.toml on
+two faults since mended (the model's whole-amplifier levels lacked the vdet column, and the
+low-mode post stopped where vdet lies under the transfer formula's floor) and crossings.toml on
+quiet_high's operating point at passives_slow, mended with starting values for the new wake
+nets. The mended model bench was rerun alone at tt, quiet_high at passives_slow, and the
+low-mode post on that run's records. The model bench's locked row model_p1db sits in pa.toml,
+so the model bench cannot start in a configuration of its own.
