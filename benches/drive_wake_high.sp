@@ -1,43 +1,8 @@
 drive_wake_high: enable edge with a 0 dBm source already running, high mode
 .include circuits/pa_top.sp
-xdut rfin rfout vdd 0 en mode iref vdet pa_top
 
-* ADC LOAD
-rvdet vdet 0 100k
-cvdet vdet 0 1p
-
-* SUPPLY
-vsup vsup 0 {vdd}
-rsup vsup vdd_l 0.2
-lsup vdd_l vdd 0.2n
-
-* CONTROL PINS
-ven en_s 0 pulse(0 {vdd} 20n 1n 1n 1 2)
-ren en_s en 1k
+* MODE
 vmode mode_s 0 dc {vdd}
-rmode mode_s mode 1k
 
-* BIAS REFERENCE
-iiref 0 iref dc 100u
-riref iref 0 1meg
-ciref iref 0 0.2p
-
-* RF
-* 0 dBm available from 50 ohm, running from the start of the record.
-vrf src 0 dc 0 sin(0 0.6325 24.125e9)
-rsrc src rfin 50
-rload rfout 0 50
-
-.option method=gear
-.control
-set wr_singlescale
-set wr_vecnames
-save v(en) v(vsup)
-.include benches/wake_devices.inc
-tran 1p 170n 0 1p
-let en = v(en)
-let vsup = v(vsup)
-.include benches/wake_device_columns.inc
-wrdata drive.txt en vsup vce_q1 vbe_q1 vce_q2 vbe_q2 vce_q3 vbe_q3 vce_f2 vbe_f2 vce_d1 vbe_d1 vce_d2 vbe_d2 vce_foot_replica vbe_foot_replica
-.endc
+.include benches/drive_wake.inc
 .end

@@ -4,7 +4,7 @@
 * Each level runs until the stack current moves less than 0.5 % over its last
 * 5 ns, doubling from 8 ns up to 48 ns. It starts from the length that the level below
 * ended at (16 ns when that level moved 0.15 % or more), since a harder drive
-* settles no sooner. The record is kept from 6 ns before the end, and the post
+* settles no sooner. The record is kept from 6 ns before the first length, and the post
 * script judges the settling again from it.
 
 * warm start
@@ -24,16 +24,20 @@ reset
 alter @vrf[sin] = [ 0 $&amp 24.125e9 ]
 
 * settling
+* One transient runs to 48 ns and stops at each length that the rule reaches. A level that has
+* not settled resumes from where it stopped, so a doubling costs only the added nanoseconds.
 let length = reached
 if moved > 0.15
   if length < 16n
     let length = 16n
   end
 end
+let keep = length - 6n
 let done = 0
+delete all
+stop when time > $&length
+tran 1p 48n $&keep 1p
 while done = 0
-  let keep = length - 6n
-  tran 1p $&length $&keep 1p
   let early_to = length - 5n
   let early_from = early_to - window
   let late_from = length - window
@@ -52,7 +56,11 @@ while done = 0
     if length > 48n
       let length = 48n
     end
+    delete all
+    stop when time > $&length
+    resume
   end
 end
+delete all
 let reached = length
 meas tran loop_v avg v(xdut.xbias.amplifier) from=$&late_from to=$&length

@@ -5,9 +5,7 @@
   alterparam load_resistance = $&resistance
   alterparam load_inductance = $&inductance
   alterparam load_capacitance = $&capacitance
-  if index > 0
-    let reached = 16n
-  end
+  let reached = 16n
   .include benches/level_settle.inc
   echo "load $load: $&length s, stack current moved $&moved % in the last 5 ns"
 

@@ -9,13 +9,12 @@ let inductance = 0
 let capacitance = 0
 
 * settling
-* Each load starts at 16 ns, doubles while the stack current still moves 0.5 % in the last
-* 5 ns, and stops at 48 ns. Each load's loop amplifier starts at the load before's value.
-* The first load starts from the operating point without RF and runs 48 ns at once, since at
-* the fast corners it still moved 6 to 12 % over the last 5 ns of 16 ns and 4 to 5 % of 32 ns.
+* Each load runs from 16 ns, doubles while the stack current still moves 0.5 % in the last 5 ns,
+* and stops at 48 ns, continuing one transient (benches/level_settle.inc). Each load's loop
+* amplifier starts at the load before's value, the first at the operating point without RF.
 let amp = 0.63246
 let window = 24/24.125e9
 let moved = 0
-let reached = 48n
+let reached = 16n
 let loop_v = 0
 

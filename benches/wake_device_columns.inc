@@ -17,3 +17,6 @@ let vce_d1 = v(xdut.xdriver.mid)
 let vbe_d1 = v(xdut.xdriver.base1)
 let vce_d2 = v(xdut.col) - v(xdut.xdriver.mid)
 let vbe_d2 = v(xdut.xdriver.base2) - v(xdut.xdriver.mid)
+
+* the record's device columns, in the order of measure.conduction.columns()
+set device_columns = ( vce_q1 vbe_q1 vce_q2 vbe_q2 vce_q3 vbe_q3 vce_f2 vbe_f2 vce_d1 vbe_d1 vce_d2 vbe_d2 vce_foot_replica vbe_foot_replica )

@@ -3,6 +3,12 @@ Design failures
 
 Each entry is a failure met while building, with its cause and the fix.
 
+The commits named in the entries from "Peaks at 0 dBm and into 2:1" on (4c66c0d, 6408550,
+7825488, 897a8c8, 12a23c9, 89eb86e, ee6fa04, 73402b9, a146adb and the others of that work) were
+made in a working history that did not land. Their changes landed together in commit 897c6cf,
+whose tree is that history's last. The circuits of those commits (the first-cut limit among
+them) survive only as the text of these entries.
+
 Driver stability
 ----------------
 

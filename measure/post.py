@@ -246,7 +246,7 @@ def wake(folder, settled_from=250e-9):
 
 # FULL-DRIVE WAKE
 
-def drive(folder, settled_from=140e-9):
+def drive(folder, settled_from=116e-9):
     """Every HBT's highest Vce over the whole record while it conducts over a tenth of its settled
     current, with the settled current averaged over the carrier from `settled_from` on."""
     columns = rf.load_columns(os.path.join(folder, "drive.txt"), ["time", "en", "vsup"] + conduction.columns())
