@@ -11,7 +11,7 @@ PLOTS ?= doc/plots
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test pytest signoff layout layout-plot crossings-large plots datasheet results linearity chirp clean
+.PHONY: main test pytest signoff layout layout-plot crossings-large rugged plots datasheet results linearity chirp clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -37,13 +37,14 @@ build/gds/pa_stack.gds: $(VENV)/installed layout/pa_stack.py circuits/pa_stack.s
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) layout/plot.py build/gds/pa_stack.gds doc/plots/pa_stack_layout.png
 
-# The configurations start together, pa on every core, rugged on four and the others on two
-# each, so the short ones overlap pa's runs instead of following them.
+# The configurations start together, pa on every core, rugged on two and the others on one
+# each, so the short ones overlap pa's runs instead of following them, with 13 runs at most
+# on 8 cores.
 signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		case $$name in pa) cores=8 ;; rugged) cores=4 ;; *) cores=2 ;; esac; \
+		case $$name in pa) cores=8 ;; rugged) cores=2 ;; *) cores=1 ;; esac; \
 		( signoff run $$config -j $$cores > build/signoff-$$name.log 2>&1; \
 		  echo $$? > build/signoff-$$name.status ) & \
 	done; wait; \
@@ -55,6 +56,10 @@ signoff: layout
 
 crossings-large: layout
 	signoff sim runs/crossings_large.toml large_high --corner fast_hot_low,passives_slow,passives_fast --samples 0 -j 3
+
+# The rugged configuration, outside CI: four runs of 30 to 60 CPU minutes each.
+rugged: layout
+	signoff sim runs/rugged.toml rugged_matched rugged_reactive -j 4
 
 plots:
 	$(PYTHON) -m report.plots doc/plots build/signoff/pa/spec
