@@ -216,8 +216,9 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - Detectors on the swings that set the peaks. The first cut sensed out and the driver
        collector and held every HBT at 1.600 V or under at 0 dBm into 50 ohm, 0 and 90 degrees
        once settled, and is not kept for the reasons of finding 23.
-     - rugged_vce_matched and rugged_vce_reactive (signoff/rugged.toml, fast_cold and
-       fast_hot); on signoff/pending with their figures
+     - rugged_vce_matched and rugged_vce_reactive (runs/rugged.toml, fast_cold and
+       fast_hot, by ``make rugged`` outside CI); on signoff/pending under ``rugged`` with
+       their figures
    * - 25
      - The passives_slow crossing put Q3 at 1.640 V in the large sweep. It was mended (1.592 V)
        but ran only outside CI.
@@ -269,4 +270,9 @@ row, run or test that covers it. A covering row that is not met yet stands in
        started from the load before's loop value, in two decks of three loads that run side by
        side. The first six-load run took 67 CPU minutes at fast_cold and 40 at fast_hot, and
        the full-drive wake 22 to 24 CPU minutes a corner, so CI is over its 30 minutes.
-     - CI time printed by ``.ci/run`` and recorded in the README
+       Levels that double now go on in one transient instead of running again, the
+       full-drive wake records 130 ns from a 4 ns edge (about 20 CPU minutes at fast_cold), and
+       the rugged configuration (25 CPU minutes for one deck at fast_cold even so) runs
+       outside CI by ``make rugged``.
+     - CI time printed by ``.ci/run`` and recorded in the README; the rugged rows stay on
+       signoff/pending under ``rugged``

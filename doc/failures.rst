@@ -1469,3 +1469,13 @@ rugged_reactive) that share benches/rugged.inc, so a corner's halves run side by
 signoff/rugged.toml runs on four cores. Each deck's first load starts from the operating point
 and runs 48 ns, so the two decks together simulate one first load more than the single deck
 did. The settling rule and the loads are unchanged.
+
+A level that doubled ran again from its start, so a load that needed 48 ns simulated 16, 32
+and 48 ns. benches/level_settle.inc now runs one transient to 48 ns with `stop when` at each
+length that the rule reaches and `resume` after a level that has not settled, which serves the
+sweeps, the stack bench and the model's levels as well. large_high at tt gave the figures of
+before (P1dB 11.60 dBm, PAE 12.95 %, highest peak of any level 1.771 V, vdet error 0.46 dB)
+in 7.8 CPU minutes (`signoff sim signoff/pa.toml large_high --corner tt --samples 0` on
+commit a0f3f6f, extracted core). At 0 dBm the loads do not settle within 48 ns, so the saving
+is small there: benches/rugged_matched.sp at fast_cold still took 25.0 CPU minutes. The rugged
+configuration therefore moved to runs/rugged.toml, run by `make rugged` outside CI.

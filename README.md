@@ -344,7 +344,7 @@ large_high at tt and at the corners that set the thin rows, from the same run, e
 ## Rugged bench
 
 The specification holds every HBT at 1.6 V peak up to P1dB into 50 ohm. A radar drives the
-macro from a fixed LO level into an antenna, so signoff/rugged.toml holds the same 1.6 V at
+macro from a fixed LO level into an antenna, so runs/rugged.toml (signoff/rugged.toml until commit a0f3f6f) holds the same 1.6 V at
 0 dBm available from 50 ohm at 24.125 GHz, high mode, into 50 ohm and into 2:1 VSWR at five
 phases. It runs at fast_cold and fast_hot, where the gain is highest and 3.6 V puts the most DC
 on every device. Its two decks, benches/rugged_matched.sp (50 ohm and 2:1 at 0 and 45 degrees)
@@ -367,12 +367,14 @@ The loads of a deck are switched with `alterparam` and `reset` in one run, and t
 a corner run side by side. Each load runs until the stack
 current moves less than 0.5 % over its last 5 ns, from 16 ns and doubling up to 48 ns, with the
 loop amplifier started at the value the load before left it (benches/level_settle.inc, as in the
-sweeps). The first load starts from the operating point without RF and runs 48 ns at once.
+sweeps). The first load starts from the operating point without RF. A load that doubles goes on
+from where it stopped, in one transient (`stop when` and `resume`), rather than running again
+from its start.
 `measure.post rugged` prints the power into each load, each device's highest Vce over the last
 24 carrier cycles, and `vce_max_v` with the load and the device that set it.
 
-The design today misses both rows (rugged_vce_matched and rugged_vce_reactive, on
-signoff/pending until a limit is in the macro). Figures from `signoff run signoff/rugged.toml
+The design today misses both rows (rugged_vce_matched and rugged_vce_reactive, listed under
+`rugged` on signoff/pending until a limit is in the macro). Figures from `signoff run signoff/rugged.toml
 -j 2` on commit 4c66c0d, when one deck ran all six loads, extracted core, peaks in V with the
 highest of each load in bold:
 
@@ -399,8 +401,15 @@ read while the stack current still moved more than the sweeps' 0.5 % over the la
 the load at its 48 ns bound.
 
 The run took 4,034 s, 67.1 CPU minutes at fast_cold and 40.5 at fast_hot, beside other
-simulations on the machine. `make test` starts rugged.toml with the other configurations on two
-cores, so its fast_cold run alone is longer than the 30 minutes that CI aims at.
+simulations on the machine. With the loads continued rather than rerun, benches/rugged_matched.sp
+alone at fast_cold still took 25.0 CPU minutes (`signoff sim runs/rugged.toml rugged_matched
+--corner fast_cold` on commit a0f3f6f, extracted core): all three loads ran to their 48 ns bound
+(the stack current still moved 1.91, 0.53 and 0.92 % in the last 5 ns), and a 0 dBm level runs
+at 16 to 25 CPU seconds a nanosecond against about 6 at P1dB, since every timepoint takes about
+five Newton iterations through the saturated devices. It read 3.007 V, Qd2 into 2:1 at 45
+degrees (3.006 V before). The four runs of a configuration would add about 100 CPU minutes to a
+CI run that aims at 30 minutes, so the configuration sits in runs/rugged.toml and runs by `make
+rugged`, outside CI, and signoff/pending says so under `rugged`.
 
 ## Crossings
 
