@@ -132,18 +132,25 @@ conducting. The stack now starts only at the end of the wake pulse, so the wake 
 specification's 100 ns. The power-down current at fast_hot is 0.035 uA.
 
 drive_wake_high steps en with a 0 dBm source (50 ohm, 24.125 GHz) already running, in high mode,
-and records 170 ns at 1 ps steps, the wake and at least 50 ns after it has settled. Its post
-prints the same vce_on_max_v over the whole record, with each device's settled current averaged
-over the carrier from 140 ns. The row vce_drive_wake_high (at most 1.6 V, every corner) is on
-signoff/pending, since the output detector and its limit are not built yet. Without them Q1
-reads 1.917 V at tt, and 1.909 V of that remains once the wake has settled, so the figure is the
-overdrive itself, 17 dB past the tt P1dB input, and not the wake (`signoff sim` with the
-circuits of commit 6408550, extracted core). At fast_cold Q1 reads 2.442 V 29 ns after the edge,
-while the loop settles under drive, against 2.071 V once it has settled, and Qd2 1.668 V 27 ns
-after the edge, so there the wake adds 0.37 V to the overdrive (commit 897a8c8). One run took 22
-minutes of one core at tt and 24 minutes at fast_cold, against the 3 minutes a corner that the
-CPU budget planned, so at five corners the bench adds about 110 CPU minutes to CI, and its time-
-out is raised to 45 minutes in signoff/pa.toml. A low-mode copy has not been run.
+and records 130 ns at 1 ps steps: the edge comes at 4 ns, after two carrier cycles, and the
+record runs 126 ns past it, the slowest wake (72.6 ns at slow_hot) and 50 ns of the burst
+(benches/drive_wake.inc, shared with drive_wake_low). Its post prints the same vce_on_max_v over
+the whole record, with each device's settled current averaged over the carrier from 116 ns. The
+row vce_drive_wake_high (at most 1.6 V, every corner) is on signoff/pending, since the output
+detector's limit is not built yet. Without it Q1 reads 1.917 V at tt, and 1.909 V of that
+remains once the wake has settled, so the figure is the overdrive itself, 17 dB past the tt
+P1dB input, and not the wake (`signoff sim` with the circuits of commit 6408550, extracted
+core). At fast_cold Q1 reads 2.442 V 29 ns after the edge, while the loop settles under drive,
+against 2.071 V once it has settled, and Qd2 1.668 V 27 ns after the edge, so there the wake
+adds 0.37 V to the overdrive (commit 897a8c8). The 130 ns deck reads 2.451 V at fast_cold, as
+the 170 ns deck did, in 19.8 CPU minutes against 24 (`signoff sim signoff/pa.toml
+drive_wake_high --corner fast_cold` on commit a0f3f6f, extracted core).
+
+drive_wake_low is the same deck in low mode. Its row, vce_drive_wake_low, runs at fast_cold,
+where low mode peaks highest: Q1 at 2.032 V against 1.923 V at fast_hot (`signoff sim` on
+commit a0f3f6f, extracted core, 14.3 and 10.3 CPU minutes). It is on signoff/pending with the
+high-mode row. Commits 6408550 and 897a8c8 belong to a working history that did not land
+(doc/failures.rst says which).
 
 ## Output detector
 
