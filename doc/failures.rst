@@ -1463,3 +1463,90 @@ rugged_reactive) that share benches/rugged.inc, so a corner's halves run side by
 signoff/rugged.toml runs on four cores. Each deck's first load starts from the operating point
 and runs 48 ns, so the two decks together simulate one first load more than the single deck
 did. The settling rule and the loads are unchanged.
+
+vdet against the transfer formula
+---------------------------------
+
+The first pa_detector (a follower on 15 fF over 10 fF from out, 20 uA, its collector on vdd, a
+reference diode on 15 kohm, a 2 kohm pin resistor) read the high-mode output within 0.13 to
+0.49 dB at tt and the cold corners but 1.12 dB at slow_hot and 2.50 dB at fast_hot, and low mode
+not at all (clean-clone .ci/run of commit a146adb). Operating points at every corner (commit
+897c6cf) showed two causes beside the fixed VT. The follower ran at 2.9 to 3.2 V of Vce, and
+its avalanche current left its base 13 mV (slow_cold) to 77 mV (fast_hot) over the reference
+diode, so vdet rested at 0.329 to 0.409 V against V_ZERO = 0.352 V. The reference level itself,
+20 uA on 15 kohm of rppd, moved from 0.297 to 0.353 V. The sink, an iref copy at 1.2 V of gate
+drive, also had no headroom left at 0.3 V.
+
+Probes of the detector alone (an ideal 24.125 GHz drive at out, the whole amplifier without RF,
+each level held 16 ns after 10 ns at rest) read the attempts below. The formula's K and V_ZERO
+were fitted at tt on the probe levels of each attempt, and the error is at 0.3 V of out
+amplitude, about 10 dB under the lowest P1dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - vdet with no RF, tt / range over the corners
+     - error at 0.3 V, worst corners
+   * - a: cascode on the follower, its own nmos sink at 20 uA, reference at 0.15 V, 2 kohm to the pin
+     - 0.149 / 0.136 to 0.163 V, base within 1.4 mV of the reference diode
+     - not read: vdet still moved 2.5 to 7 mV in 2 ns at 14 ns after a step
+   * - b: 100 uA in both branches, 500 ohm to the pin, 15 fF onto the base alone, reference at 0.15 V
+     - 0.158 / 0.144 to 0.171 V
+     - +0.73 dB slow_cold, -0.70 dB fast_hot
+   * - c: reference at 0.12 V, 18 fF (commit fbe846a)
+     - 0.128 / 0.118 to 0.139 V
+     - +0.58 dB slow_cold, -0.52 dB fast_hot
+
+In a the pin's 1 pF settled through 2 kohm and the follower's VT / 20 uA, about 3.3 ns, while a
+sweep level may last 8 ns from the operating point. At 100 uA and 500 ohm it settles in about
+0.8 ns and moved under 1 mV between 8 and 16 ns up to 0.9 V of amplitude (2 mV at 1.25 V). What is left in b and c
+is the reference level, iref times an rppd, which moves about 10 % over the corners. It reads
+high at the slow corners and low at the fast ones, and a lower level with a larger K shrinks it.
+The rppd's rise with temperature partly offsets the fixed VT.
+
+With c, K = 0.621 and V_ZERO = 0.120 V were read once from two whole-amplifier tt probe levels
+in high mode (-28 and -17.5 dBm in, 24 ns each). `signoff sim` of large_high and large_low at
+every corner on commit fbe846a (extracted core) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vdet_error (dB)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - high, a146adb
+     - 0.46
+     - 0.49
+     - 1.12
+     - 2.50
+     - 0.13
+   * - high, fbe846a
+     - 0.07
+     - 0.28
+     - 0.44
+     - 0.29
+     - 0.42
+   * - low, a146adb
+     - 0.81
+     - no reading
+     - 12.3
+     - 15.0
+     - no reading
+   * - low, fbe846a
+     - 2.59
+     - 5.24
+     - 6.74
+     - 1.48
+     - 1.20
+
+Low mode stays unmet. Its output from 10 dB under P1dB (about -18 dBm, 0.04 V) gives K A / VT of
+about 1, the square-law part of the transfer, where the reading moves as 1/T and a fixed VT is
+1.1 dB off at -40 C and 1.0 dB at 105 C from that alone. The signal there is about 6 mV, while the rest
+level moves 10 mV over the corners. A coupling switched by mode cannot mend it, since even the
+whole of out on the base gives K A / VT of only 1.5. It needs an RF gain of about 5 ahead of the
+follower in low mode that holds to a few percent over temperature, and an output referenced to
+the matched reference branch rather than to iref times an rppd. Neither has been attempted.

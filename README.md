@@ -32,7 +32,7 @@ current, and the enable pin powers the macro down between chirp bursts.
 | pa_match_inter | circuits/pa_match_inter.sp | interstage coil, series cmim, series damper to the Q1 bases |
 | pa_stack | circuits/pa_stack.sp | Q1 to Q3, C2 and C3, Q2 follower, ladder with Q3 base-current replica, Q1 ballast |
 | pa_match_out | circuits/pa_match_out.sp | sense rppd, shunt coil, series cmim |
-| pa_detector | circuits/pa_detector.sp | vdet follower on a divider from the top collector, with its matched reference branch |
+| pa_detector | circuits/pa_detector.sp | cascoded vdet follower coupled to the top collector, with its matched reference branch |
 | pa_coil | circuits/pa_coil.sp | coil with Q = 15 at 24.125 GHz |
 
 The enable, mode and wake control is transistor logic in pa_ctrl with no clock and no state
@@ -49,7 +49,7 @@ beyond its two one-shots, so the project has no RTL, synthesis flow or logic fau
 | en | CMOS to vdd | high = active, open = power-down |
 | mode | CMOS to vdd | high = high-power range, ignored in power-down |
 | iref | 100 uA into the pin | sunk to gnd in power-down |
-| vdet | DC, about 0.35 V with no RF | output power reading by the transfer formula below, for an ADC input (every bench loads it with 100 kohm and 1 pF); 0.74 V at P1dB at tt (large_high, signoff sim on commit ad3b98f, extracted core) |
+| vdet | DC, about 0.13 V with no RF | output power reading by the transfer formula below, for an ADC input (every bench loads it with 100 kohm and 1 pF); 0.79 V at P1dB at tt (large_high, signoff sim on commit fbe846a, extracted core) |
 
 pa_stack has one port more than the first plan: `foot`, the ladder foot, into which pa_bias
 sources a mode-switched copy of iref (0.9 mA high, 0.15 mA low). The replica and the foot
@@ -152,24 +152,51 @@ controller can read the output after a burst. It takes out from pa_top and pgate
 mirror's gate) from pa_bias, which now brings pgate out as a port. Every bench loads vdet as an
 ADC input would, with 100 kohm in parallel with 1 pF.
 
-- An npn13G2 follower sits on a cmim divider from out (15 fF over 10 fF and its own base),
-  behind a 500 ohm base stopper, into a 100 fF hold cmim with a 20 uA sink, and reaches the pin
-  through 2 kohm. A follower straight onto the pin's 1 pF pumped its own hold node in a probe
-  and read 0.3 V high, so the stopper and the resistor stay.
-- Its base is biased from a matched npn13G2 diode at 20 uA that sits on 15 kohm, so with no RF
-  vdet rests at that diode's emitter level, 0.3 V, and the sink keeps its headroom.
+- An npn13G2 follower takes out through an 18 fF cmim onto its own base capacitance (K about
+  0.62 of the output amplitude at its base), behind a 500 ohm base stopper, into a 100 fF hold
+  cmim with a 100 uA nmos sink, and reaches the pin through 500 ohm. The pin's 1 pF then settles
+  in about 0.8 ns, through the resistor and the follower's 0.26 kohm, since a sweep level may last
+  only 8 ns from the operating point.
+- The follower's collector sits on an npn13G2 cascode whose base is a Vbe and 0.4 V over the
+  reference diode, so the follower runs at about 1.2 V of Vce. Straight on vdd (2.9 to 3.2 V of
+  Vce) its avalanche current left its base 13 to 77 mV over the reference diode, corner by corner.
+  The cascode's collector sits a diode drop under vdd (0.5 V of Vce at 3.0 V, 1.5 V at 3.6 V).
+- Its base is biased through 5 kohm from a matched npn13G2 diode at the same 100 uA (one unit of
+  the iref mirror) on 1.2 kohm, so with no RF vdet rests at that diode's emitter level, 0.12 to
+  0.14 V over the corners. The sink is a copy of a wide nmos diode fed by a second unit, so it
+  keeps its current down to 0.12 V.
 - The transfer formula, in measure/detector.py, is vdet = V_ZERO + VT ln I0(K A / VT), with A
   the output amplitude into 50 ohm, I0 the modified Bessel function of order zero, VT at 27 C,
-  V_ZERO = 0.352 V and K = 0.381, read once from two tt probe levels (-38 and -18 dBm, extracted
-  core) and fixed since. The output power in dBm is 10 + 20 log10(A). `measure.post large`
-  prints vdet_error_db, the largest error of the power read this way over the levels from 10 dB
-  under P1dB to P1dB, and the rows vdet_error_high and vdet_error_low hold it to 1 dB.
+  V_ZERO = 0.120 V and K = 0.621, read once from two high-mode tt probe levels (-28 and -17.5 dBm
+  in, 1.59 and 11.24 dBm out, 24 ns each, extracted core, circuits of commit fbe846a) and fixed
+  since. The output power in dBm is 10 + 20 log10(A). `measure.post large` prints vdet_error_db,
+  the largest error of the power read this way over the levels from 10 dB under P1dB to P1dB,
+  and the rows vdet_error_high and vdet_error_low hold it to 1 dB.
 
-The clean-clone `.ci/run` of commit a146adb (extracted core) read the high-mode error at
-0.13 dB (fast_cold), 0.46 dB (tt), 0.49 dB (slow_cold), 1.12 dB (slow_hot) and 2.50 dB
-(fast_hot), so the formula's fixed VT of 27 C misses at 105 C. In low mode the output 10 dB under
-P1dB leaves vdet at or under V_ZERO at the cold corners, where the formula reads nothing, and
-the error is 12 to 15 dB at the hot corners. Both rows are on signoff/pending with these figures.
+In high mode K A / VT runs from about 7 at 10 dB under P1dB to 30 at P1dB, where the reading is
+close to linear in A and the fixed VT costs under 0.45 dB at either end of the temperature range.
+`signoff sim` of large_high at every corner on commit fbe846a (extracted core) read:
+
+| vdet_error_high | tt | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| dB | 0.07 | 0.28 | 0.44 | 0.29 | 0.42 |
+
+The detector draws about 0.3 mA (two iref units into the reference and the sink's diode, and
+the follower's 100 uA) against 40 uA before. In high mode the same runs read P1dB within 0.05 dB
+of the datasheet's (commit a033e95, before pa_detector) and PAE at P1dB 0.1 to 0.26 points lower.
+At fast_hot in low mode P1dB reads -8.35 dBm against -8.10 dBm with the first detector (commit
+897c6cf). The wake, supply current, S-parameter, quiet, rugged and full-drive benches have not
+been run with this detector.
+
+Low mode is not met. Its output 10 dB under P1dB (about -18 dBm, 0.04 V) gives K A / VT of
+about 1, where the reading is square law, VT x^2 / 4, and moves as 1/T: a formula with a fixed
+VT is 1.1 dB off at -40 C and 1.0 dB at 105 C from that alone. The signal there is about 6 mV,
+while the rest level moves 10 mV over the corners with the rppd. The same runs read vdet_error_low at
+2.59 dB (tt), 5.24 dB (slow_cold), 6.74 dB (slow_hot), 1.48 dB (fast_hot) and 1.20 dB
+(fast_cold), with the high-mode constants. A low-mode reading within 1 dB needs an RF gain of
+about 5 ahead of the follower in low mode whose gain holds to a few percent over temperature, and an output referenced to the matched reference branch rather than to
+iref times an rppd. Neither is built. doc/failures.rst (vdet against the transfer formula) has
+the attempts.
 
 A limit on the same principle was simulated and is not in the macro. Two AC-coupled rectifiers,
 on out and on the driver collector, biased 0.5 V under a matched reference diode, drove two 80 um
