@@ -28,7 +28,7 @@ xclimit_floor limit_floor gnd cap_cmim w=20u l=20u ; 0.6 pF: the rectifiers' pul
 * so its threshold is the offset plus terms in VT that nearly cancel.
 xmlimit_reference_feed limit_reference pgate vdd vdd sg13_hv_pmos w=12u l=1u ng=1 as=5.76p ad=5.76p ps=24.96u pd=24.96u ; 0.6 units: 60 uA, 20 uA each to the diode and the two offsets
 xqlimit_reference limit_reference limit_reference limit_floor gnd npn13G2 Nx=1 ; 20 uA
-xrlimit_offset_out limit_reference limit_bias_out gnd rppd w=0.5u l=74u b=0 ; 38.5 kohm: 0.77 V at 20 uA
+xrlimit_offset_out limit_reference limit_bias_out gnd rppd w=0.5u l=72u b=0 ; 37.5 kohm: 0.75 V at 20 uA
 xmlimit_offset_out limit_bias_out iref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; 0.2 units: 20 uA, 0.5 V of headroom at 105 C
 xrlimit_offset limit_reference limit_bias gnd rppd w=0.5u l=31u b=0 ; 16 kohm: 0.32 V at 20 uA
 xmlimit_offset limit_bias iref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; 0.2 units: 20 uA, over 1 V of headroom
@@ -59,6 +59,8 @@ xmlimit_copy limit limit_mirror limit_capped vdd sg13_hv_pmos w=20u l=0.45u ng=4
 xrlimit_gate limit gnd gnd rppd w=0.5u l=14.5u b=0 ; 7.5 kohm: 1.2 V at 170 uA with bcs resistors, 3 ns with both gates
 * A standing sink holds the gates at gnd until the copy passes 30 uA, so the shunts stay fully off
 * below the threshold.
+* The gates alone rang at 1.3 GHz with the shunts at 0.67 V (fast_hot, 0 dBm), so a cmim makes the gate pole dominant.
+xclimit_gate limit gnd cap_cmim w=18u l=18u ; 0.5 pF: 1 pF with the gates, 7 ns with the gate resistor
 xmlimit_dead limit iref gnd gnd sg13_hv_nmos w=3u l=2u ng=1 as=1.44p ad=1.44p ps=6.96u pd=6.96u ; 0.3 units: 30 uA
 
 .ends pa_detector
