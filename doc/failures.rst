@@ -1454,6 +1454,173 @@ input match keeps its 50 fF shunt cmim. The threshold's move with temperature (n
 output amplitude at fast_cold and 0.9 V at fast_hot) was not explained in these runs, and a
 limit that meets every row is still to be built.
 
+Limit from lv nmos shunts at b and rfin
+---------------------------------------
+
+pa_detector now carries the limit (README, Output detector). Each attempt below was probed as
+one level of the whole amplifier: the rugged_matched run folder of `signoff sim` (extracted core,
+the other blocks from their schematics) with its .control part replaced by a 40 ns transient at
+1 ps with gear from the operating point, the source at 0.63246 V peak (0 dBm available) from its
+first cycle. "Settled" is the highest peak Vce of any HBT over the last 10 ns, "moved" the stack
+current over the last 5 ns against the 5 ns before, "5-10 ns" the highest peak in that window of
+the burst's start, and "0.6 V" the time at which `limit` first passes 0.6 V, about where the
+shunts begin to conduct. Before any limit, the same probe read Qd2 2.981 V at fast_cold into
+50 ohm, and at -19 dBm in Q1 1.619 V at fast_hot (11.68 dBm out) and Q2 1.648 V at fast_cold
+(14.22 dBm out), so the fast corners reach 1.6 V near P1dB.
+
+Rectifier alone. An npn13G2 rectifier on a cmim divider from out, its base 0.5 V under a matched
+diode at 20 uA, both emitters on one diode-connected npn ("floor") so the offset sink keeps
+0.5 V of headroom at 105 C, mirrored 1 to 1 into 12 kohm, probed with an ideal sine on out (ff,
+-40 and 105 C, 15 ns): the gate node passes 0.45 V at 0.87 V of amplitude at -40 C and 0.93 V at
+105 C. With the offset sink out of triode, the offset threshold moves 7 % over temperature, and
+in the opposite sense from the previous attempts (near 1.1 V at fast_cold and 0.9 V at fast_hot),
+which points at the triode sink of those attempts rather than at rppd or the VT terms. The
+transfer was soft at 1 to 1: the rectifier ran at tens of microamps, where its diffusion
+capacitance (about 5 fF at 0.5 mA peaks) loads the 19 fF coupling cmim. Higher mirror ratios let
+it run at a few microamps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - case
+     - settled (V)
+     - limit (V)
+     - out (dBm)
+     - moved (%)
+     - 5-10 ns (V)
+     - 0.6 V (ns)
+   * - l: out rectifier with its base at the floor (threshold a Vbe), 8 to 1 onto 24 kohm, 50 uA cap; 70 um lv nmos at b through 1 pF, 5 kohm return, 8 fF cmim left at b
+     - fast_cold / fast_hot, 50 ohm
+     - Qd2 1.668 / Q1 1.701
+     - 1.057 / 1.075 (cap)
+     - 14.42 / 12.77
+     - 0.04 / 0.05
+     - 2.46 / 1.71
+     - 3.12 / 1.09
+   * - m: 90 um through 1.5 pF, 2.5 kohm return, no cmim at b, gate 27 kohm
+     - fast_cold / fast_hot, 50 ohm
+     - Q2 1.617 / Q1 1.604
+     - 1.184 / 1.087
+     - 13.52 / 11.44
+     - 0.11 / 0.08
+     - 2.42 / 1.63
+     - 3.08 / 1.38
+   * - n: 100 um, out coupling 20.5 fF
+     - fast_cold 50 ohm / 2:1 at 0, fast_hot 50 ohm
+     - Q2 1.611 / Q3 2.036, Q1 1.585
+     - 1.186 / 1.196, 1.061
+     - 13.33 / 13.95, 11.14
+     - 0.10 / 0.03, 0.08
+     - 2.41 / 2.37, 1.65
+     - 3.12 / 2.79, 1.55
+   * - o: a col rectifier (base 0.32 V under the diode), 16 to 1 onto 6.75 kohm, 200 uA cap, 2 pF coupling with 2 kohm return
+     - fast_cold / fast_hot, 50 ohm
+     - Q2 1.602 / Q1 1.588
+     - 1.177 / 0.984
+     - 12.99 / 11.19
+     - 0.02 / 0.01
+     - 1.60 / 1.59
+     - 0.30 / 0.35
+   * - p: a 40 um lv nmos at rfin on the same gate
+     - fast_cold 50 ohm / 2:1 at 0, fast_hot 2:1 at 0
+     - Q2 1.618 / Q3 1.686, Q2 1.524
+     - 0.796 / 0.919, 0.823
+     - 12.17 / 8.65, 7.54
+     - 0.71 / 0.01, 0.04
+     - 1.62 / 1.69, 1.53
+     - 0.47 / 0.47, 0.51
+   * - q: out rectifier 0.88 V under the diode (fixed threshold), 30 uA dead-zone sink on the gates, 7.5 kohm
+     - fast_cold 50 ohm / 2:1 at 0, fast_hot 50 ohm
+     - Q2 1.606 / Q2 1.655, Q1 1.637
+     - 0.809 / 0.917, 0.661
+     - 11.77 / 8.73, 11.89
+     - 0.07 / 0.04, 0.05
+     - 1.73 / 1.66, 1.66
+     - 0.63 / 0.59, 0.68
+   * - r: offset 0.79 V
+     - as q
+     - Q2 1.578 / Q2 1.605, Q1 1.579
+     - 0.831 / 0.938, 0.691
+     - 11.02 / 7.91, 11.03
+     - 0.89 / 0.45, 0.06
+     - 1.63 / 1.61, 1.60
+     - 0.63 / 0.59, 0.68
+   * - s: mirror 8 to 1, offset 0.77 V (commit 8512754)
+     - as q
+     - Q2 1.588 / Q2 1.611, Q1 1.593
+     - 0.839 / 0.942, 0.689
+     - 10.82 / 7.91, 11.09
+     - 0.10 / 0.39, 0.04
+     - 2.39 / 2.34, 1.61
+     - 3.16 / 3.12, 1.00
+   * - t: 1 pF coupling (wake), 60 um at rfin, feed bleed 20 ns
+     - fast_cold 2:1 at 0 / fast_hot 50 ohm
+     - Q2 1.601 / Q1 1.603
+     - 0.914 / 0.667
+     - 7.90 / 10.95
+     - 0.04 / 0.57
+     - 2.29 / 1.61
+     - 3.16 / 1.05
+   * - u: offset 0.75 V, 0.5 pF cmim on the gates (commit 5d4330a)
+     - as q
+     - Q2 1.553 / Q2 1.580, Q1 1.571
+     - 0.833 / 0.948, 0.695
+     - 10.89 / 7.71, 10.88
+     - 0.04 / 0.07, 0.08
+     - 2.64 / 2.60, 2.35
+     - 4.45 / 4.24, 3.74
+
+What each step found:
+
+- l to n: one shunt at b is not enough. With the gate at its cap, 100 um of lv nmos through
+  1.5 pF leaves about -j4.4 + 6 ohm at b, and the peaks stay at 1.61 V at fast_cold into 50 ohm
+  and 2.04 V (Q3) into 100 ohm, where the same drive puts 1.5 times the voltage on out. The
+  threshold on a Vbe fell too steeply with temperature: the devices at fast_cold tolerate 1.50 V
+  on out into 50 ohm but only about 1.25 V into 100 ohm.
+- o: a col rectifier and a faster drive (200 uA onto the gates) cut the time to 0.6 V from 3 ns
+  to 0.3 ns, and the peaks of the burst's start from 2.4 V to 1.6 V by 2 ns. Without it, Qd2's
+  base current pulls the cascode base down in the first nanoseconds, Qd1 saturates (mid at
+  0.44 V), and Qd2 then stays over 2 V for 20 ns while the 3 kohm cascode feed recharges 1.35 pF.
+- p: the rfin shunt gives about 8 dB more once b is held low, since rfin then sees the series arm
+  (about j86 ohm), but the gate now regulates on the steep part of both shunts, the loop gain
+  rises, and the waveform carries more harmonics, so a peak of 1.6 V comes at less fundamental.
+- q to u: a fixed offset puts the threshold at the same peak on out at both corners. r, with the
+  16 to 1 mirror, rang at about 250 MHz at fast_cold (0.89 %), s at 8 to 1 settled but the start
+  slowed to 3 ns; t rang at 1.3 GHz at fast_hot (0.57 %, `limit` moving 20 mV in 0.75 ns); u
+  settles at every probed case and holds every settled peak under 1.6 V, but the 0.5 pF that
+  stops the ring slows the start to about 4 ns, and the burst's start again passes 1.6 V (2.35
+  to 2.64 V in 5 to 10 ns, under 1.6 V after 18 to 24 ns) by the cascode-base mechanism of o.
+
+Wake: with 2 pF of shunt coupling (design s), wake_high at tt read Qd2 1.812 V while conducting
+(the landed design 1.226 V) and 58.6 ns: the coupling cmim, charged through Qd1's 1 kohm base
+feed, held b 0.03 to 0.06 V under vbd1 from 20 to 35 ns after the edge, so Qd1's current came
+up after the feed bleed had let go and Qd2 conducted with col at 3.1 V. A bleed gate of 0.3 pF
+(20 ns decay) brought tt to 1.472 V but fast_cold still read Qd2 1.847 V; with 1 pF of coupling
+fast_cold read 1.514 V (Q2 follower) and 37.7 ns (`signoff sim`, circuits between commits
+8512754 and 5d4330a, extracted core). `limit` stays under 10 mV through the whole wake, so the
+limit does not engage on it.
+
+Design u is the one in the macro. `signoff sim` on commit 5d4330a (`--samples 0`, extracted core)
+reads rugged_vce_matched 1.580 V at fast_cold (Q2, 2:1 at 0 degrees) and 1.570 V at fast_hot (Q1,
+50 ohm), rugged_vce_reactive 1.580 V at fast_cold (Q2, 2:1 at 315 degrees) and 1.539 V at
+fast_hot (Q1, 2:1 at 90 degrees), every load settled under 0.25 %. large_high reads P1dB
+10.00 dBm, PAE 8.02 %, settle 0.42 % and every level under 1.550 V at fast_hot, and 9.63 dBm,
+9.20 %, 0.18 % and 1.559 V at slow_hot; at tt 11.20 dBm, 11.70 %, 0.39 % and 1.497 V, and at fast_cold 10.43 dBm, 8.87 %, 0.22 % and 1.556 V, so vce_sweep_high is met at these four corners; sp_high reads 29.28 dB at tt and 20.80 dB at
+slow_hot (K at least 42), 0.5 and 0.86 dB under the landed design: the shunts' off capacitance
+(63 fF at b through 1 pF, 38 fF at rfin) is 10 fF more at b than the cmim it replaced, and the
+rfin shunt is new. wake_high reads 71.6 ns at slow_hot and at most 1.514 V while conducting (Q2
+follower, fast_cold); the idle current at tt is 33.60 mA and the power-down current at fast_hot
+0.037 uA. The stack current loop bench reads 122.96 degrees at tt and 83.32 at fast_cold in high mode (the limit idle). DW_TEXT
+
+Open: the start of a full-drive burst (target: act within the first nanoseconds). The faster
+drive of o (0.3 ns to 0.6 V, every peak under 1.6 V by 3 ns) rang once the rfin shunt raised the
+loop gain; a drive that is fast to attack and slow in its small-signal loop, for example a
+16 to 1 copy for the attack and a slower path that sets the level, or a clamp on the cascode
+base so that Qd2's base current cannot pull it down, is the next attempt. The gain given up to
+the off capacitance could be taken back by trimming the rfin shunt and returning some of the
+b shunt's width to the match.
+
 Rugged bench as the critical path of CI
 ---------------------------------------
 

@@ -27,12 +27,12 @@ current, and the enable pin powers the macro down between chirp bursts.
 | pa_top | circuits/pa_top.sp | instances only |
 | pa_ctrl | circuits/pa_ctrl.sp | sg13_hv enable decode, mode gated by en, wake and preset one-shots |
 | pa_bias | circuits/pa_bias.sp | iref copies, stack current loop, driver mirror reference, ladder header, foot current, power-down switches |
-| pa_match_in | circuits/pa_match_in.sp | L-match from 50 ohm to the driver base |
+| pa_match_in | circuits/pa_match_in.sp | L-match from 50 ohm to the driver base, with the limit's lv nmos shunts at b and rfin |
 | pa_driver | circuits/pa_driver.sp | cascode driver with rppd collector drop |
 | pa_match_inter | circuits/pa_match_inter.sp | interstage coil, series cmim, series damper to the Q1 bases |
 | pa_stack | circuits/pa_stack.sp | Q1 to Q3, C2 and C3, Q2 follower, ladder with Q3 base-current replica, Q1 ballast |
 | pa_match_out | circuits/pa_match_out.sp | sense rppd, shunt coil, series cmim |
-| pa_detector | circuits/pa_detector.sp | vdet follower on a divider from the top collector, with its matched reference branch |
+| pa_detector | circuits/pa_detector.sp | vdet follower on a divider from the top collector, with its matched reference branch; the limit's rectifiers on out and col and its gate drive |
 | pa_coil | circuits/pa_coil.sp | coil with Q = 15 at 24.125 GHz |
 
 The enable, mode and wake control is transistor logic in pa_ctrl with no clock and no state
@@ -106,7 +106,7 @@ so that no HBT carries more than a tenth of its settled current with over 1.6 V 
 | wake pulse | 0 to about 9 ns | a 3 um pmos ramps the ladder over several ns, so the Q2 tap (0.6 pF) and the followers keep up; a twentieth of the cascode divider, joined straight to the cascode base, precharges it within 2 ns; a 560 ohm bleed pulls the driver's collector feed below Qd2's settled collector; the loop amplifier and the Q1 follower are held low by ready_b |
 | ready | about 9 ns on | the main ladder header closes through a 10 kohm gate RC, which spreads lad's last step over about 1 ns; the stack loop is released |
 | preset pulse | about 9 to 18 ns | the follower gate is joined to its replica, so Q1 comes up with n1 and n2 already near their levels; the bleed stays on |
-| after it | to about 30 ns | the bleed's gate decays in about 10 ns while Qd1's current, slowed by the input DC block and the iref copies, comes up, so the feed is handed over to Qd1 |
+| after it | to about 40 ns | the bleed's gate decays in about 20 ns while Qd1's current, slowed by the input DC block, the limit shunt's coupling cmim and the iref copies, comes up, so the feed is handed over to Qd1 |
 
 The wake benches record every HBT's Vce and base-emitter voltage, and `measure.post wake` prints
 each device's highest Vce while it carries more than 10 % of its settled current. The current is
@@ -122,6 +122,9 @@ attempts):
 | wake_low vce_on_max_v (V) | 1.340 | 1.257 | 1.234 | 1.446 | 1.396 |
 | wake_high t_wake_ns | 45.1 | 50.8 | 72.6 | 39.0 | 32.2 |
 | wake_low t_wake_ns | 43.3 | 51.2 | 60.9 | 34.9 | 33.1 |
+
+These are the figures before the limit. With it (commit 5d4330a) wake_high reads 71.6 ns at
+slow_hot and at most 1.514 V while conducting (Output detector, Limit).
 
 At the four crossings of signoff/crossings.toml the highest is 1.446 V (wake_low at
 passives_slow) and the slowest wake 57.4 ns (wake_high at passives_fast).
@@ -171,19 +174,74 @@ The clean-clone `.ci/run` of commit a146adb (extracted core) read the high-mode 
 P1dB leaves vdet at or under V_ZERO at the cold corners, where the formula reads nothing, and
 the error is 12 to 15 dB at the hot corners. Both rows are on signoff/pending with these figures.
 
-A limit on the same principle was simulated and is not in the macro. Two AC-coupled rectifiers,
-on out and on the driver collector, biased 0.5 V under a matched reference diode, drove two 80 um
-sg13_hv nmos shunts (at rfin and at the driver base) and a pull on the foot of the loop's
-reference chain. With it every HBT stayed at or under 1.6 V at 0 dBm into 50 ohm and into 2:1 at
-0 and 90 degrees at fast_cold and fast_hot once the level had settled (highest 1.600 V, Q2 into
-100 ohm at fast_cold, probes on commit 73402b9, extracted core). It cost the binding rows too
-much to keep: the shunts' off capacitance took 2 dB of small-signal gain, the limit engaged near
-0.9 V of output amplitude at fast_hot against 1.1 V at fast_cold, so PAE at P1dB at fast_hot
-fell to 6.35 % against the specification's 7 %, and the levels where it engaged did not settle
-to 0.5 % in 48 ns (6.0 % at fast_hot). The first nanoseconds of a full-drive burst also still
-passed 1.6 V, up to 2.8 V on Qd2. doc/failures.rst (Overdrive and 2:1 loads beyond P1dB) has the
-attempts and their figures. Until a limit holds every row, the rows that need it (every sweep
-level, the rugged bench, the full-drive wake) stay on signoff/pending with their figures.
+### Limit
+
+Above a threshold the limit shunts the RF ahead of Qd1, at the driver base b and at rfin. It
+leaves the driver's bias and the stack current loop alone: a lower driver current would raise
+Qd2's DC Vce by 0.275 V a mA, and a pull on the loop's reference rang with the loop in the
+previous attempts (doc/failures.rst, Overdrive and 2:1 loads beyond P1dB).
+
+- Rectifiers: two npn13G2 on cmim dividers, one from out (20.5 fF over 4 fF and its base) and
+  one from col (8 fF), conduct near the crest once the coupled peak passes a fixed offset under a
+  matched diode at 20 uA: 0.75 V for out, 0.32 V for col. The diode and both emitters sit on one
+  diode-connected npn, so the offset sinks (iref copies) keep their headroom at 105 C, and the
+  offset, 20 uA through rppd, barely moves with temperature. The out threshold is near 1.1 V of
+  peak on out; the col rectifier catches the driver's overdrive, which the compressed stack
+  hides from out.
+- Drive: the rectified current is mirrored 16 to 1 onto `limit` through a pmos source that caps
+  it at 200 uA, into 7.5 kohm, 0.5 pF and the shunt gates, so the gates stay within 1.2 V with
+  bcs resistors. A 30 uA sink holds `limit` at gnd until the copy passes it.
+- Shunts (pa_match_in): a 100 um sg13_lv_nmos at b through a 1 pF cmim (2 kohm return) takes the
+  place of the 50 fF shunt cmim with its own off capacitance, and a 60 um one sits at rfin, whose
+  DC is already gnd. Once b is held low, rfin sees the series arm (about j86 ohm), so the rfin
+  shunt takes the drive about 10 dB further down.
+- The feed bleed in pa_driver now decays in 20 ns (0.3 pF), since Qd1's base comes up later with
+  the coupling cmim to charge through its 1 kohm feed.
+
+Probe levels at 0 dBm available (0.63246 V peak from 50 ohm), 40 ns from the operating point, the
+rugged_matched run folder of `signoff sim` with one level in its .control, circuits of commit
+5d4330a, extracted core:
+
+| corner | load | highest settled peak (V) | limit (V) | power into the load (dBm) | stack current moved in the last 5 ns (%) | highest peak 5 to 10 ns into the burst (V) |
+|---|---|---|---|---|---|---|
+| fast_cold | 50 ohm | Q2 1.553 | 0.833 | 10.89 | 0.04 | 2.64 |
+| fast_cold | 2:1 at 0 | Q2 1.580 | 0.948 | 7.71 | 0.07 | 2.60 |
+| fast_hot | 50 ohm | Q1 1.571 | 0.695 | 10.88 | 0.08 | 2.35 |
+
+`signoff sim` of each bench on commit 5d4330a (`--samples 0`, extracted core):
+
+| figure | fast_cold | fast_hot | tt | slow_hot | slow_cold | landed design |
+|---|---|---|---|---|---|---|
+| rugged_matched vce_max_v (V) | 1.580 (Q2, 2:1 at 0) | 1.570 (Q1, 50 ohm) | | | | 3.006 / 2.814 |
+| rugged_reactive vce_max_v (V) | 1.580 (Q2, 2:1 at 315) | 1.539 (Q1, 2:1 at 90) | | | | 3.012 / 2.823 |
+| large_high p1db_dbm | 10.43 | 10.00 | 11.20 | 9.63 | | 11.54 tt, 11.06 fast_hot, 9.68 slow_hot |
+| large_high pae_p1db_pct | 8.87 | 8.02 | 11.70 | 9.20 | | 12.81 tt, 10.31 fast_hot, 9.38 slow_hot |
+| large_high spread_pct | 5.20 | 6.75 | 5.95 | 9.28 | | |
+| large_high vce_max_v, up to P1dB (V) | 1.542 | 1.522 | 1.472 | 1.348 | | 1.580 at the fast corners |
+| large_high vce_all_v, every level (V) | 1.556 | 1.550 | 1.497 | 1.559 | | 1.855 fast_hot, 1.626 slow_hot |
+| large_high settle_max_pct | 0.22 | 0.42 | 0.39 | 0.18 | | |
+| large_high psat_dbm (stretch row, 13) | 10.62 | 10.52 | 11.53 | 12.39 | | 12.96 slow_hot |
+| sp_high gain_db | | | 29.28 | 20.80 | | 29.8 tt, 21.66 slow_hot |
+| sp_high k_min | | | 42.2 | 105 | | |
+| wake_high t_wake_ns | 37.7 | 35.3 | 40.8 | 71.6 | 46.6 | 72.6 slow_hot |
+| wake_high vce_on_max_v (V) | 1.514 | 1.502 | 1.321 | 1.165 | 1.247 | 1.406 fast_cold, 1.430 fast_hot |
+| wake_high idd_ma | | | 33.60 | | | 33.48 tt |
+| off ipd_ua | | 0.037 | | | | 0.035 |
+
+wake_low read 54.0 ns and 1.291 V at slow_hot, 40.2 ns and 1.533 V at fast_cold. `limit` stays
+under 10 mV through the wake at fast_cold (the wake_high deck run by hand with `limit` saved,
+circuits between commits 8512754 and 5d4330a, with 2 pF of shunt coupling), so the limit does not
+engage on the wake transient. At fast_hot, where the landed design already peaked at 1.580 V at
+P1dB, the limit acts near P1dB: P1dB reads 10.00 dBm against 11.06 and PAE 8.02 % against
+10.31 %, both inside the specification. At slow_hot P1dB reads 9.63 dBm against 9.68. The
+small-signal gain is 0.5 dB (tt) and 0.86 dB (slow_hot) under the landed design: the shunts' off
+capacitance is 10 fF more at b than the cmim it replaced, and the rfin shunt adds 38 fF at the
+pin. Psat, a stretch row, falls with the limit holding the output.
+
+The limit does not yet meet every target: the first nanoseconds of a full-drive burst still
+pass 1.6 V, the 0.5 pF that keeps its loop from ringing at 1.3 GHz slows it to about 4 ns, and
+in that time Qd2's base current pulls the cascode base down, so Qd2 stays over 1.6 V for up to
+20 ns. doc/failures.rst (Limit from lv nmos shunts at b and rfin) has the attempts.
 
 ## Drawn core
 
