@@ -1611,7 +1611,12 @@ slow_hot (K at least 42), 0.5 and 0.86 dB under the landed design: the shunts' o
 (63 fF at b through 1 pF, 38 fF at rfin) is 10 fF more at b than the cmim it replaced, and the
 rfin shunt is new. wake_high reads 71.6 ns at slow_hot and at most 1.514 V while conducting (Q2
 follower, fast_cold); the idle current at tt is 33.60 mA and the power-down current at fast_hot
-0.037 uA. The stack current loop bench reads 122.96 degrees at tt and 83.32 at fast_cold in high mode (the limit idle). DW_TEXT
+0.037 uA. The stack current loop bench reads 122.96 degrees at tt and 83.32 at fast_cold in high mode (the limit idle).
+drive_wake_high at fast_cold reads 2.157 V (Q1) against 2.451 V for the landed design and
+stays missed: every device is at or under 1.55 V from 40 ns after the edge, but Q1 reaches
+2.16 V and Qd2 1.93 V 20 to 25 ns after it, as the stack comes up under full drive before the
+limit has engaged; it is the burst-start problem below. Not run: drive_wake_high at the other
+corners, large_low, the low-mode rugged cases and the crossings.
 
 Open: the start of a full-drive burst (target: act within the first nanoseconds). The faster
 drive of o (0.3 ns to 0.6 V, every peak under 1.6 V by 3 ns) rang once the rfin shunt raised the

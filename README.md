@@ -227,6 +227,9 @@ rugged_matched run folder of `signoff sim` with one level in its .control, circu
 | wake_high vce_on_max_v (V) | 1.514 | 1.502 | 1.321 | 1.165 | 1.247 | 1.406 fast_cold, 1.430 fast_hot |
 | wake_high idd_ma | | | 33.60 | | | 33.48 tt |
 | off ipd_ua | | 0.037 | | | | 0.035 |
+| drive_wake_high vce_on_max_v (V) | 2.157 (Q1, 20 to 25 ns after the edge; 1.55 from 40 ns) | | | | | 2.451 fast_cold |
+| loop pm_high_deg | 83.3 | | 123.0 | | | |
+| sp_low gain_db | | | | 13.70 | | 14.30 slow_hot |
 
 wake_low read 54.0 ns and 1.291 V at slow_hot, 40.2 ns and 1.533 V at fast_cold. `limit` stays
 under 10 mV through the wake at fast_cold (the wake_high deck run by hand with `limit` saved,
