@@ -203,19 +203,23 @@ row, run or test that covers it. A covering row that is not met yet stands in
        peaks at 1.916 V and Q1 at 1.860 V, and the last sweep level puts Q1 at 1.85 V at
        fast_hot.
      - beyond the specification's range, a hazard in use
-     - A limit ahead of Qd1 and on the loop reference. The first cut (two input shunts and a
-       reference pull) held the peaks but cost PAE at fast_hot and the settle rows, so it is not
-       in the macro yet (doc/failures.rst, Overdrive and 2:1 loads beyond P1dB).
+     - A limit ahead of Qd1. The first cut (two input shunts and a reference pull) held the
+       peaks but cost PAE at fast_hot and the settle rows, and was not kept (doc/failures.rst,
+       Overdrive and 2:1 loads beyond P1dB). The limit in the macro (design u, pa_detector and
+       pa_match_in) rectifies out and col against a matched diode and drives lv nmos shunts
+       at b and rfin, with no pull on the loop reference (doc/failures.rst, Limit from lv nmos
+       shunts at b and rfin).
      - vce_sweep_high and vce_sweep_low (every level of the sweeps), rugged_vce_matched at
-       50 ohm; on signoff/pending with their figures
+       50 ohm (outside CI, ``make rugged``)
    * - 24
      - Load mismatch. At fast_cold and its P1dB drive into 2:1, five of eight phases pass 1.6 V,
        and the device that peaks moves with the phase, so one threshold on the output
        amplitude cannot protect every phase.
      - hazard in use
-     - Detectors on the swings that set the peaks. The first cut sensed out and the driver
-       collector and held every HBT at 1.600 V or under at 0 dBm into 50 ohm, 0 and 90 degrees
-       once settled, and is not kept for the reasons of finding 23.
+     - Detectors on the swings that set the peaks, out and the driver collector. With the
+       limit in the macro every settled peak at 0 dBm stays at or under 1.580 V at fast_cold
+       and fast_hot into 50 ohm and the five phases of 2:1 (signoff sim of both rugged decks,
+       commit 5d4330a).
      - rugged_vce_matched and rugged_vce_reactive (runs/rugged.toml, fast_cold and
        fast_hot, by ``make rugged`` outside CI); on signoff/pending under ``rugged`` with
        their figures
@@ -247,15 +251,17 @@ row, run or test that covers it. A covering row that is not met yet stands in
    * - 28
      - A limit through the driver's bias raises Qd2's DC Vce by 0.275 V a mA.
      - planned limit cannot meet its row
-     - The driver's bias stays fixed. The first-cut limit acted through shunts at the input.
-     - drive_wake_high and the rugged rows (pending until a limit is in the macro)
+     - The driver's bias stays fixed. The limit acts through shunts at the input alone.
+     - drive_wake_high, drive_wake_low and the rugged rows
    * - 29
      - A full-drive burst that starts after the wake runs its first cycles at full bias.
      - planned row cannot be met as written
-     - The full-drive wake covers the whole record. The first-cut limit engaged 0.1 ns into a
-       burst, but the first nanoseconds still put Qd2 at up to 2.8 V.
-     - vce_drive_wake_high at every corner (pending); the engage time waits for the limit
-       (drive_wake_engage)
+     - The full-drive wake covers the whole record and prints the limit's engage time. The limit
+       in the macro engages about 4 ns into a 0 dBm level, slowed by the gate cmim that stops a
+       1.3 GHz ring, and the first 5 to 20 ns of a full-drive burst still pass 1.6 V (2.157 V
+       at fast_cold, commit 5d4330a). Open.
+     - vce_drive_wake_high at every corner and vce_drive_wake_low at fast_cold (on
+       signoff/pending with their figures), limit_engage_ns printed by the drive post
    * - 30
      - A drawn pa_driver would fail LVS on its wire estimates, and a capacitance-only
        extraction leaves its emitters returned through nothing.

@@ -222,7 +222,7 @@ previous attempts (doc/failures.rst, Overdrive and 2:1 loads beyond P1dB).
   offset, 20 uA through rppd, barely moves with temperature. The out threshold is near 1.1 V of
   peak on out; the col rectifier catches the driver's overdrive, which the compressed stack
   hides from out.
-- Drive: the rectified current is mirrored 16 to 1 onto `limit` through a pmos source that caps
+- Drive: the rectified current is mirrored 8 to 1 onto `limit` through a pmos source that caps
   it at 200 uA, into 7.5 kohm, 0.5 pF and the shunt gates, so the gates stay within 1.2 V with
   bcs resistors. A 30 uA sink holds `limit` at gnd until the copy passes it.
 - Shunts (pa_match_in): a 100 um sg13_lv_nmos at b through a 1 pF cmim (2 kohm return) takes the
