@@ -205,21 +205,22 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - beyond the specification's range, a hazard in use
      - A limit ahead of Qd1. The first cut (two input shunts and a reference pull) held the
        peaks but cost PAE at fast_hot and the settle rows, and was not kept (doc/failures.rst,
-       Overdrive and 2:1 loads beyond P1dB). The limit in the macro (design u, pa_detector and
-       pa_match_in) rectifies out and col against a matched diode and drives lv nmos shunts
-       at b and rfin, with no pull on the loop reference (doc/failures.rst, Limit from lv nmos
-       shunts at b and rfin).
+       Overdrive and 2:1 loads beyond P1dB). A second limit (design u, commit 5d4330a)
+       rectifies out and col against a matched diode and drives lv nmos shunts at b and rfin,
+       with no pull on the loop reference, and met the peaks, but is out of the macro again
+       (commit dadea26) since the model bench's driver-chain fit cannot run with it
+       (doc/failures.rst, Limit from lv nmos shunts at b and rfin). Open.
      - vce_sweep_high and vce_sweep_low (every level of the sweeps), rugged_vce_matched at
-       50 ohm (outside CI, ``make rugged``)
+       50 ohm (outside CI, ``make rugged``); on signoff/pending with their figures
    * - 24
      - Load mismatch. At fast_cold and its P1dB drive into 2:1, five of eight phases pass 1.6 V,
        and the device that peaks moves with the phase, so one threshold on the output
        amplitude cannot protect every phase.
      - hazard in use
-     - Detectors on the swings that set the peaks, out and the driver collector. With the
-       limit in the macro every settled peak at 0 dBm stays at or under 1.580 V at fast_cold
-       and fast_hot into 50 ohm and the five phases of 2:1 (signoff sim of both rugged decks,
-       commit 5d4330a).
+     - Detectors on the swings that set the peaks, out and the driver collector. With design u
+       every settled peak at 0 dBm stayed at or under 1.580 V at fast_cold and fast_hot into
+       50 ohm and the five phases of 2:1 (signoff sim of both rugged decks, commit 5d4330a);
+       it is not in the macro (finding 23). Open.
      - rugged_vce_matched and rugged_vce_reactive (runs/rugged.toml, fast_cold and
        fast_hot, by ``make rugged`` outside CI); on signoff/pending under ``rugged`` with
        their figures
@@ -251,17 +252,18 @@ row, run or test that covers it. A covering row that is not met yet stands in
    * - 28
      - A limit through the driver's bias raises Qd2's DC Vce by 0.275 V a mA.
      - planned limit cannot meet its row
-     - The driver's bias stays fixed. The limit acts through shunts at the input alone.
+     - The driver's bias stays fixed. Design u acted through shunts at the input alone.
      - drive_wake_high, drive_wake_low and the rugged rows
    * - 29
      - A full-drive burst that starts after the wake runs its first cycles at full bias.
      - planned row cannot be met as written
-     - The full-drive wake covers the whole record and prints the limit's engage time. The limit
-       in the macro engages about 4 ns into a 0 dBm level, slowed by the gate cmim that stops a
-       1.3 GHz ring, and the first 5 to 20 ns of a full-drive burst still pass 1.6 V (2.157 V
-       at fast_cold, commit 5d4330a). Open.
+     - The full-drive wake covers the whole record. Design u (not in the macro) engaged about
+       4 ns into a 0 dBm level, slowed by the gate cmim that stops a 1.3 GHz ring, and the
+       first 5 to 20 ns of a full-drive burst still passed 1.6 V (2.157 V at fast_cold, commit
+       5d4330a). Open.
      - vce_drive_wake_high at every corner and vce_drive_wake_low at fast_cold (on
-       signoff/pending with their figures), limit_engage_ns printed by the drive post
+       signoff/pending with their figures); the engage time waits for a limit in the macro
+       (drive_wake_engage)
    * - 30
      - A drawn pa_driver would fail LVS on its wire estimates, and a capacitance-only
        extraction leaves its emitters returned through nothing.

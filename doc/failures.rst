@@ -1738,3 +1738,29 @@ level moves 10 mV over the corners. A coupling switched by mode cannot mend it, 
 whole of out on the base gives K A / VT of only 1.5. It needs an RF gain of about 5 ahead of the
 follower in low mode that holds to a few percent over temperature, and an output referenced to
 the matched reference branch rather than to iref times an rppd. Neither has been attempted.
+
+Limit and cascoded follower taken out of the macro
+--------------------------------------------------
+
+The cascoded vdet follower (commit fbe846a) and the limit of design u (commit 5d4330a) were
+merged into the macro (commits 82ae048 and f60b776) and checked at single corners with
+`signoff sim --samples 0` (extracted core). large_high at fast_hot read P1dB 10.02 dBm, PAE
+8.01 %, every level under 1.554 V, settle 0.47 % and vdet error 0.33 dB; at slow_hot P1dB 9.65
+dBm, PAE 9.16 %, every level under 1.563 V and vdet error 0.44 dB; large_low at fast_cold and
+fast_hot kept every level under 1.45 V; sp_high and sp_low met gain and K at every corner
+(20.72 dB at slow_hot), quiet_high and quiet_low at fast_cold grew 1.4e-7 and 1.1e-7, burst gain
+read 33.9 dB at fast_cold and 19.1 dB at slow_hot, and wake_low 51.6 ns at slow_hot. Two runs
+failed:
+
+- The model bench at fast_cold and fast_hot stopped: its driver-chain fit raises the drive
+  until the Q1 bases reach a target swing, and with the limit they stayed under 0.112 V and
+  0.151 V after eight levels, so the locked row model_p1db got no value. The limit acts on
+  the driver chain, so the model needs a limit of its own before the circuit can carry one.
+- The loop bench at tt stopped at its operating point ("timestep too small"; three macros in
+  one deck). The same bench passed on the limit's own branch (122.96 degrees at tt) and failed
+  on the follower's alone, so the cascoded follower causes it. Nodesets for every node of the
+  follower, for all three macros, and a 1e10 ohm rshunt did not mend it.
+
+Both designs therefore left the macro again (commit dadea26), which is circuit for circuit that
+of commit d08f9aa, and their rows stay on signoff/pending with the figures of both.
+

@@ -27,12 +27,12 @@ current, and the enable pin powers the macro down between chirp bursts.
 | pa_top | circuits/pa_top.sp | instances only |
 | pa_ctrl | circuits/pa_ctrl.sp | sg13_hv enable decode, mode gated by en, wake and preset one-shots |
 | pa_bias | circuits/pa_bias.sp | iref copies, stack current loop, driver mirror reference, ladder header, foot current, power-down switches |
-| pa_match_in | circuits/pa_match_in.sp | L-match from 50 ohm to the driver base, with the limit's lv nmos shunts at b and rfin |
+| pa_match_in | circuits/pa_match_in.sp | L-match from 50 ohm to the driver base |
 | pa_driver | circuits/pa_driver.sp | cascode driver with rppd collector drop |
 | pa_match_inter | circuits/pa_match_inter.sp | interstage coil, series cmim, series damper to the Q1 bases |
 | pa_stack | circuits/pa_stack.sp | Q1 to Q3, C2 and C3, Q2 follower, ladder with Q3 base-current replica, Q1 ballast |
 | pa_match_out | circuits/pa_match_out.sp | sense rppd, shunt coil, series cmim |
-| pa_detector | circuits/pa_detector.sp | cascoded vdet follower coupled to the top collector, with its matched reference branch; the limit's rectifiers on out and col and its gate drive |
+| pa_detector | circuits/pa_detector.sp | vdet follower on a divider from the top collector, with its matched reference branch |
 | pa_coil | circuits/pa_coil.sp | coil with Q = 15 at 24.125 GHz |
 
 The enable, mode and wake control is transistor logic in pa_ctrl with no clock and no state
@@ -162,6 +162,48 @@ controller can read the output after a burst. It takes out from pa_top and pgate
 mirror's gate) from pa_bias, which now brings pgate out as a port. Every bench loads vdet as an
 ADC input would, with 100 kohm in parallel with 1 pF.
 
+- An npn13G2 follower sits on a cmim divider from out (15 fF over 10 fF and its own base),
+  behind a 500 ohm base stopper, into a 100 fF hold cmim with a 20 uA sink, and reaches the pin
+  through 2 kohm. A follower straight onto the pin's 1 pF pumped its own hold node in a probe
+  and read 0.3 V high, so the stopper and the resistor stay.
+- Its base is biased from a matched npn13G2 diode at 20 uA that sits on 15 kohm, so with no RF
+  vdet rests at that diode's emitter level, 0.3 V, and the sink keeps its headroom.
+- The transfer formula, in measure/detector.py, is vdet = V_ZERO + VT ln I0(K A / VT), with A
+  the output amplitude into 50 ohm, I0 the modified Bessel function of order zero, VT at 27 C,
+  V_ZERO = 0.352 V and K = 0.381, read once from two tt probe levels (-38 and -18 dBm, extracted
+  core) and fixed since. The output power in dBm is 10 + 20 log10(A). `measure.post large`
+  prints vdet_error_db, the largest error of the power read this way over the levels from 10 dB
+  under P1dB to P1dB, and the rows vdet_error_high and vdet_error_low hold it to 1 dB.
+
+The clean-clone `.ci/run` of commit a146adb (extracted core) read the high-mode error at
+0.13 dB (fast_cold), 0.46 dB (tt), 0.49 dB (slow_cold), 1.12 dB (slow_hot) and 2.50 dB
+(fast_hot), so the formula's fixed VT of 27 C misses at 105 C. In low mode the output 10 dB under
+P1dB leaves vdet at or under V_ZERO at the cold corners, where the formula reads nothing, and
+the error is 12 to 15 dB at the hot corners. Both rows are on signoff/pending with these figures.
+
+A limit on the same principle was simulated and is not in the macro. Two AC-coupled rectifiers,
+on out and on the driver collector, biased 0.5 V under a matched reference diode, drove two 80 um
+sg13_hv nmos shunts (at rfin and at the driver base) and a pull on the foot of the loop's
+reference chain. With it every HBT stayed at or under 1.6 V at 0 dBm into 50 ohm and into 2:1 at
+0 and 90 degrees at fast_cold and fast_hot once the level had settled (highest 1.600 V, Q2 into
+100 ohm at fast_cold, probes on commit 73402b9, extracted core). It cost the binding rows too
+much to keep: the shunts' off capacitance took 2 dB of small-signal gain, the limit engaged near
+0.9 V of output amplitude at fast_hot against 1.1 V at fast_cold, so PAE at P1dB at fast_hot
+fell to 6.35 % against the specification's 7 %, and the levels where it engaged did not settle
+to 0.5 % in 48 ns (6.0 % at fast_hot). The first nanoseconds of a full-drive burst also still
+passed 1.6 V, up to 2.8 V on Qd2. doc/failures.rst (Overdrive and 2:1 loads beyond P1dB) has the
+attempts and their figures. Until a limit holds every row, the rows that need it (every sweep
+level, the rugged bench, the full-drive wake) stay on signoff/pending with their figures.
+
+### Cascoded vdet follower, not in the macro
+
+A second detector (commit fbe846a, merged in 82ae048 and taken out of the macro again in
+dadea26; doc/failures.rst, vdet against the transfer formula) reads high mode within 1 dB at every
+corner. It is not in the macro: with it the loop bench's operating point of three macros fails
+at tt ("timestep too small", `signoff sim signoff/pa.toml loop --corner tt` on fbe846a), and
+nodesets for its nodes did not mend that in the time given. The text below describes that
+detector and its figures.
+
 - An npn13G2 follower takes out through an 18 fF cmim onto its own base capacitance (K about
   0.62 of the output amplitude at its base), behind a 500 ohm base stopper, into a 100 fF hold
   cmim with a 100 uA nmos sink, and reaches the pin through 500 ohm. The pin's 1 pF then settles
@@ -208,7 +250,16 @@ about 5 ahead of the follower in low mode whose gain holds to a few percent over
 iref times an rppd. Neither is built. doc/failures.rst (vdet against the transfer formula) has
 the attempts.
 
-### Limit
+### Limit, not in the macro
+
+The limit below (design u, commit 5d4330a, merged in f60b776 and taken out of the macro again
+in dadea26; doc/failures.rst, Limit from lv nmos shunts at b and rfin) is not in the macro. With it in, the
+model bench stops at fast_cold and fast_hot: its driver-chain fit drives the driver until the Q1
+bases reach a target swing, and with the limit they stay under 0.112 V at fast_cold and
+0.151 V at fast_hot after eight levels (`signoff sim signoff/pa.toml model` on commit f60b776,
+exit 1), so the locked row model_p1db
+is not measured. The model must carry the limit first. The first nanoseconds of a full-drive
+burst also still pass 1.6 V.
 
 Above a threshold the limit shunts the RF ahead of Qd1, at the driver base b and at rfin. It
 leaves the driver's bias and the stack current loop alone: a lower driver current would raise
