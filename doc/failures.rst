@@ -1759,7 +1759,8 @@ failed:
 - The loop bench at tt stopped at its operating point ("timestep too small"; three macros in
   one deck). The same bench passed on the limit's own branch (122.96 degrees at tt) and failed
   on the follower's alone, so the cascoded follower causes it. Nodesets for every node of the
-  follower, for all three macros, and a 1e10 ohm rshunt did not mend it.
+  follower in all three macros (the follower's deck run by hand) and a 1e10 ohm rshunt (the
+  merged deck run by hand) did not mend it.
 
 Both designs therefore left the macro again (commit dadea26), which is circuit for circuit that
 of commit d08f9aa, and their rows stay on signoff/pending with the figures of both.
