@@ -11,6 +11,9 @@ PLOTS ?= doc/plots
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# `make` alone runs the main bench.
+.DEFAULT_GOAL := main
+
 .PHONY: main test pytest signoff layout layout-plot crossings-large rugged plots datasheet results linearity chirp clean
 
 $(VENV)/installed: requirements.txt
