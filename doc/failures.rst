@@ -1765,3 +1765,11 @@ failed:
 Both designs therefore left the macro again (commit dadea26), which is circuit for circuit that
 of commit d08f9aa, and their rows stay on signoff/pending with the figures of both.
 
+
+`make` that built only the environment
+--------------------------------------
+
+On a fresh clone with an empty HOME and $PYTHON_EXE unset, `make` built .venv and stopped with
+exit 0 without running the main bench: the environment's rule, `.venv/installed`, was the first
+rule of the Makefile and so its default goal. `.DEFAULT_GOAL := main` makes `make` alone run
+large_high at tt again.
