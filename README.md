@@ -567,7 +567,7 @@ crossings-large` the large sweep once.
 
 | command | what it does |
 |---|---|
-| `make` | runs the main bench, large_high at tt, and prints its figures |
+| `make` | runs the main bench, large_high at tt, and prints its figures; it exits non-zero while a row of that bench misses (today vce_sweep_high, 1.771 V at tt, on signoff/pending) |
 | `make test` | runs the measurement tests (pytest), draws the core, then `signoff run` whole on each configuration in signoff/ |
 | `make layout` | draws pa_stack into build/gds/pa_stack.gds |
 | `make layout-plot` | draws pa_stack and renders doc/plots/pa_stack_layout.png |
