@@ -60,7 +60,7 @@ signoff: layout
 crossings-large: layout
 	signoff sim runs/crossings_large.toml large_high --corner fast_hot_low,passives_slow,passives_fast --samples 0 -j 3
 
-# The rugged configuration, outside CI: four runs of 30 to 60 CPU minutes each.
+# The rugged configuration, outside CI: four runs of about 25 CPU minutes each.
 rugged: layout
 	signoff sim runs/rugged.toml rugged_matched rugged_reactive -j 4
 

@@ -15,6 +15,5 @@ let capacitance = 0
 let amp = 0.63246
 let window = 24/24.125e9
 let moved = 0
-let reached = 16n
 let loop_v = 0
 
