@@ -1,4 +1,4 @@
-.subckt pa_detector out iref pgate vdd gnd vdet
+.subckt pa_detector out col iref pgate vdd gnd vdet limit
 
 * VDET REFERENCE
 xmvdet_feed vdet_diode pgate vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u ; 0.2 units: 20 uA
@@ -15,5 +15,52 @@ xqvdet vdd vdet_stopped vdet_emitter gnd npn13G2 Nx=1 ; peak follower
 xmvdet_sink vdet_emitter iref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; 0.2 units: 20 uA, as the reference
 xcvdet_hold vdet_emitter gnd cap_cmim w=8.2u l=8.2u ; 100 fF: 8 mV droop a cycle
 xrvdet_out vdet_emitter vdet gnd rppd w=0.5u l=3.8u b=0 ; 2 kohm: the pin's load kept off the hold node
+
+* LIMIT FLOOR
+* Both rectifiers and their reference diode share one emitter node, a Vbe over gnd, so the offset
+* sinks keep their headroom at 105 C and the rectified current lifts every emitter alike.
+xmlimit_feed limit_floor pgate vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u ; 0.2 units: 20 uA
+xqlimit_floor limit_floor limit_floor gnd gnd npn13G2 Nx=1 ; a Vbe over gnd
+xclimit_floor limit_floor gnd cap_cmim w=20u l=20u ; 0.6 pF: the rectifiers' pulses
+
+* LIMIT REFERENCE
+* Each rectifier's base rests a fixed offset under a matched diode at the same current density,
+* so its threshold is the offset plus terms in VT that nearly cancel.
+xmlimit_reference_feed limit_reference pgate vdd vdd sg13_hv_pmos w=12u l=1u ng=1 as=5.76p ad=5.76p ps=24.96u pd=24.96u ; 0.6 units: 60 uA, 20 uA each to the diode and the two offsets
+xqlimit_reference limit_reference limit_reference limit_floor gnd npn13G2 Nx=1 ; 20 uA
+xrlimit_offset_out limit_reference limit_bias_out gnd rppd w=0.5u l=72u b=0 ; 37.5 kohm: 0.75 V at 20 uA
+xmlimit_offset_out limit_bias_out iref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; 0.2 units: 20 uA, 0.5 V of headroom at 105 C
+xrlimit_offset limit_reference limit_bias gnd rppd w=0.5u l=31u b=0 ; 16 kohm: 0.32 V at 20 uA
+xmlimit_offset limit_bias iref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; 0.2 units: 20 uA, over 1 V of headroom
+
+* LIMIT RECTIFIER ON OUT
+* The threshold sits at 1.18 V of peak on out at both fast corners: into 50 ohm fast_hot reaches
+* 1.6 V with 1.19 V on out, and into 100 ohm fast_cold Q3 reaches 1.6 V with about 1.25 V.
+xclimit_out out limit_out_base cap_cmim w=3.75u l=3.75u ; 20.5 fF
+xclimit_out_shunt limit_out_base gnd cap_cmim w=1.4u l=1.4u ; 4 fF with the base capacitance
+xrlimit_out_bias limit_bias_out limit_out_base gnd rppd w=0.5u l=40u b=0 ; 20 kohm
+xqlimit_out limit_mirror limit_out_base limit_floor gnd npn13G2 Nx=1 ; off until the coupled peak passes the offset
+
+* LIMIT RECTIFIER ON COL
+* It catches the driver's overdrive, which the compressed stack hides from out, within the first
+* cycles of a burst.
+xclimit_col col limit_col_base cap_cmim w=2.3u l=2.3u ; 8 fF: little load on the interstage
+xrlimit_col_bias limit_bias limit_col_base gnd rppd w=0.5u l=40u b=0 ; 20 kohm
+xqlimit_col limit_mirror limit_col_base limit_floor gnd npn13G2 Nx=1 ; off until col passes about 0.5 V of amplitude
+
+* LIMIT DRIVE
+* The rectified current is mirrored sixteen times onto the shunt gate, through a pmos source that
+* caps it at 200 uA, so the gate never passes 1.2 V and charges its 0.3 pF within 1 ns. The
+* rectifiers so run at about 12 uA, where their diffusion capacitance stays small against the
+* coupling cmim.
+xmlimit_mirror limit_mirror limit_mirror vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.96u pd=5.96u ; diode
+xmlimit_cap limit_capped pgate vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43.04u ; two units: 200 uA at most
+xmlimit_copy limit limit_mirror limit_capped vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=6.7p ad=3.8p ps=32.68u pd=21.52u ; 8 to 1: 16 to 1 rang at 250 MHz at fast_cold
+xrlimit_gate limit gnd gnd rppd w=0.5u l=14.5u b=0 ; 7.5 kohm: 1.2 V at 170 uA with bcs resistors, 3 ns with both gates
+* A standing sink holds the gates at gnd until the copy passes 30 uA, so the shunts stay fully off
+* below the threshold.
+* The gates alone rang at 1.3 GHz with the shunts at 0.67 V (fast_hot, 0 dBm), so a cmim makes the gate pole dominant.
+xclimit_gate limit gnd cap_cmim w=18u l=18u ; 0.5 pF: 1 pF with the gates, 7 ns with the gate resistor
+xmlimit_dead limit iref gnd gnd sg13_hv_nmos w=3u l=2u ng=1 as=1.44p ad=1.44p ps=6.96u pd=6.96u ; 0.3 units: 30 uA
 
 .ends pa_detector

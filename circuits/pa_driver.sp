@@ -45,7 +45,7 @@ xmpreset_inverter_n preset_b preset gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.
 xmbleed_charge_wake bleed_gate wake_b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; charges 0.15 pF in about 1 ns against 70 uA in the resistor
 xmbleed_charge_preset bleed_gate preset_b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; as the wake side
 xrbleed_gate bleed_gate gnd gnd rppd w=0.5u l=96u b=0 ; 50 kohm, and no charge in power-down
-xcbleed_gate bleed_gate gnd cap_cmim w=10u l=10u ; 0.15 pF with the gate: 10 ns decay
+xcbleed_gate bleed_gate gnd cap_cmim w=14.5u l=14.5u ; 0.3 pF with the gate: 20 ns decay
 xrfeed_bleed vfeed feed_bleed gnd rppd w=4u l=8.5u b=0 ; 560 ohm: Qd2 under 1.6 V at a tenth of its current at 3.6 V
 xmfeed_bleed feed_bleed bleed_gate gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; about 60 ohm
 
