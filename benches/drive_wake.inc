@@ -14,11 +14,12 @@ rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(vsup)
+save v(en) v(vsup) v(xdut.limit)
 .include benches/wake_devices.inc
 tran 1p 130n 0 1p
 let en = v(en)
 let vsup = v(vsup)
+let limit = v(xdut.limit)
 .include benches/wake_device_columns.inc
-wrdata drive.txt en vsup $device_columns
+wrdata drive.txt en vsup limit $device_columns
 .endc

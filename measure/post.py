@@ -246,15 +246,24 @@ def wake(folder, settled_from=250e-9):
 
 # FULL-DRIVE WAKE
 
-def drive(folder, settled_from=116e-9):
+def drive(folder, settled_from=116e-9, engaged_share=0.9, least_gate_v=0.3):
     """Every HBT's highest Vce over the whole record while it conducts over a tenth of its settled
-    current, with the settled current averaged over the carrier from `settled_from` on."""
-    columns = rf.load_columns(os.path.join(folder, "drive.txt"), ["time", "en", "vsup"] + conduction.columns())
+    current, with the settled current averaged over the carrier from `settled_from` on, and the
+    limit's engage time: from the enable edge until its gate first reaches 0.9 of its settled
+    level. A settled gate under 0.3 V leaves the b shunt at 1 kohm or more at every corner (dc of
+    the 100 um lv nmos alone at 50 mV of drain), and then the limit never engaged."""
+    columns = rf.load_columns(os.path.join(folder, "drive.txt"), ["time", "en", "vsup", "limit"] + conduction.columns())
     time = columns["time"]
-    settle.edge_time(time, columns["en"], 0.5 * columns["vsup"][-1])
+    edge = settle.edge_time(time, columns["en"], 0.5 * columns["vsup"][-1])
     window = time >= settled_from
     if window.sum() < 10:
         raise SystemExit("record too short for a settled value")
+    gate = rf.average(time, columns["limit"], settled_from, time[-1])
+    if gate < least_gate_v:
+        raise SystemExit(f"the limit's gate settles at {gate:.3f} V, under {least_gate_v} V: the limit never engaged under full drive")
+    engaged = np.nonzero((time >= edge) & (columns["limit"] >= engaged_share * gate))[0]
+    emit("limit_v", gate)
+    emit("limit_engage_ns", (time[engaged[0]] - edge) * 1e9)
     conduction_figures(time, columns, time[0], window)
 
 
@@ -271,6 +280,52 @@ def burst(folder, burst_start):
     output = rf.phasor(time, columns["output"], start, stop)
     emit("pin_dbm", rf.available_dbm(abs(source)))
     emit("gain_db", rf.dbm(abs(output)) - rf.available_dbm(abs(source)))
+
+
+# LIMIT LOOP
+
+def limit_loop(folder, kick=(36e-9, 37.05e-9), least_kick_v=5e-3, before=3e-9, drift_span=5e-9, early=(0.0, 4e-9),
+               late=(8e-9, 12e-9), held_span=(26e-9, 36e-9)):
+    """The limit's response to the 1 ns drive kick of benches/limit_loop.sp. The gate node
+    `limit`, averaged over each carrier cycle, is taken against its mean over the 3 ns before
+    the kick; the growth is its largest deviation 8 to 12 ns after the kick's end over the
+    largest 0 to 4 ns after it. The drift is the move of that mean from 5 ns earlier, which the
+    kick's response must stand well above. A kick that moves the gate under 5 mV finds the limit
+    out of its loop (the rectifiers off), and the bench then fails. Every HBT's highest peak Vce
+    is read over `held_span`, the 10 ns before the kick."""
+    columns = rf.load_columns(os.path.join(folder, "limit.txt"), ["time", "limit"] + conduction.columns())
+    time = columns["time"]
+    if time[-1] < kick[1] + late[1] or time[0] > kick[0] - before - drift_span:
+        raise SystemExit(f"record {time[0] * 1e9:.3g} to {time[-1] * 1e9:.3g} ns does not hold the windows")
+    grid, samples = ringdown.uniform(time, columns["limit"], 0.25e-12)
+    period = int(round(1.0 / rf.CARRIER_HZ / 0.25e-12))
+    averaged = np.convolve(samples, np.ones(period) / period, mode="same")
+
+    def mean(start, stop):
+        return float(np.mean(averaged[(grid >= start) & (grid <= stop)]))
+
+    held = mean(kick[0] - before, kick[0])
+    drift = abs(held - mean(kick[0] - before - drift_span, kick[0] - drift_span))
+    deviation = np.abs(averaged - held)
+
+    def largest(window):
+        inside = (grid >= kick[1] + window[0]) & (grid <= kick[1] + window[1])
+        return float(np.max(deviation[inside]))
+
+    first, last = largest(early), largest(late)
+    if first < least_kick_v:
+        raise SystemExit(f"the kick moved the limit's gate {first * 1e3:.3g} mV from {held:.3f} V, under "
+                         f"{least_kick_v * 1e3:.3g} mV: the limit is not engaged")
+    span = (time >= held_span[0]) & (time <= held_span[1])
+    peaks = {device: float(np.max(columns[f"vce_{device}"][span])) for device in conduction.DEVICES}
+    for device, value in peaks.items():
+        emit(f"vce_held_{device}_v", value)
+    emit("vce_held_max_v", max(peaks.values()))
+    emit("limit_v", held)
+    emit("drift_mv", drift * 1e3)
+    emit("kick_mv", first * 1e3)
+    emit("late_mv", last * 1e3)
+    emit("growth", last / first)
 
 
 # RING-DOWN
@@ -315,6 +370,8 @@ def main(argv):
         drive(folder)
     elif bench == "quiet":
         quiet(folder)
+    elif bench == "limit":
+        limit_loop(folder)
     elif bench == "rugged":
         names = argv[argv.index("--loads") + 1:] if "--loads" in argv else list(rugged.LOADS)
         rugged.report(folder, emit, names)
@@ -323,7 +380,7 @@ def main(argv):
             raise SystemExit("burst needs --start SECONDS")
         burst(folder, float(argv[argv.index("--start") + 1]))
     else:
-        raise SystemExit("usage: python3 -m measure.post large|sp|loop|wake|drive|burst|quiet|rugged")
+        raise SystemExit("usage: python3 -m measure.post large|sp|loop|wake|drive|burst|quiet|limit|rugged")
 
 
 if __name__ == "__main__":

@@ -354,10 +354,12 @@ def test_stack_division_with_a_nan_fails(tmp_path, capsys):
         run_stack(tmp_path, capsys, (0.33, 0.33, 0.34), (0.0, 0.0, 0.0), nan_at="vce_q2")
 
 
-def write_drive(folder, excursions=None, drop=()):
+def write_drive(folder, excursions=None, drop=(), engage_s=3e-9):
     time = np.arange(0, 170e-9, 50e-12)
     edge = 20.5e-9
     columns = {"en": np.clip((time - 20e-9) / 1e-9, 0, 1) * 3.6, "vsup": np.full_like(time, 3.6)}
+    # the limit's gate ramps to its settled 0.9 V over 6 ns, at 0.9 of it `engage_s` after the edge
+    columns["limit"] = 0.9 * np.clip((time - edge - engage_s) / 6e-9 + 0.9, 0, 1)
     columns.update(device_columns(time, edge, celsius=-40.0, excursions=excursions, drop=drop))
     with open(folder / "drive.txt", "w") as handle:
         handle.write(" time " + " ".join(columns) + "\n")
@@ -379,6 +381,18 @@ def test_drive_counts_a_fifth_and_not_a_twentieth(tmp_path, capsys, monkeypatch)
     assert figures["vce_on_max_v"] == pytest.approx(1.75)
 
 
+def test_drive_engage_time_from_the_edge(tmp_path, capsys, monkeypatch):
+    write_drive(tmp_path, engage_s=3e-9)
+    figures = run_drive(tmp_path, capsys, monkeypatch)
+    assert figures["limit_engage_ns"] == pytest.approx(3.0, abs=0.06)
+
+
+def test_drive_with_a_limit_that_never_engages_fails(tmp_path, capsys, monkeypatch):
+    write_drive(tmp_path, engage_s=200e-9)
+    with pytest.raises(SystemExit, match="never engaged"):
+        run_drive(tmp_path, capsys, monkeypatch)
+
+
 def test_drive_without_a_device_column_fails(tmp_path, capsys, monkeypatch):
     write_drive(tmp_path, drop=("vce_d2",))
     with pytest.raises((SystemExit, ValueError), match="vce_d2"):
@@ -393,3 +407,54 @@ def test_vdet_under_its_floor_gives_no_figure_and_keeps_the_others(tmp_path, cap
     assert "vdet_error_db not given" in out
     assert "vdet_error_db = " not in out
     assert "vce_all_v = " in out and "p1db_dbm = " in out
+
+
+def write_limit(folder, ring_hz=400e6, tau_s=3e-9, held_v=0.85, kick_v=0.05, drop=()):
+    """The limit gate held at `held_v` with a carrier ripple, kicked at 37.05 ns into a ring of
+    `ring_hz` that decays with `tau_s`; Q3 peaks at 1.5 V over the carrier, the others stay at 1 V."""
+    time = np.arange(0, 50e-9, 0.5e-12)
+    after = np.clip(time - 37.05e-9, 0, None)
+    ring = np.where(time >= 37.05e-9, kick_v * np.exp(-after / tau_s) * np.cos(2 * np.pi * ring_hz * after), 0.0)
+    columns = {"limit": held_v + ring + 0.01 * np.sin(2 * np.pi * 2 * 24.125e9 * time),
+               "amplitude": np.full_like(time, 0.6325)}
+    columns.update(device_columns(time, -1.0, drop=drop))
+    if "vce_q3" in columns:
+        columns["vce_q3"] = 1.0 + 0.5 * np.cos(2 * np.pi * 24.125e9 * time)
+    with open(folder / "limit.txt", "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for row in zip(time, *columns.values()):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def run_limit(folder, capsys):
+    post.limit_loop(str(folder))
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if " = " in line}
+
+
+def test_limit_loop_growth_of_a_known_ring(tmp_path, capsys):
+    write_limit(tmp_path, tau_s=3e-9)
+    figures = run_limit(tmp_path, capsys)
+    # largest deviation 8 to 12 ns after the kick, at the ring's first extreme there (3.5 periods,
+    # 8.75 ns), against the kick itself
+    assert figures["growth"] == pytest.approx(np.exp(-8.75 / 3.0), rel=0.05)
+    assert figures["kick_mv"] == pytest.approx(50.0, rel=0.05)
+    assert figures["limit_v"] == pytest.approx(0.85, abs=1e-3)
+    assert figures["vce_held_max_v"] == pytest.approx(1.5, abs=2e-3)
+    assert figures["vce_held_q1_v"] == pytest.approx(1.0)
+
+
+def test_limit_loop_that_rings_on_reads_near_one(tmp_path, capsys):
+    write_limit(tmp_path, tau_s=1.0)
+    assert run_limit(tmp_path, capsys)["growth"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_limit_loop_not_engaged_fails(tmp_path, capsys):
+    write_limit(tmp_path, held_v=0.05, kick_v=0.002)
+    with pytest.raises(SystemExit, match="not engaged"):
+        run_limit(tmp_path, capsys)
+
+
+def test_limit_loop_without_a_device_column_fails(tmp_path, capsys):
+    write_limit(tmp_path, drop=("vce_d2",))
+    with pytest.raises(ValueError, match="vce_d2"):
+        run_limit(tmp_path, capsys)
