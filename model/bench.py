@@ -356,8 +356,12 @@ class Levels:
         base_low = abs(self.stack[0][1]["base"])
         return rf.available_dbm(base_low * 10 ** (0.5 / 20) / abs(self.carrier["driver"][0]))
 
-    def driver_sweep(self):
-        """Levels until the Q1 bases pass the stack record's top, less 0.3 dB."""
+    def driver_sweep(self, covered):
+        """Levels until the Q1 bases pass the stack record's top, less 0.3 dB, or until the
+        record holds records.DRIVER_LEAST_ROWS levels and `covered()`, the cascade's reach past its P1dB
+        input, is COVER_DB or more. The limit in pa_detector holds the bases under the stack
+        record's top at the fast corners, and the driver chain's levels, run in the whole
+        amplifier into 50 ohm, carry its attenuation."""
         target = abs(self.stack[-1][1]["base"]) * 10 ** (-0.3 / 20)
         if not self.driver:
             amplifier_level(self.runner, self.driver, "driver", 0, self.driver_start())
@@ -366,8 +370,20 @@ class Levels:
             pin = next_driver_level([entry[0] for entry in ordered], [abs(entry[1]["base"]) for entry in ordered], target)
             if pin is None:
                 return
+            if len(self.driver) >= records.DRIVER_LEAST_ROWS and covered() >= COVER_DB:
+                return
             if len(self.driver) >= DRIVER_LEVELS:
                 raise SystemExit(f"driver chain: {DRIVER_LEVELS} levels and the Q1 bases stay under {target:.4g} V")
+            amplifier_level(self.runner, self.driver, "driver", len(self.driver), pin)
+
+    def driver_fill(self):
+        """One more level, while the record has room, at the midpoint of the interval whose
+        compression rises most, since the limit bends the driver chain's curve within a few dB."""
+        ordered = sorted(self.driver, key=lambda entry: entry[0])
+        pins = [entry[0] for entry in ordered]
+        gain = [float(db(entry[1]["base"])) - entry[0] for entry in ordered]
+        compression = [gain[0] - value for value in gain]
+        for pin in fill_levels(pins, compression, DRIVER_LEVELS - len(self.driver), most=1):
             amplifier_level(self.runner, self.driver, "driver", len(self.driver), pin)
 
     def driver_rows(self):
@@ -468,19 +484,24 @@ def main():
 
     levels = Levels(runner, carrier, ohm, farad)
     levels.stack_sweep()
-    while True:
-        levels.driver_sweep()
+
+    def covered():
         records.write(os.path.join(out, "stack.csv"), records.STACK, levels.stack_rows())
         records.write(os.path.join(out, "driver.csv"), records.DRIVER, levels.driver_rows())
         try:
             cascade = model_figures(out)[0]
-            covered = cascade.pin_high - cascade.p1db()[0]
+            return cascade.pin_high - cascade.p1db()[0]
         except ValueError as error:
             print(f"cascade: {error}")
-            covered = -np.inf
-        if covered >= COVER_DB:
+            return -np.inf
+
+    while True:
+        levels.driver_sweep(covered)
+        if covered() >= COVER_DB:
             break
         levels.stack_extend()
+    levels.driver_fill()
+    covered()
     start_dbm = levels.driver[0][0]
 
     cascade, driver, stack, p1db_in, p1db_out = model_figures(out)

@@ -80,7 +80,11 @@ def read_stack(path, least_rows=6):
     return amplitude, output * np.conj(base) / amplitude
 
 
-def read_driver(path, least_rows=6):
+# the fewest levels a driver record holds
+DRIVER_LEAST_ROWS = 6
+
+
+def read_driver(path, least_rows=DRIVER_LEAST_ROWS):
     """Source open-circuit amplitude and the base phasor against the source's phase."""
     data = read(path, DRIVER, least_rows)
     rising(data["source_v"], path, "the source amplitude")

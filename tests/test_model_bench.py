@@ -188,6 +188,44 @@ def test_driver_level_stops_at_target():
     assert bench.next_driver_level([-30.0, -20.0], [0.01, 0.1], 0.1) is None
 
 
+def limited_levels(monkeypatch, knee_dbm=-25.0, gain_db=30.0):
+    """A Levels whose driver chain is linear up to a hard limit at `knee_dbm` in, with the
+    runs replaced by that law, so the sweep's and the fill's choices can be read."""
+    def base(pin):
+        return 10 ** ((min(pin, knee_dbm) + gain_db - 10) / 20)
+
+    def level(runner, done, group, n, pin):
+        record = {"base": complex(base(pin)), "source_v": 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pin / 10)),
+                  "length_s": 8e-9, "settle_pct": 0.0, "loop_v": 0.0}
+        done.append((pin, record))
+        return record, None
+
+    monkeypatch.setattr(bench, "amplifier_level", level)
+    levels = bench.Levels(None, {"driver": np.array([1.0])}, 1e3, 1e-15)
+    levels.stack = [(1.0, {"base": complex(base(knee_dbm) * 4)})]
+    levels.driver_start = lambda: -45.0
+    return levels
+
+
+def test_driver_sweep_ends_on_cover_under_a_limit(monkeypatch):
+    levels = limited_levels(monkeypatch)
+    # the cascade's reach past P1dB stands in as the driver's top less the knee
+    levels.driver_sweep(lambda: max(pin for pin, _ in levels.driver) - (-25.0))
+    pins = sorted(pin for pin, _ in levels.driver)
+    assert len(pins) == records.DRIVER_LEAST_ROWS
+    assert pins[-1] + 25.0 >= bench.COVER_DB
+
+
+def test_driver_fill_lands_in_the_knee(monkeypatch):
+    levels = limited_levels(monkeypatch)
+    for pin in (-45.0, -31.0, -27.0, -23.0, -21.0, -19.0):
+        bench.amplifier_level(None, levels.driver, "driver", 0, pin)
+    levels.driver_fill()
+    added = sorted(pin for pin, _ in levels.driver)
+    assert len(added) == 7
+    assert -25.0 in added
+
+
 def test_carry_from_level_below():
     done = [(-20.0, {"length_s": 24e-9, "settle_pct": 0.2, "loop_v": 1.78}),
             (-30.0, {"length_s": 12e-9, "settle_pct": 0.01, "loop_v": 1.83}),
