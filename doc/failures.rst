@@ -1773,3 +1773,99 @@ On a fresh clone with an empty HOME and $PYTHON_EXE unset, `make` built .venv an
 exit 0 without running the main bench: the environment's rule, `.venv/installed`, was the first
 rule of the Makefile and so its default goal. `.DEFAULT_GOAL := main` makes `make` alone run
 large_high at tt again.
+
+
+Model bench with the limit in
+-----------------------------
+
+The model bench stopped with the limit in (above) because its driver sweep ran until the Q1
+bases reached the stack record's top, less 0.3 dB, and the limit holds them far under it.
+`signoff sim signoff/pa.toml model --corner fast_cold,fast_hot --samples 0` on commit a18608b
+(design u back in the macro, extracted core, stopped by hand after the levels below) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Q1 base at the levels (V), input from -27.6 (fast_cold) and -21.9 dBm (fast_hot) up
+     - stack record's top (V)
+   * - fast_cold
+     - 0.037, 0.047, 0.047, 0.047, 0.047
+     - 0.114
+   * - fast_hot
+     - 0.051, 0.062, 0.063, 0.064, 0.065, 0.065
+     - 0.154
+
+The driver chain's levels run in the whole amplifier into 50 ohm, so they already carry the
+limit's attenuation as it acts there, and the cascade of the driver curve and the stack curve
+holds it. The sweep now ends once the record has its six levels and the cascade reaches
+1.5 dB past its own P1dB input (COVER_DB), as the stack extension already did. That alone read
+model_p1db errors of 0.270 dB (fast_cold), 0.467 dB (fast_hot) and 0.293 dB (tt) (same command,
+tt added, commit a18608b with the change): the levels stepped 3.7 dB across the limit's knee,
+where P1dB lies. One more level at the midpoint of the interval whose compression rises most,
+as the stack's pre-scan already fills, brought them to 0.046, 0.234 and 0.106 dB (commit
+c252b30, same command). The row's limit is 1 dB; the landed design without a limit read 0.16 dB
+at most.
+
+Limit loop bench and its planted fault
+--------------------------------------
+
+benches/limit_loop.sp holds a 0 dBm drive into 50 ohm from the first cycle, kicks it 2 dB up
+for 1 ns at 36 ns and records `limit` to 50 ns. `measure.post limit` averages the gate over each
+carrier cycle and takes its largest deviation 8 to 12 ns after the kick over the largest 0 to
+4 ns after it (limit_loop_growth, at most 0.5), and every HBT's highest peak Vce over the 10 ns
+before the kick (vce_limit_held, at most 1.6 V): the rugged bench's matched case, now in CI at
+every corner. A first version called the limit engaged only above 0.6 V on the gate and failed at
+slow_hot, where the gate holds 0.537 V at 0 dBm; the b shunt (100 um lv nmos alone, dc at 50 mV
+of drain) reaches 200 ohm at 0.40 V (fast_hot) to 0.59 V (slow_cold) and 0.515 V at slow_hot, so
+the gate there is in the loop. The bench now calls the limit engaged when the kick moves the gate
+5 mV or more.
+
+`signoff sim signoff/pa.toml limit_loop --samples 0` on commit 86f0382 (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - limit (V)
+     - kick (mV)
+     - growth
+     - highest peak while held (V)
+   * - fast_cold
+     - 0.832
+     - 56.8
+     - 0.016
+     - Qd2 1.558
+   * - fast_hot
+     - 0.694
+     - 53.1
+     - 0.026
+     - Q1 1.572
+   * - tt
+     - 0.691
+     - 33.1
+     - 0.013
+     - Q1 1.508
+   * - slow_hot
+     - 0.537
+     - 15.4
+     - 0.210
+     - Q1 1.563
+   * - slow_cold
+     - 0.712
+     - 20.3
+     - 0.238
+     - Qd2 1.423
+
+Each run took about 2 CPU minutes. Four slips on the limit were probed in copies of the
+fast_hot run folder (and tt for one) before one was planted:
+
+- the col rectifier biased from the out offset (0.75 V instead of 0.32 V): 1.572 V, unchanged,
+  since the col rectifier acts at a burst's start and not on a held drive;
+- the gate's 0.5 pF cmim on the mirror's diode node instead of the gate: growth 0.060 at fast_hot
+  and 0.011 at tt, still a decaying loop;
+- the out offset sink's gate on pgate instead of iref: Q1 1.865 V;
+- the out rectifier's coupling cmim from col instead of out: Q1 1.833 V.
+
+The last, a detector capacitor on the wrong net, is tests/faults/limit_out_cap_on_col.patch,
+and signoff's faults check holds it to failing vce_limit_held.
