@@ -7,10 +7,11 @@ from scipy import optimize, special
 #     vdet = V_ZERO + VT * ln I0(K * A / VT)
 # for an output amplitude A into 50 ohm, I0 the modified Bessel function of order zero. VT is
 # taken at 27 C, since a controller does not know the die temperature. V_ZERO and K were read
-# once from two probe levels at tt (-38 and -18 dBm into 50 ohm, extracted core) and stay fixed.
+# once from two high-mode probe levels at tt (-28 and -17.5 dBm in, 1.59 and 11.24 dBm into
+# 50 ohm, extracted core, 24 ns each) and stay fixed.
 VT = 0.025852
-V_ZERO = 0.352
-K = 0.381
+V_ZERO = 0.120
+K = 0.621
 RESISTANCE = 50.0
 
 
