@@ -1739,6 +1739,171 @@ whole of out on the base gives K A / VT of only 1.5. It needs an RF gain of abou
 follower in low mode that holds to a few percent over temperature, and an output referenced to
 the matched reference branch rather than to iref times an rppd. Neither has been attempted.
 
+Cascoded follower and the loop bench's operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench (three macros in one deck: xdut with the starting values of
+benches/operating_point.inc, and the probed copies xhigh and xlow without them) stopped at its
+operating point at tt with the follower of commit fbe846a ("timestep too small" after dynamic
+and true gmin stepping, source stepping and the transient start had failed; `signoff sim
+signoff/pa.toml loop --corner tt --samples 0` with the circuits of fbe846a on commit 6276bb6,
+extracted core, 206 s). Its run folder's deck was then run by hand with `op` alone and some of
+the macros cut out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - macros in the deck
+     - how ngspice reached the operating point
+   * - xdut alone
+     - Newton from the starting values
+   * - xhigh alone, xlow alone, xhigh with xlow
+     - dynamic gmin stepping
+   * - xdut with xhigh, xdut with xlow, all three
+     - none: dynamic and true gmin stepping, source stepping and the transient start failed
+   * - xdut with xhigh, no starting values at all
+     - source stepping, after both gmin steppings failed
+   * - xdut with xhigh, starting values added for every detector node of xdut
+     - none, as above
+
+Each macro is sound alone, and the deck fails once one macro must come up from zero by gmin
+stepping beside one that starts from its values. With xdut and xhigh and the starting values as
+in the bench, the detector was changed in both macros one part at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - operating point
+   * - the detector of commit d08f9aa (follower collector on vdd, no cascode)
+     - dynamic gmin stepping
+   * - the cascode's collector drop, an npn13G2 diode from vdd, replaced by a 7.8 kohm rppd
+     - dynamic gmin stepping; also with all three macros
+   * - the same diode replaced by 1 ohm
+     - dynamic gmin stepping
+   * - the same diode replaced by a 10 kohm rppd, the whole loop deck
+     - dynamic gmin stepping, vb1 932.27 mV in xdut and xhigh
+
+So the npn diode off vdd stops it. Its base and collector sit on vdd and its emitter on a node
+whose only path down is the cascode, so nothing bounds its current while the rest of its macro is
+still far from its operating point; every other diode in the macro is fed from a current. That is
+the likely mechanism; the run logs show only that the steppings fail. The drop is now an rppd,
+whose drop the follower's current sets. Its value trades the cascode's Vce at the two supply ends,
+since the cascode's emitter moves with two Vbe and vdd by 0.6 V. Operating points of xdut alone
+(the loop run folder's deck with each corner's models, supply and temperature):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cascode Vce (V)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - npn diode (fbe846a)
+     - 1.185
+     - 0.707
+     - 0.973
+     - 1.697
+     - 1.417
+   * - 10 kohm rppd (l = 38.5 um)
+     -
+     - 0.632
+     -
+     - 1.622
+     -
+   * - 11 kohm rppd (l = 42.3 um)
+     -
+     - 0.541
+     -
+     - 1.547
+     -
+   * - 11.5 kohm rppd (l = 44.2 um, commit 315e1d3)
+     - 0.987
+     - 0.495
+     - 0.603
+     - 1.510
+     - 1.381
+
+With the diode the cascode sat at 1.70 V at fast_hot, where its base current had turned to
+-0.19 uA; with 11.5 kohm it is at 1.51 V and -0.005 uA. At slow_cold its base-collector junction
+is 0.36 V forward at -40 C. The follower's own Vce (1.08 to 1.29 V), the rest level of vdet and
+the follower's current are the same as with the diode to within 0.2 mV and 0.1 uA, so K and
+V_ZERO stay as read on fbe846a. These operating points also show that the 100 uA sink runs in
+its linear region at the 0.12 to 0.14 V of the hold node (saturation at 0.14 to 0.19 V), so the
+follower carries 85 to 86 uA against the reference's 98 to 101 uA; the fitted V_ZERO takes up
+the difference, and it is left as it is.
+
+`signoff sim signoff/pa.toml BENCH --corner C --samples 0` on commit 315e1d3 (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - loop pm_high_deg
+     - 122.92
+     - 113.10
+     - 113.54
+     - 119.81
+     - 83.42
+   * - loop pm_low_deg
+     - 100.45
+     - 78.47
+     - 117.33
+     - 109.32
+     - 74.90
+   * - large_high vdet_error_db
+     - 0.09
+     - 0.24
+     - 0.46
+     - 0.30
+     - 0.43
+   * - large_high p1db_dbm
+     - 11.51
+     - 11.44
+     - 9.68
+     - 11.05
+     - 11.81
+   * - large_high pae_p1db_pct
+     - 12.60
+     - 13.99
+     - 9.27
+     - 10.18
+     - 12.15
+   * - large_high psat_dbm
+     - 14.10
+     - 13.68
+     - 12.88
+     - 14.12
+     - 14.42
+   * - large_low vdet_error_db
+     - 2.59
+     -
+     -
+     -
+     -
+   * - off ipd_ua
+     -
+     -
+     -
+     - 0.036
+     -
+
+The loop runs took 7 to 34 s a corner, against 206 s for the failed one. sp_high at tt read
+29.997 dB of gain and K 54.6. vdet_error_high is within 0.04 dB of the figures on fbe846a (0.07,
+0.28, 0.44, 0.29, 0.42), as the unchanged transfer predicts, so K and V_ZERO were not read again.
+The large_high runs miss vce_sweep_high at tt, slow_hot, fast_hot and fast_cold (1.754, 1.623,
+1.851 and 1.687 V at the last level of the sweep) as before, since no limit is in the macro, and
+psat_high at slow_hot (12.88 dBm, the stretch row, 12.964 dBm on commit dadea26); every other
+row of large_high is met at the five corners. large_low at tt read vdet_error_low 2.59 dB, as on
+fbe846a, with P1dB -7.94 dBm.
+
 Limit and cascoded follower taken out of the macro
 --------------------------------------------------
 
