@@ -1904,6 +1904,104 @@ psat_high at slow_hot (12.88 dBm, the stretch row, 12.964 dBm on commit dadea26)
 row of large_high is met at the five corners. large_low at tt read vdet_error_low 2.59 dB, as on
 fbe846a, with P1dB -7.94 dBm.
 
+Low-mode vdet with an RF gain ahead of the follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Probes of the detector alone: pa_detector of commit 315e1d3 with an ideal 24.125 GHz source at
+out (DC 40 mV under vdd, as out sits in low mode), pgate from a one-unit hv pmos diode on 100 uA,
+vdet on 100 kohm and 1 pF, each level 16 ns from the operating point with vdet averaged over
+the last 4 ns. Eight levels run from 0.040 to 0.127 V of out amplitude, 10 dB under the tt
+low-mode P1dB (-7.94 dBm) to it. K and V_ZERO are fitted at tt on the two end levels of each
+row, and the error is the largest difference in dB between the power read and the true power
+over the eight levels. "Ideal gain" drives out with that multiple of the amplitude, as a gain
+ahead of the detector that does not move at all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - detector (error in dB)
+     - K (per V of out), V_ZERO (V)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - as in the macro, high-mode constants
+     - 0.621, 0.120
+     - 3.64
+     - 6.39
+     - 6.74
+     - 1.71
+     - 5.12
+   * - as in the macro, refitted
+     - 0.552, 0.1278
+     - 0.19
+     - 5.16
+     - 5.66
+     - no reading
+     - no reading
+   * - ideal gain 5
+     - 3.162, 0.1167
+     - 0.08
+     - 0.81
+     - 0.47
+     - 1.00
+     - 0.31
+   * - ideal gain 8
+     - 5.168, 0.1109
+     - 0.06
+     - 0.44
+     - 0.47
+     - 0.58
+     - 0.28
+   * - ideal gain 12
+     - 7.874, 0.1042
+     - 0.05
+     - 0.23
+     - 0.50
+     - 0.34
+     - 0.29
+   * - attempt b (cascoded preamp)
+     - 2.290, 0.1223
+     - 0.03
+     - 0.78
+     - 1.37
+     - 1.15
+     - 1.06
+
+(The first row reads 3.64 dB at tt against the 2.59 dB of large_low over about the same span: the
+probe drives out itself, while the sweep reads the amplitude at rfout through the output match, so
+the probe's rows compare with each other rather than with large_low.) Even a gain of 5 that does
+not move reaches 1.00 dB at fast_hot: what is left is the fixed VT and the rest level, as in high
+mode. A gain of 8 leaves 0.58 dB, so about 0.4 dB (5 % of amplitude) for the gain's own movement
+over process and temperature. The attempts put a degenerated npn13G2 stage between out and the
+follower, fed from pgate, with the 18 fF coupling moved from out to the stage's collector (96 fF
+there):
+
+- a: common emitter, Nx = 2 at 3.6 mA (30 iref units into a matched diode), 40 ohm rppd in the
+  emitter, 250 ohm rppd from vdd, 150 fF cmim from out. Its Vce was 2.2 V at tt and its base rose
+  11 mV over its bias diode, so avalanche turned its base current; not taken further.
+- b: a with an npn13G2 cascode (base at 0.6 of vdd from an rppd divider, 300 fF to gnd), Vce
+  0.94 V and 2.9 mA at tt. The gain from out to the follower base at 24.125 GHz (.ac) is 2.93
+  (tt), 2.81 (slow_cold), 2.67 (slow_hot), 2.98 (fast_hot) and 3.18 (fast_cold), 3.85, 3.64, 3.39,
+  3.98 and 4.32 times that of the detector as it is (0.759, 0.774, 0.787, 0.747, 0.736), so it
+  moves by about 12 % either way, most of it with process, where the 250 ohm load and an estimated
+  30 fF put a pole near 21 GHz. Large signal: 1.37 dB at slow_hot (table).
+- c: b with part of the load in rsil (+3100 ppm/K against +170 for rppd) against the fall with
+  temperature: 3.62, 3.39, 3.23, 3.78 and 4.00 times, so cold to hot it falls 4.7 % (slow) and
+  5.6 % (fast) against 6.6 and 7.8 %, and process still moves it 11 % either way. With Nx = 4 on 60
+  iref units, a 93 ohm load (65 ohm rppd and 28 ohm rsil) and 20 ohm in the emitter, for a pole
+  further out: 2.98, 2.76, 2.82, 3.16 and 3.06 times, -7.5 to +5.9 %, at under half the gain
+  needed and with more current than the 4.5 mA low-mode stack. Not run in large signal.
+
+Three attempts missed, so the work stopped there: the stage's gain moved 7 to 12 % over the
+corners, at a third to a half of the gain needed. The probes also leave out what the macro would
+add: the 150 fF input cmim loads out (the stack shows 106 fF there, so the output match would
+move), and pa_detector has no mode input, so such a stage would also run in high mode, where 1.2 V
+at out overdrives it. A mode-switched gain needs the mode at pa_detector's ports, and a low-mode K
+and V_ZERO in measure/detector.py with the mode given to `measure.post large`.
+
+
 Limit and cascoded follower taken out of the macro
 --------------------------------------------------
 
