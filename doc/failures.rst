@@ -1904,6 +1904,12 @@ psat_high at slow_hot (12.88 dBm, the stretch row, 12.964 dBm on commit dadea26)
 row of large_high is met at the five corners. large_low at tt read vdet_error_low 2.59 dB, as on
 fbe846a, with P1dB -7.94 dBm.
 
+The other benches that bring the macro up were run at one or two corners on the same commit, and
+met every row: sp_low gain 22.27 dB (tt) and 14.17 dB (slow_hot); wake_high 44.71 ns, 1.266 V
+while conducting and idd_high 33.76 mA at tt, 72.41 ns and 1.215 V at slow_hot; wake_low
+42.42 ns, 1.371 V and idd_low 10.61 mA at tt; burst_high 28.31 dB at tt. The model, drive_wake,
+quiet and rugged benches were not run with this detector.
+
 Low-mode vdet with an RF gain ahead of the follower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
