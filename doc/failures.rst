@@ -1739,6 +1739,275 @@ whole of out on the base gives K A / VT of only 1.5. It needs an RF gain of abou
 follower in low mode that holds to a few percent over temperature, and an output referenced to
 the matched reference branch rather than to iref times an rppd. Neither has been attempted.
 
+Cascoded follower and the loop bench's operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench (three macros in one deck: xdut with the starting values of
+benches/operating_point.inc, and the probed copies xhigh and xlow without them) stopped at its
+operating point at tt with the follower of commit fbe846a ("timestep too small" after dynamic
+and true gmin stepping, source stepping and the transient start had failed; `signoff sim
+signoff/pa.toml loop --corner tt --samples 0` with the circuits of fbe846a on commit 6276bb6,
+extracted core, 206 s). Its run folder's deck was then run by hand with `op` alone and some of
+the macros cut out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - macros in the deck
+     - how ngspice reached the operating point
+   * - xdut alone
+     - Newton from the starting values
+   * - xhigh alone, xlow alone, xhigh with xlow
+     - dynamic gmin stepping
+   * - xdut with xhigh, xdut with xlow, all three
+     - none: dynamic and true gmin stepping, source stepping and the transient start failed
+   * - xdut with xhigh, no starting values at all
+     - source stepping, after both gmin steppings failed
+   * - xdut with xhigh, starting values added for every detector node of xdut
+     - none, as above
+
+Each macro is sound alone, and the deck fails once one macro must come up from zero by gmin
+stepping beside one that starts from its values. With xdut and xhigh and the starting values as
+in the bench, the detector was changed in both macros one part at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - operating point
+   * - the detector of commit d08f9aa (follower collector on vdd, no cascode)
+     - dynamic gmin stepping
+   * - the cascode's collector drop, an npn13G2 diode from vdd, replaced by a 7.8 kohm rppd
+     - dynamic gmin stepping; also with all three macros
+   * - the same diode replaced by 1 ohm
+     - dynamic gmin stepping
+   * - the same diode replaced by a 10 kohm rppd, the whole loop deck
+     - dynamic gmin stepping, vb1 932.27 mV in xdut and xhigh
+
+So the npn diode off vdd stops it. Its base and collector sit on vdd and its emitter on a node
+whose only path down is the cascode, so nothing bounds its current while the rest of its macro is
+still far from its operating point; every other diode in the macro is fed from a current. That is
+the likely mechanism; the run logs show only that the steppings fail. The drop is now an rppd,
+whose drop the follower's current sets. Its value trades the cascode's Vce at the two supply ends,
+since the cascode's emitter moves with two Vbe and vdd by 0.6 V. Operating points of xdut alone
+(the loop run folder's deck with each corner's models, supply and temperature):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cascode Vce (V)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - npn diode (fbe846a)
+     - 1.185
+     - 0.707
+     - 0.973
+     - 1.697
+     - 1.417
+   * - 10 kohm rppd (l = 38.5 um)
+     -
+     - 0.632
+     -
+     - 1.622
+     -
+   * - 11 kohm rppd (l = 42.3 um)
+     -
+     - 0.541
+     -
+     - 1.547
+     -
+   * - 11.5 kohm rppd (l = 44.2 um, commit 315e1d3)
+     - 0.987
+     - 0.495
+     - 0.603
+     - 1.510
+     - 1.381
+
+With the diode the cascode sat at 1.70 V at fast_hot, where its base current had turned to
+-0.19 uA; with 11.5 kohm it is at 1.51 V and -0.005 uA. At slow_cold its base-collector junction
+is 0.36 V forward at -40 C. The follower's own Vce (1.08 to 1.29 V), the rest level of vdet and
+the follower's current are the same as with the diode to within 0.2 mV and 0.1 uA, so K and
+V_ZERO stay as read on fbe846a. These operating points also show that the 100 uA sink runs in
+its linear region at the 0.12 to 0.14 V of the hold node (saturation at 0.14 to 0.19 V), so the
+follower carries 85 to 86 uA against the reference's 98 to 101 uA; the fitted V_ZERO takes up
+the difference, and it is left as it is.
+
+`signoff sim signoff/pa.toml BENCH --corner C --samples 0` on commit 315e1d3 (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - loop pm_high_deg
+     - 122.92
+     - 113.10
+     - 113.54
+     - 119.81
+     - 83.42
+   * - loop pm_low_deg
+     - 100.45
+     - 78.47
+     - 117.33
+     - 109.32
+     - 74.90
+   * - large_high vdet_error_db
+     - 0.09
+     - 0.24
+     - 0.46
+     - 0.30
+     - 0.43
+   * - large_high p1db_dbm
+     - 11.51
+     - 11.44
+     - 9.68
+     - 11.05
+     - 11.81
+   * - large_high pae_p1db_pct
+     - 12.60
+     - 13.99
+     - 9.27
+     - 10.18
+     - 12.15
+   * - large_high psat_dbm
+     - 14.10
+     - 13.68
+     - 12.88
+     - 14.12
+     - 14.42
+   * - large_low vdet_error_db
+     - 2.59
+     -
+     -
+     -
+     -
+   * - off ipd_ua
+     -
+     -
+     -
+     - 0.036
+     -
+
+The loop runs took 7 to 34 s a corner, against 206 s for the failed one. sp_high at tt read
+29.997 dB of gain and K 54.6. vdet_error_high is within 0.04 dB of the figures on fbe846a (0.07,
+0.28, 0.44, 0.29, 0.42), as the unchanged transfer predicts, so K and V_ZERO were not read again.
+The large_high runs miss vce_sweep_high at tt, slow_hot, fast_hot and fast_cold (1.754, 1.623,
+1.851 and 1.687 V at the last level of the sweep) as before, since no limit is in the macro, and
+psat_high at slow_hot (12.88 dBm, the stretch row, 12.964 dBm on commit dadea26); every other
+row of large_high is met at the five corners. large_low at tt read vdet_error_low 2.59 dB, as on
+fbe846a, with P1dB -7.94 dBm.
+
+The other benches that bring the macro up were run at one or two corners on the same commit, and
+met every row: sp_low gain 22.27 dB (tt) and 14.17 dB (slow_hot); wake_high 44.71 ns, 1.266 V
+while conducting and idd_high 33.76 mA at tt, 72.41 ns and 1.215 V at slow_hot; wake_low
+42.42 ns, 1.371 V and idd_low 10.61 mA at tt; burst_high 28.31 dB at tt. The model, drive_wake,
+quiet and rugged benches were not run with this detector.
+
+Low-mode vdet with an RF gain ahead of the follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Probes of the detector alone: pa_detector of commit 315e1d3 with an ideal 24.125 GHz source at
+out (DC 40 mV under vdd, as out sits in low mode), pgate from a one-unit hv pmos diode on 100 uA,
+vdet on 100 kohm and 1 pF, each level 16 ns from the operating point with vdet averaged over
+the last 4 ns. Eight levels run from 0.040 to 0.127 V of out amplitude, 10 dB under the tt
+low-mode P1dB (-7.94 dBm) to it. K and V_ZERO are fitted at tt on the two end levels of each
+row, and the error is the largest difference in dB between the power read and the true power
+over the eight levels. "Ideal gain" drives out with that multiple of the amplitude, as a gain
+ahead of the detector that does not move at all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - detector (error in dB)
+     - K (per V of out), V_ZERO (V)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - as in the macro, high-mode constants
+     - 0.621, 0.120
+     - 3.64
+     - 6.39
+     - 6.74
+     - 1.71
+     - 5.12
+   * - as in the macro, refitted
+     - 0.552, 0.1278
+     - 0.19
+     - 5.16
+     - 5.66
+     - no reading
+     - no reading
+   * - ideal gain 5
+     - 3.162, 0.1167
+     - 0.08
+     - 0.81
+     - 0.47
+     - 1.00
+     - 0.31
+   * - ideal gain 8
+     - 5.168, 0.1109
+     - 0.06
+     - 0.44
+     - 0.47
+     - 0.58
+     - 0.28
+   * - ideal gain 12
+     - 7.874, 0.1042
+     - 0.05
+     - 0.23
+     - 0.50
+     - 0.34
+     - 0.29
+   * - attempt b (cascoded preamp)
+     - 2.290, 0.1223
+     - 0.03
+     - 0.78
+     - 1.37
+     - 1.15
+     - 1.06
+
+(The first row reads 3.64 dB at tt against the 2.59 dB of large_low over about the same span: the
+probe drives out itself, while the sweep reads the amplitude at rfout through the output match, so
+the probe's rows compare with each other rather than with large_low.) Even a gain of 5 that does
+not move reaches 1.00 dB at fast_hot: what is left is the fixed VT and the rest level, as in high
+mode. A gain of 8 leaves 0.58 dB, so about 0.4 dB (5 % of amplitude) for the gain's own movement
+over process and temperature. The attempts put a degenerated npn13G2 stage between out and the
+follower, fed from pgate, with the 18 fF coupling moved from out to the stage's collector (96 fF
+there):
+
+- a: common emitter, Nx = 2 at 3.6 mA (30 iref units into a matched diode), 40 ohm rppd in the
+  emitter, 250 ohm rppd from vdd, 150 fF cmim from out. Its Vce was 2.2 V at tt and its base rose
+  11 mV over its bias diode, so avalanche turned its base current; not taken further.
+- b: a with an npn13G2 cascode (base at 0.6 of vdd from an rppd divider, 300 fF to gnd), Vce
+  0.94 V and 2.9 mA at tt. The gain from out to the follower base at 24.125 GHz (.ac) is 2.93
+  (tt), 2.81 (slow_cold), 2.67 (slow_hot), 2.98 (fast_hot) and 3.18 (fast_cold), 3.85, 3.64, 3.39,
+  3.98 and 4.32 times that of the detector as it is (0.759, 0.774, 0.787, 0.747, 0.736), so it
+  moves by about 12 % either way, most of it with process, where the 250 ohm load and an estimated
+  30 fF put a pole near 21 GHz. Large signal: 1.37 dB at slow_hot (table).
+- c: b with part of the load in rsil (+3100 ppm/K against +170 for rppd) against the fall with
+  temperature: 3.62, 3.39, 3.23, 3.78 and 4.00 times, so cold to hot it falls 4.7 % (slow) and
+  5.6 % (fast) against 6.6 and 7.8 %, and process still moves it 11 % either way. With Nx = 4 on 60
+  iref units, a 93 ohm load (65 ohm rppd and 28 ohm rsil) and 20 ohm in the emitter, for a pole
+  further out: 2.98, 2.76, 2.82, 3.16 and 3.06 times, -7.5 to +5.9 %, at under half the gain
+  needed and with more current than the 4.5 mA low-mode stack. Not run in large signal.
+
+Three attempts missed, so the work stopped there: the stage's gain moved 7 to 12 % over the
+corners, at a third to a half of the gain needed. The probes also leave out what the macro would
+add: the 150 fF input cmim loads out (the stack shows 106 fF there, so the output match would
+move), and pa_detector has no mode input, so such a stage would also run in high mode, where 1.2 V
+at out overdrives it. A mode-switched gain needs the mode at pa_detector's ports, and a low-mode K
+and V_ZERO in measure/detector.py with the mode given to `measure.post large`.
+
+
 Limit and cascoded follower taken out of the macro
 --------------------------------------------------
 
