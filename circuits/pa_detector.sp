@@ -65,13 +65,14 @@ xrlimit_col_bias limit_bias limit_col_base gnd rppd w=0.5u l=40u b=0 ; 20 kohm
 xqlimit_col limit_mirror limit_col_base limit_floor gnd npn13G2 Nx=1 ; off until col passes about 0.5 V of amplitude
 
 * LIMIT DRIVE
-* The rectified current is mirrored sixteen times onto the shunt gate, through a pmos source that
-* caps it at 200 uA, so the gate never passes 1.2 V and charges its 0.3 pF within 1 ns. The
-* rectifiers so run at about 12 uA, where their diffusion capacitance stays small against the
-* coupling cmim.
+* The rectified current is mirrored four times onto the shunt gate, through a pmos source that
+* caps it at 200 uA, so the gate never passes 1.2 V. 16 to 1 rang at 250 MHz at fast_cold, and
+* at 8 to 1 the limit and the stack current loop swung the gate 0.24 to 0.49 V with a 36 ns
+* period at slow_cold at the knee (-12.45 dBm in); 4 to 1 settles there within 30 ns and holds
+* Q1 at 1.594 V at 0 dBm at fast_hot (1.572 V at 8 to 1).
 xmlimit_mirror limit_mirror limit_mirror vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.96u pd=5.96u ; diode
 xmlimit_cap limit_capped pgate vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43.04u ; two units: 200 uA at most
-xmlimit_copy limit limit_mirror limit_capped vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=6.7p ad=3.8p ps=32.68u pd=21.52u ; 8 to 1: 16 to 1 rang at 250 MHz at fast_cold
+xmlimit_copy limit limit_mirror limit_capped vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u ; 4 to 1
 xrlimit_gate limit gnd gnd rppd w=0.5u l=14.5u b=0 ; 7.5 kohm: 1.2 V at 170 uA with bcs resistors, 3 ns with both gates
 * A standing sink holds the gates at gnd until the copy passes 30 uA, so the shunts stay fully off
 * below the threshold.

@@ -526,6 +526,12 @@ def main():
     post.emit("model_fit_error_db", max(driver.amam_error_db, stack.amam_error_db))
     post.emit("driver_fit_error_db", driver.amam_error_db)
     post.emit("stack_fit_error_db", stack.amam_error_db)
+    # Every level of the stack block, the driver chain and the whole amplifier, the limit's knee
+    # among them, must settle as the sweeps' levels must: a level still moving is a loop that
+    # does not.
+    moved = [float(level["settle_pct"]) for _, level in levels.driver + levels.stack]
+    moved += [float(value) for value in records.read_whole(os.path.join(out, "whole.csv"))["settle_pct"]]
+    post.emit("settle_max_pct", max(moved))
     extra_figures(out)
     print(f"{runner.decks} decks, {runner.cpu_s:.0f} s of ngspice CPU, {time.monotonic() - started:.0f} s in all")
 
