@@ -13,7 +13,7 @@ iprobe gnd col dc 0 ac 0 ; probe current into col
 xmatch_inter col vfeed b1 gnd pa_match_inter
 xstack b1 vb1 out lad foot gnd pa_stack
 xmatch_out out vdd vs rfout gnd pa_match_out
-xdetector out col iref pgate vdd gnd vdet limit pa_detector
+xdetector out col iref pgate vdd gnd vdet limit wake preset pa_detector
 .ends model_probed_top
 xdut rfin rfout vdd 0 en mode iref vdet model_probed_top
 

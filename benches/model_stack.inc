@@ -10,7 +10,7 @@ xmatch_inter col vfeed b1 gnd pa_match_inter
 xstack b1 vb1 out lad foot gnd pa_stack
 xmatch_out out vdd vs rfout gnd pa_match_out
 * The detector loads out as in pa_top.
-xdetector out col iref pgate vdd gnd vdet limit pa_detector
+xdetector out col iref pgate vdd gnd vdet limit wake preset pa_detector
 rvdet vdet gnd 100k
 cvdet vdet gnd 1p
 .ends model_stack_block

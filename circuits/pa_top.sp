@@ -6,5 +6,5 @@ xdriver b vbd1 vbd2 col vfeed vdd gnd wake preset pa_driver
 xmatch_inter col vfeed b1 gnd pa_match_inter
 xstack b1 vb1 out lad foot gnd pa_stack
 xmatch_out out vdd vs rfout gnd pa_match_out
-xdetector out col iref pgate vdd gnd vdet limit pa_detector
+xdetector out col iref pgate vdd gnd vdet limit wake preset pa_detector
 .ends pa_top
