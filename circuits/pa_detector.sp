@@ -65,21 +65,27 @@ xmlimit_dead limit iref gnd gnd sg13_hv_nmos w=3u l=2u ng=1 as=1.44p ad=1.44p ps
 
 * LIMIT PRESET
 * From the enable edge the gates are held near 1 V, so a burst that is already running meets the
-* shunts engaged while the driver and the stack come up. A hold node, charged to vdd over the wake
-* and preset pulses, drives the gates through an nmos follower and then decays over about 100 ns,
-* so the gates pass their settled level slowly enough for the rectifiers, which are idle while the
-* shunts hold the drive down, to come on and take the level over. The follower only sources
-* current, so once the hold node is down the gate node is the rectifiers' alone, and with no drive
-* the gates reach gnd.
-xmpreset_wake_inverter_p limit_wake_b wake vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; small: one 4 um gate
+* shunts engaged while the driver and the stack come up. A timer node, charged over the wake and
+* preset pulses, keeps a hold node at vdd about 14 ns past the preset pulse; the hold node then
+* decays over about 100 ns and drives the gates through an nmos follower, so the gates pass their
+* settled level slowly enough for the rectifiers, which are idle while the shunts hold the drive
+* down, to come on and take the level over. The follower only sources current, so once the hold
+* node is down the gate node is the rectifiers' alone, and with no drive the gates reach gnd.
+xmpreset_wake_inverter_p limit_wake_b wake vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; small: two gates
 xmpreset_wake_inverter_n limit_wake_b wake gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u ; half of pmos
-xmpreset_preset_inverter_p limit_preset_b preset vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; small: one 4 um gate
+xmpreset_preset_inverter_p limit_preset_b preset vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; small: two gates
 xmpreset_preset_inverter_n limit_preset_b preset gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u ; half of pmos
+xmtimer_wake limit_timer limit_wake_b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; charges 0.3 pF in about 1 ns
+xmtimer_preset limit_timer limit_preset_b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; as the wake side
+xrtimer limit_timer gnd gnd rppd w=0.5u l=96u b=0 ; 50 kohm, and no charge in power-down
+xctimer limit_timer gnd cap_cmim w=14.5u l=14.5u ; 0.3 pF with the gate: 20 ns, so the timer falls through mid-rail about 14 ns after the preset pulse
+xmtimer_inverter_p limit_timer_b limit_timer vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u ; small: slow input crowbar
+xmtimer_inverter_n limit_timer_b limit_timer gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u ; threshold near mid-rail
 xmhold_wake limit_hold limit_wake_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u ; charges 1 pF within about 3 ns
-xmhold_preset limit_hold limit_preset_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u ; as the wake side
+xmhold_keep limit_hold limit_timer_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u ; holds it at vdd while the timer runs
 xrhold limit_hold gnd gnd rppd w=0.5u l=192u b=0 ; 100 kohm, and no charge in power-down
 xchold limit_hold gnd cap_cmim w=26u l=26u ; 1 pF: 100 ns, the gates pass 0.7 V at about 12 mV/ns
 xmpreset_follower vdd limit_hold limit_preset gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sources only, 0.2 V of overdrive at 0.15 mA
-xrpreset limit_preset limit gnd rppd w=0.5u l=15.9u b=0 ; 8.2 kohm: about 1 V on the gates at 3.6 V, 0.7 V at 3.0 V and -40 C
+xrpreset limit_preset limit gnd rppd w=0.5u l=12.6u b=0 ; 6.5 kohm: about 1.1 V on the gates at 3.6 V, 0.8 V at 3.0 V and -40 C
 
 .ends pa_detector
