@@ -1632,6 +1632,173 @@ base so that Qd2's base current cannot pull it down, is the next attempt. The ga
 the off capacitance could be taken back by trimming the rfin shunt and returning some of the
 b shunt's width to the match.
 
+Burst start: a limit preset from the enable edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+drive_wake_high with design u still passed 1.6 V, since the detector sees no drive until Qd1's
+current comes up, about 20 ns after the enable edge at fast_cold, and its gate then needs about
+4 ns at the 200 uA cap to reach 0.6 V. We did not make the detector faster. The attempts below
+hold the gates from the enable edge instead, and hand the level over to the rectifiers once the
+driver and the stack are up. pa_detector gains two ports, wake and preset, from pa_ctrl (pa_top,
+benches/loop.sp, model_probed.inc and model_stack.inc carry them).
+
+Probe deck: the drive_wake deck (0 dBm source, en at 4 ns) with a 50 to 70 ns record at 1 ps,
+the extracted pa_stack of the drive_wake_high run folder of `signoff sim` and the other blocks
+from the worktree's schematics, `limit`, the cascode base and col added to the record. "Highest"
+is the highest Vce of any HBT while it carries more than 10 % of its settled current, as
+`measure.post drive` reads it, but with the settled current from the record's last 8 ns, so
+some figures fall on the wake's own Q2 follower peak (10 to 12 ns, the same as in wake_high).
+"Time" is from the enable edge (en at half the supply), and "0.6 V" the time from the edge at
+which `limit` first passes 0.6 V. The edge is at 4.57 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt, commit
+     - bench, corner
+     - highest (V), device, time (ns)
+     - 0.6 V (ns)
+     - gate while held (V)
+   * - u (a18608b), probe
+     - high, fast_cold
+     - 2.157, Q1, 22.9 (Qd2 1.921)
+     - 24.99
+     - no preset
+   * - u (a18608b), probe
+     - high, slow_cold
+     - 2.116, Qd2, 49.0
+     - 44.62
+     - no preset
+   * - v1: a pmos switch from vdd through 15 kohm onto `limit` over the wake and preset pulses (not committed)
+     - high, fast_cold
+     - 1.801, Q1, 21.7
+     - 2.70
+     - 0.97
+   * - v (0fec226): a 0.3 pF, 50 kohm timer keeps the switch closed about 14 ns past the preset pulse
+     - high, fast_cold / fast_hot; low, fast_cold
+     - 1.574, Q2, 31.1 / 1.744, Q1, 31.8 / 1.740, Q3, 30.2
+     - 3.61 / 4.40 / 3.61
+     - 0.97 / 0.93 / 0.97
+   * - w1: the switch replaced by a 1 pF, 100 kohm hold node (100 ns) driving `limit` through a 2 um hv nmos follower and 10 kohm (not committed)
+     - high, fast_cold / fast_hot; low, fast_cold
+     - 1.560, Qd2, 27.0 / 1.574, Q1, 30.4 / 1.575, Qd2, 27.2
+     - 5.30 / 6.97 / 5.30
+     - 0.80 / 0.74 / 0.80
+   * - w (dd77f64): a 10 um follower and 8.2 kohm
+     - high, fast_cold / fast_hot; low, fast_cold
+     - 1.514, Q2 follower, 10.6 / 1.518, Q1, 41.4 / 1.547, Qd2, 27.1
+     - 4.27 / 5.23 / 4.27
+     - 1.02 / 1.01 / 1.02
+   * - w (dd77f64)
+     - high, slow_cold
+     - 1.767, Qd2, 45.4
+     - 10.76
+     - 0.69
+   * - x (66849b4): the timer of v keeps the hold node of w at vdd about 14 ns past the preset pulse, follower resistor 6.5 kohm
+     - high, slow_cold / fast_hot / fast_cold
+     - 1.251, Qd2, 30.1 / 1.499, Q2 follower, 11.6 / 1.514, Q2 follower, 10.6
+     - 7.02 / 4.11 / 3.32
+     - 0.79 / 1.13 / 1.14
+
+What each step found:
+
+- v1: the held gates keep every device under 1.6 V until the pulses end (about 18 ns at
+  fast_cold), but Qd1's current comes up about 20 ns after the edge, after the gates have let go.
+- v: with the switch held 14 ns longer the stack comes up under the held shunts, but at the
+  switch's opening the gates fall at 0.15 to 0.19 V/ns on 7.5 kohm and 1 pF, while the
+  rectifiers, idle as long as the shunts hold the drive down, come on only once the gates have
+  passed their settled level: at fast_hot `limit` fell to 0.611 V against its settled 0.695 V,
+  1.5 ns after the opening, and Q1 read 1.77 V. The limit is steep there, about 0.13 V of Q1's
+  peak for 20 mV of gate.
+- w: a follower from a slowly decaying hold node lets the gates pass their settled level at
+  about 12 mV/ns, and the rectifiers take the level over without a dip at fast_cold and fast_hot.
+  The follower only sources current, so it adds no load to the gate node once the hold node is
+  down, and the detector's own loop (7.5 kohm, 1 pF) is the one of design u. The held level,
+  vdd less the follower's Vgs on a divider of the follower resistor and 7.5 kohm, spans about
+  1.0 V at 3.6 V to 0.69 V at 3.0 V and -40 C, since Vgs is highest at ss and -40 C.
+- w at slow_cold: the held gates (0.69 V) are under the level that the detector settles at
+  there (0.71 V), and they go on falling while the stack is still coming up (its wake takes about
+  50 ns at slow_cold). From about 30 ns after the edge the driver is overdriven: Qd1's mean
+  current rises, col sags through the 275 ohm feed (col's peak from 2.18 to 1.36 V), Qd2
+  saturates and its base current pulls the cascode base from 1.71 to 1.40 V. The rectifiers see
+  none of it, since col's swing is clipped and out is still small, and when they engage (42 ns)
+  col comes back within a nanosecond while the cascode base is still low, so Qd2 reads 1.77 V.
+  Design u does the same at slow_cold (cascode base down to 1.07 V, Qd2 2.116 V 49 ns after
+  the edge), while the landed design without a limit read 1.531 V there: without a limit the
+  sag is never relieved, so there is no recovery spike.
+- x: the timer holds the gates flat until about 14 ns past the preset pulse and the 6.5 kohm
+  follower resistor raises the held level to 0.79 V at slow_cold, over the detector's level
+  there, so the driver is never overdriven while the stack comes up. The held level is 1.13 V at
+  fast_hot and 1.14 V at fast_cold, under the 1.2 V that the gates are kept within.
+
+`signoff sim signoff/pa.toml BENCH --corner CORNER --samples 0 -j 1` (extracted core), the
+highest Vce while conducting with the device and its time from the edge where it misses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - drive_wake_high, design u (5d4330a, README)
+     -
+     -
+     -
+     -
+     - 2.157
+   * - drive_wake_high, w (dd77f64)
+     - 1.414
+     - 1.767 (Qd2, 45.4 ns)
+     - 1.508
+     - 1.537
+     - 1.514
+   * - drive_wake_low, w (dd77f64)
+     - 1.399
+     - 1.898 (Qd2)
+     - 1.473
+     - 1.491
+     - 1.547
+   * - drive_wake_high, x (66849b4)
+     - 1.402
+     - 1.252
+     - 1.491
+     - 1.537
+     - 1.514
+   * - drive_wake_low, x (66849b4)
+     - 1.399
+     - 1.751 (Qd2, 66.9 ns)
+     - 1.416
+     - 1.492
+     - 1.540
+
+At fast_hot and fast_cold the highest figures of w and x are the settled peak (Q1 at fast_hot)
+and the wake's own Q2 follower peak (1.514 V, 10.6 ns, as wake_high reads); drive_wake_low at
+fast_cold reads Qd2 1.540 V while the driver comes up under the held gates.
+
+x at slow_cold in low mode: the gates are held over the stack's wake as in high mode, but during
+the handover, 60 to 68 ns after the edge, Qd1's Vce falls from 0.85 to 0.66 V and Qd2 reads
+1.751 V at 66.9 ns, the signature of the sag above: in low mode out carries too little swing for
+the out rectifier, and the col rectifier does not see Qd1's mean current rise, so the rectifiers
+come on only after the cascode base has been pulled down. What would mend it, not tried: a clamp
+on the cascode base that supplies Qd2's base current, so that col's recovery finds the base at
+its level, or a sense of the driver's overdrive in its DC (the drop across the 275 ohm feed)
+rather than in col's swing.
+
+Other benches on x (66849b4), `signoff sim` (extracted core): large_high at fast_hot reads P1dB
+9.9997 dBm, PAE 8.024 %, settle 0.426 % and every level at or under 1.550 V, at fast_cold
+10.431 dBm, 8.873 %, 0.225 % and 1.552 V, the figures of w (dd77f64) to the third decimal, since
+the preset is idle from the operating point; large_low at fast_cold reads every level at or under
+1.378 V and settle 0.152 %. wake_high at fast_cold reads 30.70 ns and 1.513 V (Q2 follower),
+wake_low at fast_cold 38.44 ns and 1.505 V (Qd2), against 32.2 ns, 1.406 V and 33.1 ns, 1.396 V
+for the landed design; design u's wake_low was not run. burst_high reads 28.17 dB at fast_hot:
+the hold node is still decaying 100 ns after the edge, and `limit` sits at 0.31 to 0.33 V
+during the burst, where design u rests at 0 V and reads 29.64 dB (probe: the burst_high run
+folder of x at fast_hot with `limit` added to the record, and the same deck with the cells of
+a18608b), so the preset is not yet idle at small drive when the burst starts.
+
 Rugged bench as the critical path of CI
 ---------------------------------------
 
