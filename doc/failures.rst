@@ -1797,7 +1797,22 @@ for the landed design; design u's wake_low was not run. burst_high reads 28.17 d
 the hold node is still decaying 100 ns after the edge, and `limit` sits at 0.31 to 0.33 V
 during the burst, where design u rests at 0 V and reads 29.64 dB (probe: the burst_high run
 folder of x at fast_hot with `limit` added to the record, and the same deck with the cells of
-a18608b), so the preset is not yet idle at small drive when the burst starts.
+a18608b), so the preset is not yet idle at small drive when the burst starts. At slow_hot
+burst_high reads 18.66 dB and at tt 27.29 dB, against 19.11 and 27.48 dB for w (dd77f64) and
+19.93 and 28.31 dB for the landed design (clean-clone .ci/run of dadea26). large_low at fast_hot
+reads every level at or under 1.452 V and settle 0.443 %; wake_high at slow_hot 71.97 ns and
+1.174 V, wake_low at slow_hot 58.96 ns and 1.290 V; loop at tt 122.96 degrees (high) and 100.42
+(low); sp_high at slow_hot 20.80 dB and K at least 105.5; the power-down current at fast_hot
+0.038 uA. Not run on x: the model bench, the rugged decks, the crossings, sp_low, quiet_high,
+quiet_low, large_high at tt, slow_hot and slow_cold, large_low at tt, slow_hot and slow_cold, and
+a 0 dBm burst that starts while the macro is already on (the detector and its 4 ns attack are
+those of design u, so that probe would read as u's: 2.35 to 2.64 V 5 to 10 ns into the burst).
+
+`limit` first passes 0.6 V, from the enable edge, with x (probe deck, 25 to 70 ns records): 3.32 ns
+at fast_cold, 4.11 ns at fast_hot, 5.15 ns at tt, 7.02 ns at slow_cold (the same in low mode) and
+8.76 ns at slow_hot, while the gates are held at 1.14, 1.13, 0.97, 0.79 and 0.78 V. Design u's
+gate passed 0.6 V 25.0 ns after the edge at fast_cold and 44.6 ns at slow_cold, a few ns after
+Qd1's current came up under the drive.
 
 Rugged bench as the critical path of CI
 ---------------------------------------
