@@ -1806,7 +1806,7 @@ reads every level at or under 1.452 V and settle 0.443 %; wake_high at slow_hot 
 0.038 uA. Not run on x: the model bench, the rugged decks, the crossings, sp_low, quiet_high,
 quiet_low, large_high at tt, slow_hot and slow_cold, large_low at tt, slow_hot and slow_cold, and
 a 0 dBm burst that starts while the macro is already on (the detector and its 4 ns attack are
-those of design u, so that probe would read as u's: 2.35 to 2.64 V 5 to 10 ns into the burst).
+those of design u, so we expect it to read as u did: 2.35 to 2.64 V 5 to 10 ns into the burst).
 
 `limit` first passes 0.6 V, from the enable edge, with x (probe deck, 25 to 70 ns records): 3.32 ns
 at fast_cold, 4.11 ns at fast_hot, 5.15 ns at tt, 7.02 ns at slow_cold (the same in low mode) and
