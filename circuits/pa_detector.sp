@@ -1,4 +1,4 @@
-.subckt pa_detector out col iref pgate vdd gnd vdet limit
+.subckt pa_detector out col iref pgate vdd gnd vdet limit wake preset
 
 * VDET REFERENCE
 * The follower's emitter rests where the reference diode's does, so that level, 0.12 V, is set
@@ -44,14 +44,15 @@ xclimit_floor limit_floor gnd cap_cmim w=20u l=20u ; 0.6 pF: the rectifiers' pul
 * so its threshold is the offset plus terms in VT that nearly cancel.
 xmlimit_reference_feed limit_reference pgate vdd vdd sg13_hv_pmos w=12u l=1u ng=1 as=5.76p ad=5.76p ps=24.96u pd=24.96u ; 0.6 units: 60 uA, 20 uA each to the diode and the two offsets
 xqlimit_reference limit_reference limit_reference limit_floor gnd npn13G2 Nx=1 ; 20 uA
-xrlimit_offset_out limit_reference limit_bias_out gnd rppd w=0.5u l=72u b=0 ; 37.5 kohm: 0.75 V at 20 uA
+xrlimit_offset_out limit_reference limit_bias_out gnd rppd w=0.5u l=70.1u b=0 ; 36.5 kohm: 0.73 V at 20 uA; at 0.75 V Q1 read 1.598 V at 0 dBm at fast_hot with the 4 to 1 drive
 xmlimit_offset_out limit_bias_out iref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; 0.2 units: 20 uA, 0.5 V of headroom at 105 C
 xrlimit_offset limit_reference limit_bias gnd rppd w=0.5u l=31u b=0 ; 16 kohm: 0.32 V at 20 uA
 xmlimit_offset limit_bias iref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; 0.2 units: 20 uA, over 1 V of headroom
 
 * LIMIT RECTIFIER ON OUT
-* The threshold sits at 1.18 V of peak on out at both fast corners: into 50 ohm fast_hot reaches
-* 1.6 V with 1.19 V on out, and into 100 ohm fast_cold Q3 reaches 1.6 V with about 1.25 V.
+* The threshold sat at 1.18 V of peak on out at both fast corners with a 0.75 V offset, and the
+* 0.73 V offset scales it to about 1.15 V: into 50 ohm fast_hot reaches 1.6 V with 1.19 V on out,
+* and into 100 ohm fast_cold Q3 reaches 1.6 V with about 1.25 V.
 xclimit_out out limit_out_base cap_cmim w=3.75u l=3.75u ; 20.5 fF
 xclimit_out_shunt limit_out_base gnd cap_cmim w=1.4u l=1.4u ; 4 fF with the base capacitance
 xrlimit_out_bias limit_bias_out limit_out_base gnd rppd w=0.5u l=40u b=0 ; 20 kohm
@@ -68,8 +69,8 @@ xqlimit_col limit_mirror limit_col_base limit_floor gnd npn13G2 Nx=1 ; off until
 * The rectified current is mirrored four times onto the shunt gate, through a pmos source that
 * caps it at 200 uA, so the gate never passes 1.2 V. 16 to 1 rang at 250 MHz at fast_cold, and
 * at 8 to 1 the limit and the stack current loop swung the gate 0.24 to 0.49 V with a 36 ns
-* period at slow_cold at the knee (-12.45 dBm in); 4 to 1 settles there within 30 ns and holds
-* Q1 at 1.594 V at 0 dBm at fast_hot (1.572 V at 8 to 1).
+* period at slow_cold at the knee (-12.45 dBm in); 4 to 1 settles there within 30 ns, and with
+* the out offset at 0.73 V holds Q1 at 1.585 V at 0 dBm at fast_hot (1.572 V at 8 to 1 and 0.75 V).
 xmlimit_mirror limit_mirror limit_mirror vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.96u pd=5.96u ; diode
 xmlimit_cap limit_capped pgate vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43.04u ; two units: 200 uA at most
 xmlimit_copy limit limit_mirror limit_capped vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u ; 4 to 1
@@ -79,5 +80,30 @@ xrlimit_gate limit gnd gnd rppd w=0.5u l=14.5u b=0 ; 7.5 kohm: 1.2 V at 170 uA w
 * The gates alone rang at 1.3 GHz with the shunts at 0.67 V (fast_hot, 0 dBm), so a cmim makes the gate pole dominant.
 xclimit_gate limit gnd cap_cmim w=18u l=18u ; 0.5 pF: 1 pF with the gates, 7 ns with the gate resistor
 xmlimit_dead limit iref gnd gnd sg13_hv_nmos w=3u l=2u ng=1 as=1.44p ad=1.44p ps=6.96u pd=6.96u ; 0.3 units: 30 uA
+
+* LIMIT PRESET
+* From the enable edge the gates are held near 1 V, so a burst that is already running meets the
+* shunts engaged while the driver and the stack come up. A timer node, charged over the wake and
+* preset pulses, keeps a hold node at vdd about 14 ns past the preset pulse; the hold node then
+* decays over about 100 ns and drives the gates through an nmos follower, so the gates pass their
+* settled level slowly enough for the rectifiers, which are idle while the shunts hold the drive
+* down, to come on and take the level over. The follower only sources current, so once the hold
+* node is down the gate node is the rectifiers' alone, and with no drive the gates reach gnd.
+xmpreset_wake_inverter_p limit_wake_b wake vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; small: two gates
+xmpreset_wake_inverter_n limit_wake_b wake gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u ; half of pmos
+xmpreset_preset_inverter_p limit_preset_b preset vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; small: two gates
+xmpreset_preset_inverter_n limit_preset_b preset gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u ; half of pmos
+xmtimer_wake limit_timer limit_wake_b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; charges 0.3 pF in about 1 ns
+xmtimer_preset limit_timer limit_preset_b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; as the wake side
+xrtimer limit_timer gnd gnd rppd w=0.5u l=96u b=0 ; 50 kohm, and no charge in power-down
+xctimer limit_timer gnd cap_cmim w=14.5u l=14.5u ; 0.3 pF with the gate: 20 ns, so the timer falls through mid-rail about 14 ns after the preset pulse
+xmtimer_inverter_p limit_timer_b limit_timer vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.48p ad=0.48p ps=2.96u pd=2.96u ; small: slow input crowbar
+xmtimer_inverter_n limit_timer_b limit_timer gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.24p ad=0.24p ps=1.96u pd=1.96u ; threshold near mid-rail
+xmhold_wake limit_hold limit_wake_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u ; charges 1 pF within about 3 ns
+xmhold_keep limit_hold limit_timer_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.92p ad=1.92p ps=8.96u pd=8.96u ; holds it at vdd while the timer runs
+xrhold limit_hold gnd gnd rppd w=0.5u l=192u b=0 ; 100 kohm, and no charge in power-down
+xchold limit_hold gnd cap_cmim w=26u l=26u ; 1 pF: 100 ns, the gates pass 0.7 V at about 12 mV/ns
+xmpreset_follower vdd limit_hold limit_preset gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=4.8p ad=4.8p ps=20.96u pd=20.96u ; sources only, 0.2 V of overdrive at 0.15 mA
+xrpreset limit_preset limit gnd rppd w=0.5u l=12.6u b=0 ; 6.5 kohm: about 1.1 V on the gates at 3.6 V, 0.8 V at 3.0 V and -40 C
 
 .ends pa_detector
