@@ -203,15 +203,17 @@ row, run or test that covers it. A covering row that is not met yet stands in
        peaks at 1.916 V and Q1 at 1.860 V, and the last sweep level puts Q1 at 1.85 V at
        fast_hot.
      - beyond the specification's range, a hazard in use
-     - A limit ahead of Qd1. The first cut (two input shunts and a reference pull) held the
-       peaks but cost PAE at fast_hot and the settle rows, and was not kept (doc/failures.rst,
-       Overdrive and 2:1 loads beyond P1dB). A second limit (design u, commit 5d4330a)
-       rectifies out and col against a matched diode and drives lv nmos shunts at b and rfin,
-       with no pull on the loop reference, and met the peaks, but is out of the macro again
-       (commit dadea26) since the model bench's driver-chain fit cannot run with it
-       (doc/failures.rst, Limit from lv nmos shunts at b and rfin). Open.
-     - vce_sweep_high and vce_sweep_low (every level of the sweeps), rugged_vce_matched at
-       50 ohm (outside CI, ``make rugged``); on signoff/pending with their figures
+     - A limit ahead of Qd1 (README, Limit). The first cut (two input shunts and a reference
+       pull) held the peaks but cost PAE at fast_hot and the settle rows, and was not kept
+       (doc/failures.rst, Overdrive and 2:1 loads beyond P1dB). The limit in the macro
+       rectifies out and col against a matched diode and drives lv nmos shunts at b and rfin
+       through a 4 to 1 mirror, with no pull on the loop reference (on signoff/pending as
+       limit_stack_reference). The model bench's driver sweep now ends once the cascade covers
+       its P1dB, since the limit holds the Q1 bases (doc/failures.rst, Model bench with the
+       limit in).
+     - vce_sweep_high and vce_sweep_low (every level of the sweeps), vce_limit_held (0 dBm into
+       50 ohm, every corner), model_p1db and model_settle, and the planted fault
+       tests/faults/limit_out_cap_on_col.patch against vce_limit_held
    * - 24
      - Load mismatch. At fast_cold and its P1dB drive into 2:1, five of eight phases pass 1.6 V,
        and the device that peaks moves with the phase, so one threshold on the output
@@ -220,7 +222,7 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - Detectors on the swings that set the peaks, out and the driver collector. With design u
        every settled peak at 0 dBm stayed at or under 1.580 V at fast_cold and fast_hot into
        50 ohm and the five phases of 2:1 (signoff sim of both rugged decks, commit 5d4330a);
-       it is not in the macro (finding 23). Open.
+       the README's Rugged bench gives the limit in the macro.
      - rugged_vce_matched and rugged_vce_reactive (runs/rugged.toml, fast_cold and
        fast_hot, by ``make rugged`` outside CI); on signoff/pending under ``rugged`` with
        their figures
@@ -246,24 +248,30 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - rule unmeasured over the wake
      - The wake pulse ramps the ladder from a small header, precharges the cascode base and
        bleeds the driver feed with the stack held off. ready releases the stack and the preset
-       pulse sets the follower gate. The highest conducting Vce is now 1.446 V, and the wake
-       takes up to 72.6 ns (slow_hot).
-     - vce_wake_high and vce_wake_low at every corner and crossing, wake_high and wake_low
+       pulse sets the follower gate. The highest conducting Vce was 1.446 V before the limit, and
+       the wake takes up to 72.6 ns (slow_hot). The limit starts engaged and releases: its
+       preset holds the gates from the edge and decays over about 100 ns, so it does not latch
+       on the wake, though a -20 dBm burst 100 ns after the edge still reads about 1 dB under
+       the gain with the gates at rest (README, Limit).
+     - vce_wake_high and vce_wake_low at every corner and crossing, wake_high and wake_low,
+       burst_high
    * - 28
      - A limit through the driver's bias raises Qd2's DC Vce by 0.275 V a mA.
      - planned limit cannot meet its row
-     - The driver's bias stays fixed. Design u acted through shunts at the input alone.
+     - The driver's bias stays fixed. The limit acts through shunts at the input alone.
      - drive_wake_high, drive_wake_low and the rugged rows
    * - 29
      - A full-drive burst that starts after the wake runs its first cycles at full bias.
      - planned row cannot be met as written
-     - The full-drive wake covers the whole record. Design u (not in the macro) engaged about
-       4 ns into a 0 dBm level, slowed by the gate cmim that stops a 1.3 GHz ring, and the
-       first 5 to 20 ns of a full-drive burst still passed 1.6 V (2.157 V at fast_cold, commit
-       5d4330a). Open.
-     - vce_drive_wake_high at every corner and vce_drive_wake_low at fast_cold (on
-       signoff/pending with their figures); the engage time waits for a limit in the macro
-       (drive_wake_engage)
+     - The full-drive wake covers the whole record. Design u engaged about 4 ns into a 0 dBm
+       level and 25 ns after the enable edge at fast_cold, so a full-drive burst at the edge
+       still passed 1.6 V (2.157 V). A preset holds the gates from the edge and releases them
+       slowly (README, Wake-up); high mode then holds 1.6 V at every corner, low mode misses at
+       slow_cold in the handover (1.751 V, pending after three attempts). A burst that starts
+       while the macro is on still meets the detector's own attack (pending as
+       limit_burst_start).
+     - vce_drive_wake_high at every corner, vce_drive_wake_low at fast_cold and slow_cold, and
+       limit_engage_ns printed by both
    * - 30
      - A drawn pa_driver would fail LVS on its wire estimates, and a capacitance-only
        extraction leaves its emitters returned through nothing.
@@ -283,4 +291,4 @@ row, run or test that covers it. A covering row that is not met yet stands in
        the rugged configuration (25 CPU minutes for one deck at fast_cold even so) runs
        outside CI by ``make rugged``.
      - CI time printed by ``.ci/run`` and recorded in the README; the rugged rows stay on
-       signoff/pending under ``rugged``
+       signoff/pending under ``rugged``, and the matched load runs in CI as vce_limit_held

@@ -6,18 +6,23 @@ devices whose upper bases carry stepped capacitors (C2 above C3), so the three c
 swings are equal and in phase and add at the top collector. A slow bias loop holds the stack's
 average current at a multiple of iref, so up to P1dB the stack compresses on current and every
 HBT stays at or below 1.6 V peak. The mode pin selects 27 mA (high) or 4.5 mA (low) of stack
-current, and the enable pin powers the macro down between chirp bursts.
+current, and the enable pin powers the macro down between chirp bursts. An output detector,
+pa_detector, gives vdet, a DC level that follows the output power, and a limit that shunts the
+drive ahead of the driver above a threshold, so that a radar's full LO drive and an antenna's
+mismatch do not take any HBT past 1.6 V.
 
 ```
                         +------------------------- pa_ctrl <- en, mode
-                        |                              |
+                        |                              |  wake, preset
                         |            iref ------> pa_bias ------------------+
                         |                    vbd1 vbd2 |  vb1  lad  foot    | vs (sense)
                         v                       |   |  v    v    v         |
  rfin -> pa_match_in -> pa_driver -> pa_match_inter -> pa_stack -> pa_match_out -> rfout
-                                                           | out        ^
-                                                           v            |
-                                           vdet <- pa_detector    vdd -- sense rppd
+            ^ limit shunts             | col               | out        ^
+            |                          v                   v            |
+            +-------- limit ------ pa_detector <-----------+      vdd -- sense rppd
+                                       |
+                                       v vdet
 ```
 
 ## Blocks
@@ -27,12 +32,12 @@ current, and the enable pin powers the macro down between chirp bursts.
 | pa_top | circuits/pa_top.sp | instances only |
 | pa_ctrl | circuits/pa_ctrl.sp | sg13_hv enable decode, mode gated by en, wake and preset one-shots |
 | pa_bias | circuits/pa_bias.sp | iref copies, stack current loop, driver mirror reference, ladder header, foot current, power-down switches |
-| pa_match_in | circuits/pa_match_in.sp | L-match from 50 ohm to the driver base |
+| pa_match_in | circuits/pa_match_in.sp | L-match from 50 ohm to the driver base, with the limit's lv nmos shunts at b (through 1 pF) and at rfin |
 | pa_driver | circuits/pa_driver.sp | cascode driver with rppd collector drop |
 | pa_match_inter | circuits/pa_match_inter.sp | interstage coil, series cmim, series damper to the Q1 bases |
 | pa_stack | circuits/pa_stack.sp | Q1 to Q3, C2 and C3, Q2 follower, ladder with Q3 base-current replica, Q1 ballast |
 | pa_match_out | circuits/pa_match_out.sp | sense rppd, shunt coil, series cmim |
-| pa_detector | circuits/pa_detector.sp | vdet follower on a divider from the top collector, with its matched reference branch |
+| pa_detector | circuits/pa_detector.sp | cascoded vdet follower on a cmim from the top collector with its matched reference branch; the limit: rectifiers on out and col against a matched diode, a 4 to 1 mirror onto the shunt gates, and a preset that holds the gates from the enable edge |
 | pa_coil | circuits/pa_coil.sp | coil with Q = 15 at 24.125 GHz |
 
 The enable, mode and wake control is transistor logic in pa_ctrl with no clock and no state
@@ -49,7 +54,7 @@ beyond its two one-shots, so the project has no RTL, synthesis flow or logic fau
 | en | CMOS to vdd | high = active, open = power-down |
 | mode | CMOS to vdd | high = high-power range, ignored in power-down |
 | iref | 100 uA into the pin | sunk to gnd in power-down |
-| vdet | DC, about 0.13 V with no RF | output power reading by the transfer formula below, for an ADC input (every bench loads it with 100 kohm and 1 pF); 0.79 V at P1dB at tt (large_high, signoff sim on commit fbe846a, extracted core) |
+| vdet | DC, 0.12 to 0.14 V with no RF | output power reading by the transfer formula below, for an ADC input (every bench loads it with 100 kohm and 1 pF); 0.78 V at P1dB at tt (large_high, signoff sim on commit 315e1d3, extracted core) |
 
 pa_stack has one port more than the first plan: `foot`, the ladder foot, into which pa_bias
 sources a mode-switched copy of iref (0.9 mA high, 0.15 mA low). The replica and the foot
@@ -107,6 +112,7 @@ so that no HBT carries more than a tenth of its settled current with over 1.6 V 
 | ready | about 9 ns on | the main ladder header closes through a 10 kohm gate RC, which spreads lad's last step over about 1 ns; the stack loop is released |
 | preset pulse | about 9 to 18 ns | the follower gate is joined to its replica, so Q1 comes up with n1 and n2 already near their levels; the bleed stays on |
 | after it | to about 40 ns | the bleed's gate decays in about 20 ns while Qd1's current, slowed by the input DC block, the limit shunt's coupling cmim and the iref copies, comes up, so the feed is handed over to Qd1 |
+| limit preset | 0 to about 30 ns, then a 100 ns decay | a timer charged over the wake and preset pulses holds a 1 pF hold node at vdd until about 14 ns past the preset pulse; the hold node drives the limit's gates through an nmos follower and 6.5 kohm (0.79 V at slow_cold to 1.14 V at fast_cold), so a burst already running when en rises meets the shunts engaged while the driver and the stack come up; as the hold node decays the gates pass their settled level at about 12 mV/ns and the rectifiers take the level over |
 
 The wake benches record every HBT's Vce and base-emitter voltage, and `measure.post wake` prints
 each device's highest Vce while it carries more than 10 % of its settled current. The current is
@@ -123,8 +129,8 @@ attempts):
 | wake_high t_wake_ns | 45.1 | 50.8 | 72.6 | 39.0 | 32.2 |
 | wake_low t_wake_ns | 43.3 | 51.2 | 60.9 | 34.9 | 33.1 |
 
-These are the figures before the limit. With it (commit 5d4330a) wake_high reads 71.6 ns at
-slow_hot and at most 1.514 V while conducting (Output detector, Limit).
+These are the figures before the limit. The Results table gives them with the limit and its
+preset, from the clean-clone run.
 
 At the four crossings of signoff/crossings.toml the highest is 1.446 V (wake_low at
 passives_slow) and the slowest wake 57.4 ns (wake_high at passives_fast).
@@ -138,85 +144,53 @@ drive_wake_high steps en with a 0 dBm source (50 ohm, 24.125 GHz) already runnin
 and records 130 ns at 1 ps steps: the edge comes at 4 ns, after two carrier cycles, and the
 record runs 126 ns past it, the slowest wake (72.6 ns at slow_hot) and 50 ns of the burst
 (benches/drive_wake.inc, shared with drive_wake_low). Its post prints the same vce_on_max_v over
-the whole record, with each device's settled current averaged over the carrier from 116 ns. The
-row vce_drive_wake_high (at most 1.6 V, every corner) is on signoff/pending, since the output
-detector's limit is not built yet. Without it Q1 reads 1.917 V at tt, and 1.909 V of that
-remains once the wake has settled, so the figure is the overdrive itself, 17 dB past the tt
-P1dB input, and not the wake (`signoff sim` with the circuits of commit 6408550, extracted
-core). At fast_cold Q1 reads 2.442 V 29 ns after the edge, while the loop settles under drive,
-against 2.071 V once it has settled, and Qd2 1.668 V 27 ns after the edge, so there the wake
-adds 0.37 V to the overdrive (commit 897a8c8). The 130 ns deck reads 2.451 V at fast_cold, as
-the 170 ns deck did, in 19.8 CPU minutes against 24 (`signoff sim signoff/pa.toml
-drive_wake_high --corner fast_cold` on commit a0f3f6f, extracted core).
+the whole record, with each device's settled current averaged over the carrier from 116 ns, and
+the limit's engage time, limit_engage_ns: from the edge until the gate first reaches 0.9 of its
+settled level (limit_v). The row vce_drive_wake_high holds it to 1.6 V at every corner, and
+vce_drive_wake_low at fast_cold and slow_cold, where low mode peaks highest.
 
-drive_wake_low is the same deck in low mode. Its row, vce_drive_wake_low, runs at fast_cold,
-where low mode peaks highest: Q1 at 2.032 V against 1.923 V at fast_hot (`signoff sim` on
-commit a0f3f6f, extracted core, 14.3 and 10.3 CPU minutes). It is on signoff/pending with the
-high-mode row. Commits 6408550 and 897a8c8 belong to a working history that did not land
-(doc/failures.rst says which).
+Without a limit Q1 read 2.451 V at fast_cold (`signoff sim signoff/pa.toml drive_wake_high
+--corner fast_cold` on commit a0f3f6f, extracted core): the overdrive itself, up to 17 dB past
+P1dB, and 0.37 V more while the loop settles under drive. Design u's limit, with no preset,
+read 2.157 V there (commit 5d4330a): the detector sees no drive until Qd1's current comes up,
+about 20 ns after the edge, and then needs about 4 ns. The preset holds the gates from the edge
+instead (doc/failures.rst, Burst start: a limit preset from the enable edge). `signoff sim` of
+both decks on commit 66849b4 (design x, 8 to 1 drive, extracted core):
+
+| figure | tt | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| drive_wake_high vce_on_max_v (V) | 1.402 | 1.252 | 1.491 | 1.537 | 1.514 |
+| drive_wake_low vce_on_max_v (V) | 1.399 | 1.751 (Qd2, 66.9 ns) | 1.416 | 1.492 | 1.540 |
+
+In low mode at slow_cold Qd2 still passes 1.6 V during the handover, 60 to 68 ns after the
+edge: out carries too little swing there for the out rectifier, Qd1's mean current rises under
+the drive, col sags through the feed, and Qd2's base current pulls the cascode base down before
+the col rectifier sees it. That row is on signoff/pending after three attempts (v, w and x);
+a clamp on the cascode base, or a sense of the driver's overdrive in the feed's DC drop, are
+the next to try. The Results table gives both rows from the clean-clone run with the 4 to 1
+drive.
 
 ## Output detector
 
 pa_detector gives vdet, a DC level that follows the output power into 50 ohm, so that a radar's
-controller can read the output after a burst. It takes out from pa_top and pgate (the iref
-mirror's gate) from pa_bias, which now brings pgate out as a port. Every bench loads vdet as an
-ADC input would, with 100 kohm in parallel with 1 pF.
-
-- An npn13G2 follower sits on a cmim divider from out (15 fF over 10 fF and its own base),
-  behind a 500 ohm base stopper, into a 100 fF hold cmim with a 20 uA sink, and reaches the pin
-  through 2 kohm. A follower straight onto the pin's 1 pF pumped its own hold node in a probe
-  and read 0.3 V high, so the stopper and the resistor stay.
-- Its base is biased from a matched npn13G2 diode at 20 uA that sits on 15 kohm, so with no RF
-  vdet rests at that diode's emitter level, 0.3 V, and the sink keeps its headroom.
-- The transfer formula, in measure/detector.py, is vdet = V_ZERO + VT ln I0(K A / VT), with A
-  the output amplitude into 50 ohm, I0 the modified Bessel function of order zero, VT at 27 C,
-  V_ZERO = 0.352 V and K = 0.381, read once from two tt probe levels (-38 and -18 dBm, extracted
-  core) and fixed since. The output power in dBm is 10 + 20 log10(A). `measure.post large`
-  prints vdet_error_db, the largest error of the power read this way over the levels from 10 dB
-  under P1dB to P1dB, and the rows vdet_error_high and vdet_error_low hold it to 1 dB.
-
-The clean-clone `.ci/run` of commit a146adb (extracted core) read the high-mode error at
-0.13 dB (fast_cold), 0.46 dB (tt), 0.49 dB (slow_cold), 1.12 dB (slow_hot) and 2.50 dB
-(fast_hot), so the formula's fixed VT of 27 C misses at 105 C. In low mode the output 10 dB under
-P1dB leaves vdet at or under V_ZERO at the cold corners, where the formula reads nothing, and
-the error is 12 to 15 dB at the hot corners. Both rows are on signoff/pending with these figures.
-
-A limit on the same principle was simulated and is not in the macro. Two AC-coupled rectifiers,
-on out and on the driver collector, biased 0.5 V under a matched reference diode, drove two 80 um
-sg13_hv nmos shunts (at rfin and at the driver base) and a pull on the foot of the loop's
-reference chain. With it every HBT stayed at or under 1.6 V at 0 dBm into 50 ohm and into 2:1 at
-0 and 90 degrees at fast_cold and fast_hot once the level had settled (highest 1.600 V, Q2 into
-100 ohm at fast_cold, probes on commit 73402b9, extracted core). It cost the binding rows too
-much to keep: the shunts' off capacitance took 2 dB of small-signal gain, the limit engaged near
-0.9 V of output amplitude at fast_hot against 1.1 V at fast_cold, so PAE at P1dB at fast_hot
-fell to 6.35 % against the specification's 7 %, and the levels where it engaged did not settle
-to 0.5 % in 48 ns (6.0 % at fast_hot). The first nanoseconds of a full-drive burst also still
-passed 1.6 V, up to 2.8 V on Qd2. doc/failures.rst (Overdrive and 2:1 loads beyond P1dB) has the
-attempts and their figures. Until a limit holds every row, the rows that need it (every sweep
-level, the rugged bench, the full-drive wake) stay on signoff/pending with their figures.
-
-### Cascoded vdet follower, not in the macro
-
-A second detector (commit fbe846a, merged in 82ae048 and taken out of the macro again in
-dadea26; doc/failures.rst, vdet against the transfer formula) reads high mode within 1 dB at every
-corner. It is not in the macro: with it the loop bench's operating point of three macros fails
-at tt ("timestep too small", `signoff sim signoff/pa.toml loop --corner tt` on fbe846a), and
-nodesets for its nodes did not mend that in the time given. The text below describes that
-detector and its figures.
+controller can read the output after a burst, and the limit below. It takes out and col from
+pa_top, pgate (the iref mirror's gate) from pa_bias, and wake and preset from pa_ctrl. Every bench
+loads vdet as an ADC input would, with 100 kohm in parallel with 1 pF.
 
 - An npn13G2 follower takes out through an 18 fF cmim onto its own base capacitance (K about
   0.62 of the output amplitude at its base), behind a 500 ohm base stopper, into a 100 fF hold
-  cmim with a 100 uA nmos sink, and reaches the pin through 500 ohm. The pin's 1 pF then settles
-  in about 0.8 ns, through the resistor and the follower's 0.26 kohm, since a sweep level may last
-  only 8 ns from the operating point.
+  cmim with a wide nmos sink, and reaches the pin through 500 ohm. The pin's 1 pF then settles
+  in about 0.8 ns, since a sweep level may last only 8 ns from the operating point.
 - The follower's collector sits on an npn13G2 cascode whose base is a Vbe and 0.4 V over the
-  reference diode, so the follower runs at about 1.2 V of Vce. Straight on vdd (2.9 to 3.2 V of
-  Vce) its avalanche current left its base 13 to 77 mV over the reference diode, corner by corner.
-  The cascode's collector sits a diode drop under vdd (0.5 V of Vce at 3.0 V, 1.5 V at 3.6 V).
-- Its base is biased through 5 kohm from a matched npn13G2 diode at the same 100 uA (one unit of
-  the iref mirror) on 1.2 kohm, so with no RF vdet rests at that diode's emitter level, 0.12 to
-  0.14 V over the corners. The sink is a copy of a wide nmos diode fed by a second unit, so it
-  keeps its current down to 0.12 V.
+  reference diode, so the follower runs at about 1.2 V of Vce. Straight on vdd (2.9 to 3.2 V)
+  its avalanche current left its base 13 to 77 mV over the reference diode. The cascode's
+  collector hangs from vdd on 11.5 kohm of rppd (cascode Vce 0.50 V at slow_cold to 1.51 V at
+  fast_hot). An npn diode there stopped the operating point of the loop bench's three macros,
+  since nothing bounded its current while a macro came up by gmin stepping.
+- Its base is biased through 5 kohm from a matched npn13G2 diode at 100 uA (one iref unit) on
+  1.2 kohm, so with no RF vdet rests at that diode's emitter level, 0.12 to 0.14 V over the
+  corners. The sink, a copy of a wide nmos diode, runs in its linear region at that level and
+  carries 85 uA against the reference's 100 uA; the fixed V_ZERO takes up the difference.
 - The transfer formula, in measure/detector.py, is vdet = V_ZERO + VT ln I0(K A / VT), with A
   the output amplitude into 50 ohm, I0 the modified Bessel function of order zero, VT at 27 C,
   V_ZERO = 0.120 V and K = 0.621, read once from two high-mode tt probe levels (-28 and -17.5 dBm
@@ -226,110 +200,79 @@ detector and its figures.
   and the rows vdet_error_high and vdet_error_low hold it to 1 dB.
 
 In high mode K A / VT runs from about 7 at 10 dB under P1dB to 30 at P1dB, where the reading is
-close to linear in A and the fixed VT costs under 0.45 dB at either end of the temperature range.
-`signoff sim` of large_high at every corner on commit fbe846a (extracted core) read:
+close to linear in A and the fixed VT costs under 0.45 dB at either end of the temperature
+range. The detector draws about 0.3 mA. Low mode is not met: its output 10 dB under P1dB (about
+-18 dBm, 0.04 V) gives K A / VT of about 1, where the reading is square law and moves as 1/T, so
+a fixed VT is 1.0 to 1.1 dB off at 105 and -40 C from that alone, and the signal there is about
+6 mV against a rest level that moves 10 mV over the corners. Probes of the detector alone with
+an ideal gain ahead of the follower show that a flat gain of 5 reaches 1.00 dB at fast_hot and
+a gain of 8 0.58 dB, so a low-mode stage needs a gain of about 8 held within 5 % over process
+and temperature. Three attempts missed (a degenerated common-emitter stage whose 2.2 V of Vce
+reversed its base current, a cascoded one at 3.4 to 4.3 times the present coupling with 12 %
+spread, 1.37 dB at slow_hot, and one with part of its load in rsil, still -7.5 to +5.9 %), and
+any such stage also needs a mode port on pa_detector and low-mode constants in the formula.
+vdet_error_low is on signoff/pending with these figures (doc/failures.rst, Low-mode vdet with
+an RF gain ahead of the follower).
 
-| vdet_error_high | tt | slow_cold | slow_hot | fast_hot | fast_cold |
-|---|---|---|---|---|---|
-| dB | 0.07 | 0.28 | 0.44 | 0.29 | 0.42 |
-
-The detector draws about 0.3 mA (two iref units into the reference and the sink's diode, and
-the follower's 100 uA) against 40 uA before. In high mode the same runs read P1dB within 0.05 dB
-of the datasheet's (commit a033e95, before pa_detector) and PAE at P1dB 0.1 to 0.26 points lower.
-At fast_hot in low mode P1dB reads -8.35 dBm against -8.10 dBm with the first detector (commit
-897c6cf). The wake, supply current, S-parameter, quiet, rugged and full-drive benches have not
-been run with this detector.
-
-Low mode is not met. Its output 10 dB under P1dB (about -18 dBm, 0.04 V) gives K A / VT of
-about 1, where the reading is square law, VT x^2 / 4, and moves as 1/T: a formula with a fixed
-VT is 1.1 dB off at -40 C and 1.0 dB at 105 C from that alone. The signal there is about 6 mV,
-while the rest level moves 10 mV over the corners with the rppd. The same runs read vdet_error_low at
-2.59 dB (tt), 5.24 dB (slow_cold), 6.74 dB (slow_hot), 1.48 dB (fast_hot) and 1.20 dB
-(fast_cold), with the high-mode constants. A low-mode reading within 1 dB needs an RF gain of
-about 5 ahead of the follower in low mode whose gain holds to a few percent over temperature, and an output referenced to the matched reference branch rather than to
-iref times an rppd. Neither is built. doc/failures.rst (vdet against the transfer formula) has
-the attempts.
-
-### Limit, not in the macro
-
-The limit below (design u, commit 5d4330a, merged in f60b776 and taken out of the macro again
-in dadea26; doc/failures.rst, Limit from lv nmos shunts at b and rfin) is not in the macro. With it in, the
-model bench stops at fast_cold and fast_hot: its driver-chain fit drives the driver until the Q1
-bases reach a target swing, and with the limit they stay under 0.112 V at fast_cold and
-0.151 V at fast_hot after eight levels (`signoff sim signoff/pa.toml model` on commit f60b776,
-exit 1), so the locked row model_p1db
-is not measured. The model must carry the limit first. The first nanoseconds of a full-drive
-burst also still pass 1.6 V.
+## Limit
 
 Above a threshold the limit shunts the RF ahead of Qd1, at the driver base b and at rfin. It
-leaves the driver's bias and the stack current loop alone: a lower driver current would raise
-Qd2's DC Vce by 0.275 V a mA, and a pull on the loop's reference rang with the loop in the
-previous attempts (doc/failures.rst, Overdrive and 2:1 loads beyond P1dB).
+leaves the driver's bias alone, since a lower driver current would raise Qd2's DC Vce by 0.275 V
+a mA. It does not pull on the stack current loop's reference either: such a pull rang with the
+loop in the first limit (doc/failures.rst, Overdrive and 2:1 loads beyond P1dB), and the RF path
+alone holds every case below. That path of the plan is therefore not built, and signoff/pending
+says so (limit_stack_reference).
 
 - Rectifiers: two npn13G2 on cmim dividers, one from out (20.5 fF over 4 fF and its base) and
   one from col (8 fF), conduct near the crest once the coupled peak passes a fixed offset under a
-  matched diode at 20 uA: 0.75 V for out, 0.32 V for col. The diode and both emitters sit on one
+  matched diode at 20 uA: 0.73 V for out, 0.32 V for col. The diode and both emitters sit on one
   diode-connected npn, so the offset sinks (iref copies) keep their headroom at 105 C, and the
-  offset, 20 uA through rppd, barely moves with temperature. The out threshold is near 1.1 V of
+  offset, 20 uA through rppd, barely moves with temperature. The out threshold is near 1.15 V of
   peak on out; the col rectifier catches the driver's overdrive, which the compressed stack
   hides from out.
-- Drive: the rectified current is mirrored 8 to 1 onto `limit` through a pmos source that caps
-  it at 200 uA, into 7.5 kohm, 0.5 pF and the shunt gates, so the gates stay within 1.2 V with
-  bcs resistors. A 30 uA sink holds `limit` at gnd until the copy passes it.
+- Drive: the rectified current is mirrored 4 to 1 onto `limit` through a pmos source that caps
+  it at 200 uA, into 7.5 kohm, 0.5 pF and the shunt gates, so the gates stay within 1.2 V. A
+  30 uA sink holds `limit` at gnd until the copy passes it. At 8 to 1 the limit and the stack
+  current loop swung the gate 0.24 to 0.49 V with a 36 ns period at slow_cold at the limit's
+  knee (-12.45 dBm in), where the model bench's levels fell; at 4 to 1 that level settles
+  within 30 ns, and the out offset went from 0.75 to 0.73 V to keep the held peaks' margin.
 - Shunts (pa_match_in): a 100 um sg13_lv_nmos at b through a 1 pF cmim (2 kohm return) takes the
   place of the 50 fF shunt cmim with its own off capacitance, and a 60 um one sits at rfin, whose
   DC is already gnd. Once b is held low, rfin sees the series arm (about j86 ohm), so the rfin
   shunt takes the drive about 10 dB further down.
-- The feed bleed in pa_driver now decays in 20 ns (0.3 pF), since Qd1's base comes up later with
-  the coupling cmim to charge through its 1 kohm feed.
+- Preset (Wake-up): from the enable edge the gates are held near 1 V and released slowly, so a
+  burst already running at the edge finds the shunts engaged; the feed bleed in pa_driver decays
+  in 20 ns (0.3 pF), since Qd1's base comes up later with the coupling cmim to charge.
 
-Probe levels at 0 dBm available (0.63246 V peak from 50 ohm), 40 ns from the operating point, the
-rugged_matched run folder of `signoff sim` with one level in its .control, circuits of commit
-5d4330a, extracted core:
+benches/limit_loop.sp holds a 0 dBm drive into 50 ohm from the first cycle, kicks it 2 dB up for
+1 ns at 36 ns and records `limit` to 50 ns. `measure.post limit` prints every HBT's highest peak
+Vce over the 10 ns before the kick (row vce_limit_held, at most 1.6 V: the rugged bench's
+matched case, in CI at every corner) and the growth of the cycle-averaged gate's deviation, 8 to
+12 ns after the kick against 0 to 4 ns after it (row limit_loop_growth, at most 0.5). The model
+bench's levels, which fall in the limit's knee, are held to the sweeps' 0.5 % settling by the
+row model_settle. The planted fault tests/faults/limit_out_cap_on_col.patch hangs the out
+rectifier's coupling cmim from col, and vce_limit_held must fail with it.
 
-| corner | load | highest settled peak (V) | limit (V) | power into the load (dBm) | stack current moved in the last 5 ns (%) | highest peak 5 to 10 ns into the burst (V) |
-|---|---|---|---|---|---|---|
-| fast_cold | 50 ohm | Q2 1.553 | 0.833 | 10.89 | 0.04 | 2.64 |
-| fast_cold | 2:1 at 0 | Q2 1.580 | 0.948 | 7.71 | 0.07 | 2.60 |
-| fast_hot | 50 ohm | Q1 1.571 | 0.695 | 10.88 | 0.08 | 2.35 |
+Highest peak Vce of any HBT before and after the limit, extracted core:
 
-`signoff sim` of each bench on commit 5d4330a (`--samples 0`, extracted core):
+| case | without a limit | design u (5d4330a) | now |
+|---|---|---|---|
+| last level of large_high, 8 dB past 1.2 dB of compression | 1.855 V fast_hot, 1.771 V tt (clean-clone run of dadea26) | 1.563 V at most, four corners (signoff sim) | Results table (vce_sweep_high) |
+| 0 dBm into 50 ohm, settled | Qd2 2.981 V fast_cold (probe) | Q2 1.553 V fast_cold, Q1 1.571 V fast_hot (probe) | Results table (vce_limit_held) |
+| 0 dBm into 2:1, settled, fast_cold and fast_hot | 3.012 V (rugged, a146adb) | 1.580 V (rugged, signoff sim) | rugged below |
+| full-drive wake, high mode | 2.451 V fast_cold (a0f3f6f) | 2.157 V fast_cold | Results table (vce_drive_wake_high) |
 
-| figure | fast_cold | fast_hot | tt | slow_hot | slow_cold | landed design |
-|---|---|---|---|---|---|---|
-| rugged_matched vce_max_v (V) | 1.580 (Q2, 2:1 at 0) | 1.570 (Q1, 50 ohm) | | | | 3.006 / 2.814 |
-| rugged_reactive vce_max_v (V) | 1.580 (Q2, 2:1 at 315) | 1.539 (Q1, 2:1 at 90) | | | | 3.012 / 2.823 |
-| large_high p1db_dbm | 10.43 | 10.00 | 11.20 | 9.63 | | 11.54 tt, 11.06 fast_hot, 9.68 slow_hot |
-| large_high pae_p1db_pct | 8.87 | 8.02 | 11.70 | 9.20 | | 12.81 tt, 10.31 fast_hot, 9.38 slow_hot |
-| large_high spread_pct | 5.20 | 6.75 | 5.95 | 9.28 | | |
-| large_high vce_max_v, up to P1dB (V) | 1.542 | 1.522 | 1.472 | 1.348 | | 1.580 at the fast corners |
-| large_high vce_all_v, every level (V) | 1.556 | 1.550 | 1.497 | 1.559 | | 1.855 fast_hot, 1.626 slow_hot |
-| large_high settle_max_pct | 0.22 | 0.42 | 0.39 | 0.18 | | |
-| large_high psat_dbm (stretch row, 13) | 10.62 | 10.52 | 11.53 | 12.39 | | 12.96 slow_hot |
-| sp_high gain_db | | | 29.28 | 20.80 | | 29.8 tt, 21.66 slow_hot |
-| sp_high k_min | | | 42.2 | 105 | | |
-| wake_high t_wake_ns | 37.7 | 35.3 | 40.8 | 71.6 | 46.6 | 72.6 slow_hot |
-| wake_high vce_on_max_v (V) | 1.514 | 1.502 | 1.321 | 1.165 | 1.247 | 1.406 fast_cold, 1.430 fast_hot |
-| wake_high idd_ma | | | 33.60 | | | 33.48 tt |
-| off ipd_ua | | 0.037 | | | | 0.035 |
-| drive_wake_high vce_on_max_v (V) | 2.157 (Q1, 20 to 25 ns after the edge; 1.55 from 40 ns) | | | | | 2.451 fast_cold |
-| loop pm_high_deg | 83.3 | | 123.0 | | | |
-| sp_low gain_db | | | | 13.70 | | 14.30 slow_hot |
-
-wake_low read 54.0 ns and 1.291 V at slow_hot, 40.2 ns and 1.533 V at fast_cold. `limit` stays
-under 10 mV through the wake at fast_cold (the wake_high deck run by hand with `limit` saved,
-circuits between commits 8512754 and 5d4330a, with 2 pF of shunt coupling), so the limit does not
-engage on the wake transient. At fast_hot, where the landed design already peaked at 1.580 V at
-P1dB, the limit acts near P1dB: P1dB reads 10.00 dBm against 11.06 and PAE 8.02 % against
-10.31 %, both inside the specification. At slow_hot P1dB reads 9.63 dBm against 9.68. The
-small-signal gain is 0.5 dB (tt) and 0.86 dB (slow_hot) under the landed design: the shunts' off
-capacitance is 10 fF more at b than the cmim it replaced, and the rfin shunt adds 38 fF at the
-pin. Psat, a stretch row, falls with the limit holding the output.
-
-The limit does not yet meet every target: the first nanoseconds of a full-drive burst still
-pass 1.6 V, the 0.5 pF that keeps its loop from ringing at 1.3 GHz slows it to about 4 ns, and
-in that time Qd2's base current pulls the cascode base down, so Qd2 stays over 1.6 V for up to
-20 ns. doc/failures.rst (Limit from lv nmos shunts at b and rfin) has the attempts.
+The limit acts near P1dB at the fast corners, where the landed design already peaked at 1.580 V
+at P1dB, so P1dB and PAE there fall (Results table), inside the specification. Its shunts' off
+capacitance costs about 0.5 dB of small-signal gain at tt, and Psat, a stretch row, falls with
+the limit holding the output. The preset is still decaying 100 ns after the edge: burst_high,
+a -20 dBm burst 100 ns after the edge, reads 27.30 dB at tt and 28.17 dB at fast_hot
+(`signoff sim` on commit 03b165d) against 28.31 dB at tt without a limit (clean-clone run of
+dadea26) and 29.64 dB at fast_hot with design u's gates at rest (probe on a18608b), inside its
+9 dB row. A burst that starts while the macro is already on still meets
+the limit's own attack, about 4 ns, in its first nanoseconds (2.35 to 2.64 V 5 to 10 ns into a
+0 dBm level from the operating point with design u, probe); no row holds that case yet, and it
+is on signoff/pending (limit_burst_start).
 
 ## Drawn core
 
@@ -405,14 +348,20 @@ to 24.25 GHz, most of it from the driver's base stopper (21 %) and mirror feed (
 The model bench (`model` in signoff/pa.toml, `python3 -m model.bench`) runs at every corner
 from the corner's header and netlist, so pa_stack is the extracted core. Its stack record takes
 up to eight levels from a linear -5 dBm at rfout, in 4 dB steps and then 2 dB steps past 1 dB
-to 4 dB of compression, and its driver record six levels chosen from the driver's small-signal gain so
-that b1 covers the stack record. It fits the model, predicts P1dB, and then runs the whole
+to 4 dB of compression, and its driver record six to eight levels chosen from the driver's
+small-signal gain so that b1 covers the stack record. The driver chain's levels run in the whole
+amplifier into 50 ohm, so they carry the limit as it acts there; where the limit holds b1 under
+the stack record's top, the driver sweep ends once the cascade reaches 1.5 dB past its own P1dB
+input, and one more level goes to the interval whose compression rises most, the limit's knee.
+It prints settle_max_pct, the largest move of any of its levels, held to 0.5 % by the row
+model_settle. It fits the model, predicts P1dB, and then runs the whole
 amplifier at the driver's first level, at the predicted P1dB input and 0.5 dB either side of
 it, extended until P1dB is bracketed. It prints p1db_error_db against the transistors' P1dB
 and the model's own figures, and keeps every record in its run folder (model/*.csv). Benches
 share no results. `make linearity` and `make chirp` run the model on those records outside CI.
-In the clean-clone run of commit a033e95 the model's P1dB came within 0.03 to 0.16 dB of the
-transistors' at the five corners (slow_cold the worst), with the extracted core. doc/datasheet.md
+In the clean-clone run of commit a033e95, without the limit, the model's P1dB came within 0.03
+to 0.16 dB of the transistors' at the five corners, with the extracted core; with the limit the
+Results table gives the row from the clean-clone run. doc/datasheet.md
 gives its figures at every corner.
 The small-signal gain from the transient levels reads about 0.4 dB under the .ac gain of the same
 topology (29.75 against 30.14 dB at tt), in the model bench and in large_high alike. It is gear
