@@ -1632,6 +1632,188 @@ base so that Qd2's base current cannot pull it down, is the next attempt. The ga
 the off capacitance could be taken back by trimming the rfin shunt and returning some of the
 b shunt's width to the match.
 
+Burst start: a limit preset from the enable edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+drive_wake_high with design u still passed 1.6 V, since the detector sees no drive until Qd1's
+current comes up, about 20 ns after the enable edge at fast_cold, and its gate then needs about
+4 ns at the 200 uA cap to reach 0.6 V. We did not make the detector faster. The attempts below
+hold the gates from the enable edge instead, and hand the level over to the rectifiers once the
+driver and the stack are up. pa_detector gains two ports, wake and preset, from pa_ctrl (pa_top,
+benches/loop.sp, model_probed.inc and model_stack.inc carry them).
+
+Probe deck: the drive_wake deck (0 dBm source, en at 4 ns) with a 50 to 70 ns record at 1 ps,
+the extracted pa_stack of the drive_wake_high run folder of `signoff sim` and the other blocks
+from the worktree's schematics, `limit`, the cascode base and col added to the record. "Highest"
+is the highest Vce of any HBT while it carries more than 10 % of its settled current, as
+`measure.post drive` reads it, but with the settled current from the record's last 8 ns, so
+some figures fall on the wake's own Q2 follower peak (10 to 12 ns, the same as in wake_high).
+"Time" is from the enable edge (en at half the supply), and "0.6 V" the time from the edge at
+which `limit` first passes 0.6 V. The edge is at 4.57 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt, commit
+     - bench, corner
+     - highest (V), device, time (ns)
+     - 0.6 V (ns)
+     - gate while held (V)
+   * - u (a18608b), probe
+     - high, fast_cold
+     - 2.157, Q1, 22.9 (Qd2 1.921)
+     - 24.99
+     - no preset
+   * - u (a18608b), probe
+     - high, slow_cold
+     - 2.116, Qd2, 49.0
+     - 44.62
+     - no preset
+   * - v1: a pmos switch from vdd through 15 kohm onto `limit` over the wake and preset pulses (not committed)
+     - high, fast_cold
+     - 1.801, Q1, 21.7
+     - 2.70
+     - 0.97
+   * - v (0fec226): a 0.3 pF, 50 kohm timer keeps the switch closed about 14 ns past the preset pulse
+     - high, fast_cold / fast_hot; low, fast_cold
+     - 1.574, Q2, 31.1 / 1.744, Q1, 31.8 / 1.740, Q3, 30.2
+     - 3.61 / 4.40 / 3.61
+     - 0.97 / 0.93 / 0.97
+   * - w1: the switch replaced by a 1 pF, 100 kohm hold node (100 ns) driving `limit` through a 2 um hv nmos follower and 10 kohm (not committed)
+     - high, fast_cold / fast_hot; low, fast_cold
+     - 1.560, Qd2, 27.0 / 1.574, Q1, 30.4 / 1.575, Qd2, 27.2
+     - 5.30 / 6.97 / 5.30
+     - 0.80 / 0.74 / 0.80
+   * - w (dd77f64): a 10 um follower and 8.2 kohm
+     - high, fast_cold / fast_hot; low, fast_cold
+     - 1.514, Q2 follower, 10.6 / 1.518, Q1, 41.4 / 1.547, Qd2, 27.1
+     - 4.27 / 5.23 / 4.27
+     - 1.02 / 1.01 / 1.02
+   * - w (dd77f64)
+     - high, slow_cold
+     - 1.767, Qd2, 45.4
+     - 10.76
+     - 0.69
+   * - x (66849b4): the timer of v keeps the hold node of w at vdd about 14 ns past the preset pulse, follower resistor 6.5 kohm
+     - high, slow_cold / fast_hot / fast_cold
+     - 1.251, Qd2, 30.1 / 1.499, Q2 follower, 11.6 / 1.514, Q2 follower, 10.6
+     - 7.02 / 4.11 / 3.32
+     - 0.79 / 1.13 / 1.14
+
+What each step found:
+
+- v1: the held gates keep every device under 1.6 V until the pulses end (about 18 ns at
+  fast_cold), but Qd1's current comes up about 20 ns after the edge, after the gates have let go.
+- v: with the switch held 14 ns longer the stack comes up under the held shunts, but at the
+  switch's opening the gates fall at 0.15 to 0.19 V/ns on 7.5 kohm and 1 pF, while the
+  rectifiers, idle as long as the shunts hold the drive down, come on only once the gates have
+  passed their settled level: at fast_hot `limit` fell to 0.611 V against its settled 0.695 V,
+  1.5 ns after the opening, and Q1 read 1.77 V. The limit is steep there, about 0.13 V of Q1's
+  peak for 20 mV of gate.
+- w: a follower from a slowly decaying hold node lets the gates pass their settled level at
+  about 12 mV/ns, and the rectifiers take the level over without a dip at fast_cold and fast_hot.
+  The follower only sources current, so it adds no load to the gate node once the hold node is
+  down, and the detector's own loop (7.5 kohm, 1 pF) is the one of design u. The held level,
+  vdd less the follower's Vgs on a divider of the follower resistor and 7.5 kohm, spans about
+  1.0 V at 3.6 V to 0.69 V at 3.0 V and -40 C, since Vgs is highest at ss and -40 C.
+- w at slow_cold: the held gates (0.69 V) are under the level that the detector settles at
+  there (0.71 V), and they go on falling while the stack is still coming up (its wake takes about
+  50 ns at slow_cold). From about 30 ns after the edge the driver is overdriven: Qd1's mean
+  current rises, col sags through the 275 ohm feed (col's peak from 2.18 to 1.36 V), Qd2
+  saturates and its base current pulls the cascode base from 1.71 to 1.40 V. The rectifiers see
+  none of it, since col's swing is clipped and out is still small, and when they engage (42 ns)
+  col comes back within a nanosecond while the cascode base is still low, so Qd2 reads 1.77 V.
+  Design u does the same at slow_cold (cascode base down to 1.07 V, Qd2 2.116 V 49 ns after
+  the edge), while the landed design without a limit read 1.531 V there: without a limit the
+  sag is never relieved, so there is no recovery spike.
+- x: the timer holds the gates flat until about 14 ns past the preset pulse and the 6.5 kohm
+  follower resistor raises the held level to 0.79 V at slow_cold, over the detector's level
+  there, so the driver is never overdriven while the stack comes up. The held level is 1.13 V at
+  fast_hot and 1.14 V at fast_cold, under the 1.2 V that the gates are kept within.
+
+`signoff sim signoff/pa.toml BENCH --corner CORNER --samples 0 -j 1` (extracted core), the
+highest Vce while conducting with the device and its time from the edge where it misses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - drive_wake_high, design u (5d4330a, README)
+     -
+     -
+     -
+     -
+     - 2.157
+   * - drive_wake_high, w (dd77f64)
+     - 1.414
+     - 1.767 (Qd2, 45.4 ns)
+     - 1.508
+     - 1.537
+     - 1.514
+   * - drive_wake_low, w (dd77f64)
+     - 1.399
+     - 1.898 (Qd2)
+     - 1.473
+     - 1.491
+     - 1.547
+   * - drive_wake_high, x (66849b4)
+     - 1.402
+     - 1.252
+     - 1.491
+     - 1.537
+     - 1.514
+   * - drive_wake_low, x (66849b4)
+     - 1.399
+     - 1.751 (Qd2, 66.9 ns)
+     - 1.416
+     - 1.492
+     - 1.540
+
+At fast_hot and fast_cold the highest figures of w and x are the settled peak (Q1 at fast_hot)
+and the wake's own Q2 follower peak (1.514 V, 10.6 ns, as wake_high reads); drive_wake_low at
+fast_cold reads Qd2 1.540 V while the driver comes up under the held gates.
+
+x at slow_cold in low mode: the gates are held over the stack's wake as in high mode, but during
+the handover, 60 to 68 ns after the edge, Qd1's Vce falls from 0.85 to 0.66 V and Qd2 reads
+1.751 V at 66.9 ns, the signature of the sag above: in low mode out carries too little swing for
+the out rectifier, and the col rectifier does not see Qd1's mean current rise, so the rectifiers
+come on only after the cascode base has been pulled down. What would mend it, not tried: a clamp
+on the cascode base that supplies Qd2's base current, so that col's recovery finds the base at
+its level, or a sense of the driver's overdrive in its DC (the drop across the 275 ohm feed)
+rather than in col's swing.
+
+Other benches on x (66849b4), `signoff sim` (extracted core): large_high at fast_hot reads P1dB
+9.9997 dBm, PAE 8.024 %, settle 0.426 % and every level at or under 1.550 V, at fast_cold
+10.431 dBm, 8.873 %, 0.225 % and 1.552 V, the figures of w (dd77f64) to the third decimal, since
+the preset is idle from the operating point; large_low at fast_cold reads every level at or under
+1.378 V and settle 0.152 %. wake_high at fast_cold reads 30.70 ns and 1.513 V (Q2 follower),
+wake_low at fast_cold 38.44 ns and 1.505 V (Qd2), against 32.2 ns, 1.406 V and 33.1 ns, 1.396 V
+for the landed design; design u's wake_low was not run. burst_high reads 28.17 dB at fast_hot:
+the hold node is still decaying 100 ns after the edge, and `limit` sits at 0.31 to 0.33 V
+during the burst, where design u rests at 0 V and reads 29.64 dB (probe: the burst_high run
+folder of x at fast_hot with `limit` added to the record, and the same deck with the cells of
+a18608b), so the preset is not yet idle at small drive when the burst starts. At slow_hot
+burst_high reads 18.66 dB and at tt 27.29 dB, against 19.11 and 27.48 dB for w (dd77f64) and
+19.93 and 28.31 dB for the landed design (clean-clone .ci/run of dadea26). large_low at fast_hot
+reads every level at or under 1.452 V and settle 0.443 %; wake_high at slow_hot 71.97 ns and
+1.174 V, wake_low at slow_hot 58.96 ns and 1.290 V; loop at tt 122.96 degrees (high) and 100.42
+(low); sp_high at slow_hot 20.80 dB and K at least 105.5; the power-down current at fast_hot
+0.038 uA. Not run on x: the model bench, the rugged decks, the crossings, sp_low, quiet_high,
+quiet_low, large_high at tt, slow_hot and slow_cold, large_low at tt, slow_hot and slow_cold, and
+a 0 dBm burst that starts while the macro is already on (the detector and its 4 ns attack are
+those of design u, so we expect it to read as u did: 2.35 to 2.64 V 5 to 10 ns into the burst).
+
+`limit` first passes 0.6 V, from the enable edge, with x (probe deck, 25 to 70 ns records): 3.32 ns
+at fast_cold, 4.11 ns at fast_hot, 5.15 ns at tt, 7.02 ns at slow_cold (the same in low mode) and
+8.76 ns at slow_hot, while the gates are held at 1.14, 1.13, 0.97, 0.79 and 0.78 V. Design u's
+gate passed 0.6 V 25.0 ns after the edge at fast_cold and 44.6 ns at slow_cold, a few ns after
+Qd1's current came up under the drive.
+
 Rugged bench as the critical path of CI
 ---------------------------------------
 
@@ -1739,6 +1921,275 @@ whole of out on the base gives K A / VT of only 1.5. It needs an RF gain of abou
 follower in low mode that holds to a few percent over temperature, and an output referenced to
 the matched reference branch rather than to iref times an rppd. Neither has been attempted.
 
+Cascoded follower and the loop bench's operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench (three macros in one deck: xdut with the starting values of
+benches/operating_point.inc, and the probed copies xhigh and xlow without them) stopped at its
+operating point at tt with the follower of commit fbe846a ("timestep too small" after dynamic
+and true gmin stepping, source stepping and the transient start had failed; `signoff sim
+signoff/pa.toml loop --corner tt --samples 0` with the circuits of fbe846a on commit 6276bb6,
+extracted core, 206 s). Its run folder's deck was then run by hand with `op` alone and some of
+the macros cut out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - macros in the deck
+     - how ngspice reached the operating point
+   * - xdut alone
+     - Newton from the starting values
+   * - xhigh alone, xlow alone, xhigh with xlow
+     - dynamic gmin stepping
+   * - xdut with xhigh, xdut with xlow, all three
+     - none: dynamic and true gmin stepping, source stepping and the transient start failed
+   * - xdut with xhigh, no starting values at all
+     - source stepping, after both gmin steppings failed
+   * - xdut with xhigh, starting values added for every detector node of xdut
+     - none, as above
+
+Each macro is sound alone, and the deck fails once one macro must come up from zero by gmin
+stepping beside one that starts from its values. With xdut and xhigh and the starting values as
+in the bench, the detector was changed in both macros one part at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - operating point
+   * - the detector of commit d08f9aa (follower collector on vdd, no cascode)
+     - dynamic gmin stepping
+   * - the cascode's collector drop, an npn13G2 diode from vdd, replaced by a 7.8 kohm rppd
+     - dynamic gmin stepping; also with all three macros
+   * - the same diode replaced by 1 ohm
+     - dynamic gmin stepping
+   * - the same diode replaced by a 10 kohm rppd, the whole loop deck
+     - dynamic gmin stepping, vb1 932.27 mV in xdut and xhigh
+
+So the npn diode off vdd stops it. Its base and collector sit on vdd and its emitter on a node
+whose only path down is the cascode, so nothing bounds its current while the rest of its macro is
+still far from its operating point; every other diode in the macro is fed from a current. That is
+the likely mechanism; the run logs show only that the steppings fail. The drop is now an rppd,
+whose drop the follower's current sets. Its value trades the cascode's Vce at the two supply ends,
+since the cascode's emitter moves with two Vbe and vdd by 0.6 V. Operating points of xdut alone
+(the loop run folder's deck with each corner's models, supply and temperature):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cascode Vce (V)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - npn diode (fbe846a)
+     - 1.185
+     - 0.707
+     - 0.973
+     - 1.697
+     - 1.417
+   * - 10 kohm rppd (l = 38.5 um)
+     -
+     - 0.632
+     -
+     - 1.622
+     -
+   * - 11 kohm rppd (l = 42.3 um)
+     -
+     - 0.541
+     -
+     - 1.547
+     -
+   * - 11.5 kohm rppd (l = 44.2 um, commit 315e1d3)
+     - 0.987
+     - 0.495
+     - 0.603
+     - 1.510
+     - 1.381
+
+With the diode the cascode sat at 1.70 V at fast_hot, where its base current had turned to
+-0.19 uA; with 11.5 kohm it is at 1.51 V and -0.005 uA. At slow_cold its base-collector junction
+is 0.36 V forward at -40 C. The follower's own Vce (1.08 to 1.29 V), the rest level of vdet and
+the follower's current are the same as with the diode to within 0.2 mV and 0.1 uA, so K and
+V_ZERO stay as read on fbe846a. These operating points also show that the 100 uA sink runs in
+its linear region at the 0.12 to 0.14 V of the hold node (saturation at 0.14 to 0.19 V), so the
+follower carries 85 to 86 uA against the reference's 98 to 101 uA; the fitted V_ZERO takes up
+the difference, and it is left as it is.
+
+`signoff sim signoff/pa.toml BENCH --corner C --samples 0` on commit 315e1d3 (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - loop pm_high_deg
+     - 122.92
+     - 113.10
+     - 113.54
+     - 119.81
+     - 83.42
+   * - loop pm_low_deg
+     - 100.45
+     - 78.47
+     - 117.33
+     - 109.32
+     - 74.90
+   * - large_high vdet_error_db
+     - 0.09
+     - 0.24
+     - 0.46
+     - 0.30
+     - 0.43
+   * - large_high p1db_dbm
+     - 11.51
+     - 11.44
+     - 9.68
+     - 11.05
+     - 11.81
+   * - large_high pae_p1db_pct
+     - 12.60
+     - 13.99
+     - 9.27
+     - 10.18
+     - 12.15
+   * - large_high psat_dbm
+     - 14.10
+     - 13.68
+     - 12.88
+     - 14.12
+     - 14.42
+   * - large_low vdet_error_db
+     - 2.59
+     -
+     -
+     -
+     -
+   * - off ipd_ua
+     -
+     -
+     -
+     - 0.036
+     -
+
+The loop runs took 7 to 34 s a corner, against 206 s for the failed one. sp_high at tt read
+29.997 dB of gain and K 54.6. vdet_error_high is within 0.04 dB of the figures on fbe846a (0.07,
+0.28, 0.44, 0.29, 0.42), as the unchanged transfer predicts, so K and V_ZERO were not read again.
+The large_high runs miss vce_sweep_high at tt, slow_hot, fast_hot and fast_cold (1.754, 1.623,
+1.851 and 1.687 V at the last level of the sweep) as before, since no limit is in the macro, and
+psat_high at slow_hot (12.88 dBm, the stretch row, 12.964 dBm on commit dadea26); every other
+row of large_high is met at the five corners. large_low at tt read vdet_error_low 2.59 dB, as on
+fbe846a, with P1dB -7.94 dBm.
+
+The other benches that bring the macro up were run at one or two corners on the same commit, and
+met every row: sp_low gain 22.27 dB (tt) and 14.17 dB (slow_hot); wake_high 44.71 ns, 1.266 V
+while conducting and idd_high 33.76 mA at tt, 72.41 ns and 1.215 V at slow_hot; wake_low
+42.42 ns, 1.371 V and idd_low 10.61 mA at tt; burst_high 28.31 dB at tt. The model, drive_wake,
+quiet and rugged benches were not run with this detector.
+
+Low-mode vdet with an RF gain ahead of the follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Probes of the detector alone: pa_detector of commit 315e1d3 with an ideal 24.125 GHz source at
+out (DC 40 mV under vdd, as out sits in low mode), pgate from a one-unit hv pmos diode on 100 uA,
+vdet on 100 kohm and 1 pF, each level 16 ns from the operating point with vdet averaged over
+the last 4 ns. Eight levels run from 0.040 to 0.127 V of out amplitude, 10 dB under the tt
+low-mode P1dB (-7.94 dBm) to it. K and V_ZERO are fitted at tt on the two end levels of each
+row, and the error is the largest difference in dB between the power read and the true power
+over the eight levels. "Ideal gain" drives out with that multiple of the amplitude, as a gain
+ahead of the detector that does not move at all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - detector (error in dB)
+     - K (per V of out), V_ZERO (V)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+   * - as in the macro, high-mode constants
+     - 0.621, 0.120
+     - 3.64
+     - 6.39
+     - 6.74
+     - 1.71
+     - 5.12
+   * - as in the macro, refitted
+     - 0.552, 0.1278
+     - 0.19
+     - 5.16
+     - 5.66
+     - no reading
+     - no reading
+   * - ideal gain 5
+     - 3.162, 0.1167
+     - 0.08
+     - 0.81
+     - 0.47
+     - 1.00
+     - 0.31
+   * - ideal gain 8
+     - 5.168, 0.1109
+     - 0.06
+     - 0.44
+     - 0.47
+     - 0.58
+     - 0.28
+   * - ideal gain 12
+     - 7.874, 0.1042
+     - 0.05
+     - 0.23
+     - 0.50
+     - 0.34
+     - 0.29
+   * - attempt b (cascoded preamp)
+     - 2.290, 0.1223
+     - 0.03
+     - 0.78
+     - 1.37
+     - 1.15
+     - 1.06
+
+(The first row reads 3.64 dB at tt against the 2.59 dB of large_low over about the same span: the
+probe drives out itself, while the sweep reads the amplitude at rfout through the output match, so
+the probe's rows compare with each other rather than with large_low.) Even a gain of 5 that does
+not move reaches 1.00 dB at fast_hot: what is left is the fixed VT and the rest level, as in high
+mode. A gain of 8 leaves 0.58 dB, so about 0.4 dB (5 % of amplitude) for the gain's own movement
+over process and temperature. The attempts put a degenerated npn13G2 stage between out and the
+follower, fed from pgate, with the 18 fF coupling moved from out to the stage's collector (96 fF
+there):
+
+- a: common emitter, Nx = 2 at 3.6 mA (30 iref units into a matched diode), 40 ohm rppd in the
+  emitter, 250 ohm rppd from vdd, 150 fF cmim from out. Its Vce was 2.2 V at tt and its base rose
+  11 mV over its bias diode, so avalanche turned its base current; not taken further.
+- b: a with an npn13G2 cascode (base at 0.6 of vdd from an rppd divider, 300 fF to gnd), Vce
+  0.94 V and 2.9 mA at tt. The gain from out to the follower base at 24.125 GHz (.ac) is 2.93
+  (tt), 2.81 (slow_cold), 2.67 (slow_hot), 2.98 (fast_hot) and 3.18 (fast_cold), 3.85, 3.64, 3.39,
+  3.98 and 4.32 times that of the detector as it is (0.759, 0.774, 0.787, 0.747, 0.736), so it
+  moves by about 12 % either way, most of it with process, where the 250 ohm load and an estimated
+  30 fF put a pole near 21 GHz. Large signal: 1.37 dB at slow_hot (table).
+- c: b with part of the load in rsil (+3100 ppm/K against +170 for rppd) against the fall with
+  temperature: 3.62, 3.39, 3.23, 3.78 and 4.00 times, so cold to hot it falls 4.7 % (slow) and
+  5.6 % (fast) against 6.6 and 7.8 %, and process still moves it 11 % either way. With Nx = 4 on 60
+  iref units, a 93 ohm load (65 ohm rppd and 28 ohm rsil) and 20 ohm in the emitter, for a pole
+  further out: 2.98, 2.76, 2.82, 3.16 and 3.06 times, -7.5 to +5.9 %, at under half the gain
+  needed and with more current than the 4.5 mA low-mode stack. Not run in large signal.
+
+Three attempts missed, so the work stopped there: the stage's gain moved 7 to 12 % over the
+corners, at a third to a half of the gain needed. The probes also leave out what the macro would
+add: the 150 fF input cmim loads out (the stack shows 106 fF there, so the output match would
+move), and pa_detector has no mode input, so such a stage would also run in high mode, where 1.2 V
+at out overdrives it. A mode-switched gain needs the mode at pa_detector's ports, and a low-mode K
+and V_ZERO in measure/detector.py with the mode given to `measure.post large`.
+
+
 Limit and cascoded follower taken out of the macro
 --------------------------------------------------
 
@@ -1773,3 +2224,99 @@ On a fresh clone with an empty HOME and $PYTHON_EXE unset, `make` built .venv an
 exit 0 without running the main bench: the environment's rule, `.venv/installed`, was the first
 rule of the Makefile and so its default goal. `.DEFAULT_GOAL := main` makes `make` alone run
 large_high at tt again.
+
+
+Model bench with the limit in
+-----------------------------
+
+The model bench stopped with the limit in (above) because its driver sweep ran until the Q1
+bases reached the stack record's top, less 0.3 dB, and the limit holds them far under it.
+`signoff sim signoff/pa.toml model --corner fast_cold,fast_hot --samples 0` on commit a18608b
+(design u back in the macro, extracted core, stopped by hand after the levels below) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Q1 base at the levels (V), input from -27.6 (fast_cold) and -21.9 dBm (fast_hot) up
+     - stack record's top (V)
+   * - fast_cold
+     - 0.037, 0.047, 0.047, 0.047, 0.047
+     - 0.114
+   * - fast_hot
+     - 0.051, 0.062, 0.063, 0.064, 0.065, 0.065
+     - 0.154
+
+The driver chain's levels run in the whole amplifier into 50 ohm, so they already carry the
+limit's attenuation as it acts there, and the cascade of the driver curve and the stack curve
+holds it. The sweep now ends once the record has its six levels and the cascade reaches
+1.5 dB past its own P1dB input (COVER_DB), as the stack extension already did. That alone read
+model_p1db errors of 0.270 dB (fast_cold), 0.467 dB (fast_hot) and 0.293 dB (tt) (same command,
+tt added, commit a18608b with the change): the levels stepped 3.7 dB across the limit's knee,
+where P1dB lies. One more level at the midpoint of the interval whose compression rises most,
+as the stack's pre-scan already fills, brought them to 0.046, 0.234 and 0.106 dB (commit
+c252b30, same command). The row's limit is 1 dB; the landed design without a limit read 0.16 dB
+at most.
+
+Limit loop bench and its planted fault
+--------------------------------------
+
+benches/limit_loop.sp holds a 0 dBm drive into 50 ohm from the first cycle, kicks it 2 dB up
+for 1 ns at 36 ns and records `limit` to 50 ns. `measure.post limit` averages the gate over each
+carrier cycle and takes its largest deviation 8 to 12 ns after the kick over the largest 0 to
+4 ns after it (limit_loop_growth, at most 0.5), and every HBT's highest peak Vce over the 10 ns
+before the kick (vce_limit_held, at most 1.6 V): the rugged bench's matched case, now in CI at
+every corner. A first version called the limit engaged only above 0.6 V on the gate and failed at
+slow_hot, where the gate holds 0.537 V at 0 dBm; the b shunt (100 um lv nmos alone, dc at 50 mV
+of drain) reaches 200 ohm at 0.40 V (fast_hot) to 0.59 V (slow_cold) and 0.515 V at slow_hot, so
+the gate there is in the loop. The bench now calls the limit engaged when the kick moves the gate
+5 mV or more.
+
+`signoff sim signoff/pa.toml limit_loop --samples 0` on commit 86f0382 (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - limit (V)
+     - kick (mV)
+     - growth
+     - highest peak while held (V)
+   * - fast_cold
+     - 0.832
+     - 56.8
+     - 0.016
+     - Qd2 1.558
+   * - fast_hot
+     - 0.694
+     - 53.1
+     - 0.026
+     - Q1 1.572
+   * - tt
+     - 0.691
+     - 33.1
+     - 0.013
+     - Q1 1.508
+   * - slow_hot
+     - 0.537
+     - 15.4
+     - 0.210
+     - Q1 1.563
+   * - slow_cold
+     - 0.712
+     - 20.3
+     - 0.238
+     - Qd2 1.423
+
+Each run took about 2 CPU minutes. Four slips on the limit were probed in copies of the
+fast_hot run folder (and tt for one) before one was planted:
+
+- the col rectifier biased from the out offset (0.75 V instead of 0.32 V): 1.572 V, unchanged,
+  since the col rectifier acts at a burst's start and not on a held drive;
+- the gate's 0.5 pF cmim on the mirror's diode node instead of the gate: growth 0.060 at fast_hot
+  and 0.011 at tt, still a decaying loop;
+- the out offset sink's gate on pgate instead of iref: Q1 1.865 V;
+- the out rectifier's coupling cmim from col instead of out: Q1 1.833 V.
+
+The last, a detector capacitor on the wrong net, is tests/faults/limit_out_cap_on_col.patch,
+and signoff's faults check holds it to failing vce_limit_held.
