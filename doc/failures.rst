@@ -2320,3 +2320,60 @@ fast_hot run folder (and tt for one) before one was planted:
 
 The last, a detector capacitor on the wrong net, is tests/faults/limit_out_cap_on_col.patch,
 and signoff's faults check holds it to failing vce_limit_held.
+
+The limit at its knee: 8 to 1 against 4 to 1
+--------------------------------------------
+
+The model bench on commit c252b30 (`signoff sim signoff/pa.toml model --corner
+slow_cold,slow_hot --samples 0`, extracted core) missed model_p1db at slow_cold, 1.018 dB
+(model 12.61 dBm, transistors 11.60 dBm): its driver level at -12.45 dBm in moved 1.14 % over
+its last 5 ns and read the Q1 bases at 0.117 V against 0.111 V one level up, and the whole
+amplifier's level at -12.31 dBm moved 0.92 %. That level's deck, run by hand for 80 ns with
+`limit` and the sense drop saved, showed a limit cycle: the gate swung 0.24 to 0.49 V and the
+stack current about 6 % with a period of about 36 ns, and it did not decay. With the limit's
+copy turned off in the same deck the current settled within 30 ns, so the limit causes it. The
+same deck with each change below (probes, circuits of commit c252b30 in the model run folder):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - gate after 44 ns, peak to peak of its cycle average (V)
+   * - none (8 to 1, 0.5 pF on the gate)
+     - 0.262
+   * - gate cmim 2 pF
+     - 0.122, a slower cycle
+   * - mirror 6 to 1
+     - 0.261
+   * - mirror 4 to 1
+     - 0.006, settled at 0.286 V within about 30 ns
+   * - out rectifier's coupling on gnd (diagnosis only)
+     - 0.003, gate at 0 V: only the out rectifier acts at this drive
+
+At the knee the limit acts through the drive while the stack, compressed, holds its output on
+its current, which the stack current loop restores; the two loops then trade the output between
+them. A lower mirror ratio lowers the limit's gain there. At 4 to 1 the held 0 dBm drive at
+fast_hot read Q1 1.594 V in a probe of the limit_loop run folder, 6 mV under the row, and
+1.598 V in `signoff sim` on commit 856b4cd (the 4 to 1 drive with the cascoded follower); a col offset of 0.29 V instead of 0.32 V left it at 1.598 V (probe), and an
+out offset of 0.73 V instead of 0.75 V brought it to 1.585 V with large_high at fast_hot at
+P1dB 10.17 dBm, PAE 8.29 % and every level at or under 1.562 V (`signoff sim signoff/pa.toml
+limit_loop large_high --corner fast_hot` on a copy of the tree with that change). The model bench
+on commit 856b4cd (all five corners, `signoff sim`) read model_p1db at most 0.378 dB
+(slow_cold) and its levels' largest move 0.475 % (slow_cold), and limit_loop on 856b4cd read growth 0.013
+to 0.453 (slow_hot the slowest, a monotonic decay) and every held peak at or under 1.598 V.
+The row model_settle now holds the model bench's levels, which fall at the knee, to the
+sweeps' 0.5 %.
+
+With the preset of design x merged and the 4 to 1 drive (commit 03b165d, `signoff sim`,
+extracted core): drive_wake_high read 1.573 V (Qd2) at fast_cold and 1.270 V at slow_cold, and
+drive_wake_low 1.609 V (Qd2) at fast_cold and 1.679 V (Qd2) at slow_cold, against 1.540 and
+1.751 V with 8 to 1. The low-mode row stays on signoff/pending. burst_high read 27.30 dB at tt
+and 28.17 dB at fast_hot, and limit_loop at slow_hot 0.382 growth and 1.576 V held.
+
+The rugged decks on the same commit (`signoff sim runs/rugged.toml rugged_matched
+rugged_reactive -j 4`, extracted core) held every load at fast_cold at or under 1.580 V (Q2 into
+2:1 at 0 and 315 degrees), but both fast_hot decks stopped with "timestep too small":
+rugged_matched 3.2 ns into its second load (2:1 at 0 degrees), naming the vdet follower's
+cascode, and rugged_reactive 0.23 ns into its first, naming the driver mirror's reference
+npn. Design u's decks ran at fast_hot (commit 5d4330a), so the cascoded follower or the preset
+is the likely cause; it was not found in this session, and `rugged` on signoff/pending says so.

@@ -476,10 +476,27 @@ from its start.
 `measure.post rugged` prints the power into each load, each device's highest Vce over the last
 24 carrier cycles, and `vce_max_v` with the load and the device that set it.
 
-The design today misses both rows (rugged_vce_matched and rugged_vce_reactive, listed under
-`rugged` on signoff/pending until a limit is in the macro). Figures from `signoff run signoff/rugged.toml
--j 2` on commit 4c66c0d, when one deck ran all six loads, extracted core, peaks in V with the
-highest of each load in bold:
+With the limit in the macro, `signoff sim runs/rugged.toml rugged_matched rugged_reactive -j 4`
+on commit 03b165d (extracted core) read at fast_cold, peaks in V:
+
+| load | power into the load (dBm) | Q1 | Q2 | Q3 | Qd2 |
+|---|---|---|---|---|---|
+| 50 ohm | 10.93 | 1.439 | **1.553** | 1.455 | 1.498 |
+| 2:1 at 0 | 7.74 | 1.355 | **1.580** | 1.533 | 1.426 |
+| 2:1 at 45 | 8.47 | 1.373 | **1.576** | 1.522 | 1.448 |
+| 2:1 at 90 | 9.96 | 1.419 | **1.563** | 1.498 | 1.501 |
+| 2:1 at 270 | 9.09 | 1.390 | **1.575** | 1.519 | 1.458 |
+| 2:1 at 315 | 7.91 | 1.359 | **1.580** | 1.533 | 1.427 |
+
+Every load settled (at most 0.30 % over its last 5 ns). Both fast_hot decks stopped with
+"timestep too small", rugged_matched 3.2 ns into its second load and rugged_reactive 0.23 ns
+into its first, so the rows have no fast_hot value; `rugged` on signoff/pending says so, and
+doc/failures.rst (The limit at its knee: 8 to 1 against 4 to 1) has the run. The 50 ohm case
+runs in CI at every corner as vce_limit_held (Limit).
+
+Before the limit both rows missed. Figures from `signoff run signoff/rugged.toml -j 2` on commit
+4c66c0d, when one deck ran all six loads, extracted core, peaks in V with the highest of each
+load in bold:
 
 | corner | load | power into the load (dBm) | Q1 | Q2 | Q3 | Q2 follower | Qd1 | Qd2 | stack current moved in the last 5 ns (%) |
 |---|---|---|---|---|---|---|---|---|---|
