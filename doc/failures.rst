@@ -2377,3 +2377,26 @@ rugged_matched 3.2 ns into its second load (2:1 at 0 degrees), naming the vdet f
 cascode, and rugged_reactive 0.23 ns into its first, naming the driver mirror's reference
 npn. Design u's decks ran at fast_hot (commit 5d4330a), so the cascoded follower or the preset
 is the likely cause; it was not found in this session, and `rugged` on signoff/pending says so.
+
+On commit 03b165d (the preset merged, 4 to 1, offset 0.73 V) the model bench at slow_cold again
+missed: model_p1db 1.087 dB and its level at -12.29 dBm moved 0.997 % (`signoff sim
+signoff/pa.toml model --corner slow_cold --samples 0`, extracted core), so 4 to 1 had only moved
+the swinging band. The level's deck run by hand for 80 ns (probes in copies of that run folder):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - gate after 44 ns, peak to peak of its cycle average (V)
+     - gate and sense drop at 80 ns
+   * - none
+     - 0.213
+     - swinging 0.29 to 0.49 V, 143.7 to 149.8 mV
+   * - a 1 to 1 copy of the rectified current into the stack loop's reference node
+     - 0.003
+     - 0.128 V, 135.5 mV
+   * - the same at 2 to 1
+     - 0.003
+     - 0.080 V, 132.7 mV
+
+The copy, the plan's pull on the loop's reference, is in the macro at 1 to 1 (xmlimit_pull).
