@@ -6,13 +6,13 @@ loop: loop gain of the stack current loop, both modes
 * mode, and the two vb1 operating points are printed together.
 .subckt pa_top_probed rfin rfout vdd gnd en mode iref vdet vb1_bias vb1_stack
 xctrl en mode vdd gnd on on_b hi hi_b wake ready_b preset pa_ctrl
-xbias iref on on_b hi hi_b wake ready_b preset vdd gnd vs vb1_bias vbd1 vbd2 lad foot pgate loop_reference pa_bias
+xbias iref on on_b hi hi_b wake ready_b preset vdd gnd vs vb1_bias vbd1 vbd2 lad foot pgate pa_bias
 xmatch_in rfin b gnd limit pa_match_in
 xdriver b vbd1 vbd2 col vfeed vdd gnd wake preset pa_driver
 xmatch_inter col vfeed b1 gnd pa_match_inter
 xstack b1 vb1_stack out lad foot gnd pa_stack
 xmatch_out out vdd vs rfout gnd pa_match_out
-xdetector out col iref pgate vdd gnd vdet limit wake preset loop_reference pa_detector
+xdetector out col iref pgate vdd gnd vdet limit wake preset pa_detector
 .ends pa_top_probed
 
 xdut rfin rfout vdd 0 en on iref vdet pa_top

@@ -5,12 +5,12 @@
 * STACK BLOCK
 .subckt model_stack_block col vfeed rfout vdd gnd en mode iref
 xctrl en mode vdd gnd on on_b hi hi_b wake ready_b preset pa_ctrl
-xbias iref on on_b hi hi_b wake ready_b preset vdd gnd vs vb1 vbd1 vbd2 lad foot pgate loop_reference pa_bias
+xbias iref on on_b hi hi_b wake ready_b preset vdd gnd vs vb1 vbd1 vbd2 lad foot pgate pa_bias
 xmatch_inter col vfeed b1 gnd pa_match_inter
 xstack b1 vb1 out lad foot gnd pa_stack
 xmatch_out out vdd vs rfout gnd pa_match_out
 * The detector loads out as in pa_top.
-xdetector out col iref pgate vdd gnd vdet limit wake preset loop_reference pa_detector
+xdetector out col iref pgate vdd gnd vdet limit wake preset pa_detector
 rvdet vdet gnd 100k
 cvdet vdet gnd 1p
 .ends model_stack_block

@@ -32,7 +32,7 @@
 * stack current loop
 .nodeset v(xdut.lad)={vdd-0.03-0.12*high_mode}
 .nodeset v(xdut.vs)={vdd-0.02-0.12*high_mode}
-.nodeset v(xdut.loop_reference)={vdd-0.02-0.12*high_mode}
+.nodeset v(xdut.xbias.reference)={vdd-0.02-0.12*high_mode}
 .nodeset v(xdut.xbias.gate)={vdd-0.95-0.17*high_mode}
 .nodeset v(xdut.xbias.amplifier)={1.66+0.17*high_mode}
 .nodeset v(xdut.vb1)={0.81+0.12*high_mode}

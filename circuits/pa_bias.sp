@@ -1,4 +1,4 @@
-.subckt pa_bias iref on on_b hi hi_b wake ready_b preset vdd gnd vs vb1 vbd1 vbd2 lad foot pgate reference
+.subckt pa_bias iref on on_b hi hi_b wake ready_b preset vdd gnd vs vb1 vbd1 vbd2 lad foot pgate
 
 * CURRENT REFERENCE
 

@@ -1,4 +1,4 @@
-.subckt pa_detector out col iref pgate vdd gnd vdet limit wake preset pull
+.subckt pa_detector out col iref pgate vdd gnd vdet limit wake preset
 
 * VDET REFERENCE
 * The follower's emitter rests where the reference diode's does, so that level, 0.12 V, is set
@@ -72,12 +72,6 @@ xqlimit_col limit_mirror limit_col_base limit_floor gnd npn13G2 Nx=1 ; off until
 * period at slow_cold at the knee (-12.45 dBm in); 4 to 1 settles there within 30 ns, and with
 * the out offset at 0.73 V holds Q1 at 1.585 V at 0 dBm at fast_hot (1.572 V at 8 to 1 and 0.75 V).
 xmlimit_mirror limit_mirror limit_mirror vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.96u pd=5.96u ; diode
-* The rectified current, copied 1 to 1, also flows into the stack current loop's reference
-* node, so the reference chain carries that much less of its 100 uA and the loop holds a lower
-* current. With the RF path alone, at the knee the limit cut the drive while the loop restored
-* the current that sets the compressed output, and the two swung the gate 0.2 V with a 36 ns
-* period at slow_cold; with the pull that level settles within 30 ns.
-xmlimit_pull pull limit_mirror vdd vdd sg13_hv_pmos w=2.5u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.96u pd=5.96u ; 1 to 1: 7 % less stack current at the knee at slow_cold
 xmlimit_cap limit_capped pgate vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=10.5p ad=7.6p ps=54.2u pd=43.04u ; two units: 200 uA at most
 xmlimit_copy limit limit_mirror limit_capped vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4.8p ad=1.9p ps=21.92u pd=10.76u ; 4 to 1
 xrlimit_gate limit gnd gnd rppd w=0.5u l=14.5u b=0 ; 7.5 kohm: 1.2 V at 170 uA with bcs resistors, 3 ns with both gates

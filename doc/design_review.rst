@@ -206,9 +206,10 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - A limit ahead of Qd1 (README, Limit). The first cut (two input shunts and a reference
        pull) held the peaks but cost PAE at fast_hot and the settle rows, and was not kept
        (doc/failures.rst, Overdrive and 2:1 loads beyond P1dB). The limit in the macro
-       rectifies out and col against a matched diode, drives lv nmos shunts at b and rfin
-       through a 4 to 1 mirror, and pulls the stack loop's reference with a copy of the
-       rectified current, which stops the two loops trading the output at the knee. The model bench's driver sweep now ends once the cascade covers
+       rectifies out and col against a matched diode and drives lv nmos shunts at b and rfin
+       through a 4 to 1 mirror. At its knee at slow_cold it and the stack current loop swing
+       with a 36 ns period (model_p1db and model_settle pending there); a pull on the loop
+       reference settled that but let Q1 past 1.6 V at 0 dBm, and is not in the macro. The model bench's driver sweep now ends once the cascade covers
        its P1dB, since the limit holds the Q1 bases (doc/failures.rst, Model bench with the
        limit in).
      - vce_sweep_high and vce_sweep_low (every level of the sweeps), vce_limit_held (0 dBm into

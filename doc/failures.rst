@@ -2399,4 +2399,37 @@ the swinging band. The level's deck run by hand for 80 ns (probes in copies of t
      - 0.003
      - 0.080 V, 132.7 mV
 
-The copy, the plan's pull on the loop's reference, is in the macro at 1 to 1 (xmlimit_pull).
+The copy is the plan's pull on the loop's reference.
+
+The pull settles the knee but opens the drive. On commit d5da472 (the 1 to 1 pull, `signoff sim`,
+extracted core) limit_loop read Q1 1.659 V held at fast_hot and 1.611 V at slow_hot (1.585 and
+1.576 V without the pull), with growth 0.051, 0.386 and 0.057 at fast_hot, slow_hot and
+slow_cold; large_high at fast_hot read every level at or under 1.620 V (vce_sweep_high missed),
+P1dB 9.93 dBm and PAE 8.27 %; the model bench at slow_cold read model_p1db 0.012 dB but its
+levels' largest move 0.501 %; loop read 123.0 and 100.5 degrees and sp_high 29.20 dB at tt.
+With less stack current the output falls, the out rectifier holds the gate lower (0.632 V
+against 0.681 V at fast_hot), and more drive reaches Q1. A pull capped by a pmos source from
+pgate, in copies of the limit_loop and knee folders of that commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pull
+     - Q1 held at fast_hot (V)
+     - growth at slow_hot
+     - knee at slow_cold, gate peak to peak after 44 ns (V)
+   * - 5 uA cap
+     - 1.594
+     - 0.510
+     - 0.096, still swinging
+   * - 10 uA cap
+     - 1.600
+     - 0.562
+     - 0.008, settled
+
+No pull both settles the knee and holds the 0 dBm drive with the RF path as it is. The macro
+keeps the limit of commit 03b165d, without the pull, and model_p1db and model_settle at
+slow_cold stand on signoff/pending with these attempts. What is left to try: a limit gain
+that falls at the knee itself (a softer rectifier onset, for example a resistor in each
+rectifier's emitter), or a pull taken from the col rectifier alone, which is idle at the knee
+and carries the overdrive that reaches Q1.

@@ -216,9 +216,10 @@ an RF gain ahead of the follower).
 
 ## Limit
 
-Above a threshold the limit shunts the RF ahead of Qd1, at the driver base b and at rfin, and
-lowers the stack current loop's reference. It leaves the driver's bias alone, since a lower
-driver current would raise Qd2's DC Vce by 0.275 V a mA.
+Above a threshold the limit shunts the RF ahead of Qd1, at the driver base b and at rfin. It
+leaves the driver's bias alone, since a lower driver current would raise Qd2's DC Vce by 0.275 V
+a mA. A pull on the stack current loop's reference, the plan's second path, was tried and is not
+in the macro (below).
 
 - Rectifiers: two npn13G2 on cmim dividers, one from out (20.5 fF over 4 fF and its base) and
   one from col (8 fF), conduct near the crest once the coupled peak passes a fixed offset under a
@@ -230,15 +231,17 @@ driver current would raise Qd2's DC Vce by 0.275 V a mA.
 - Drive: the rectified current is mirrored 4 to 1 onto `limit` through a pmos source that caps
   it at 200 uA, into 7.5 kohm, 0.5 pF and the shunt gates, so the gates stay within 1.2 V. A
   30 uA sink holds `limit` at gnd until the copy passes it.
-- Reference pull: a 1 to 1 copy of the rectified current flows into the stack loop's reference
-  node (pa_bias's new port `reference`, net loop_reference in pa_top), so the reference chain
-  carries that much less of its 100 uA and the loop holds a lower current. With the RF path
-  alone the two loops traded the output at the limit's knee: the limit cut the drive while the
-  stack loop restored the current that sets the compressed output, and the gate swung 0.2 to
-  0.26 V with a 36 ns period at slow_cold (-12.3 to -12.45 dBm in), at 8 to 1 and at 4 to 1 with
-  the preset. With the pull that level settles within 30 ns, 7 % under the current it would
-  hold without it. The out offset went from 0.75 to 0.73 V with the 4 to 1 drive to keep the
-  held peaks' margin (doc/failures.rst, The limit at its knee).
+- The knee is not stable at slow_cold. There the limit cuts the drive while the stack, already
+  compressed, holds its output on its current, which the stack current loop restores, and the
+  two loops trade the output: the gate swings 0.2 to 0.26 V with a period of about 36 ns at
+  -12.3 to -12.45 dBm in, with a 6 % swing of the stack current, at 8 to 1 and at 4 to 1. The
+  model bench's level there does not settle (model_settle) and its P1dB reads 1.09 dB off
+  (model_p1db), both on signoff/pending. A lower mirror ratio only moved the band, a 2 pF gate
+  slowed the cycle, and a copy of the rectified current into the loop's reference node settled
+  it (1 to 1, and capped at 10 uA) but let the drive through at 0 dBm: Q1 read 1.659 V (1 to 1)
+  and 1.600 V (10 uA) held at fast_hot, and every level of large_high at fast_hot 1.620 V (1 to 1)
+  (doc/failures.rst, The limit at its knee). The out offset went from 0.75 to 0.73 V with the
+  4 to 1 drive to keep the held peaks' margin.
 - Shunts (pa_match_in): a 100 um sg13_lv_nmos at b through a 1 pF cmim (2 kohm return) takes the
   place of the 50 fF shunt cmim with its own off capacitance, and a 60 um one sits at rfin, whose
   DC is already gnd. Once b is held low, rfin sees the series arm (about j86 ohm), so the rfin
