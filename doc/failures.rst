@@ -2433,3 +2433,15 @@ slow_cold stand on signoff/pending with these attempts. What is left to try: a l
 that falls at the knee itself (a softer rectifier onset, for example a resistor in each
 rectifier's emitter), or a pull taken from the col rectifier alone, which is idle at the knee
 and carries the overdrive that reaches Q1.
+
+Clean-clone run of commit f6ad36a
+---------------------------------
+
+The clean-clone `.ci/run` of commit f6ad36a (3,373 s) ended pa in SIGNOFF FAIL. large_low at
+slow_cold was killed by the kernel's out-of-memory killer (ngspice at 2.9 GB of resident memory)
+while a `make` on a second fresh clone ran beside the twelve runs of CI, so pa now runs on six
+cores. The planted fault tests/faults/limit_out_cap_on_col.patch was not caught: with the
+4 to 1 drive the col rectifier alone kept vce_limit_held under 1.6 V at four corners, and the
+fast_hot run stopped with "timestep too small" on Qd1. The out offset's sink on pgate, probed in
+copies of that run's limit_loop folders, read Q1 1.834 V at tt and 1.886 V at fast_hot and is
+the limit's planted fault now; the other stays as a listed miss on signoff/pending.
