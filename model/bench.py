@@ -506,7 +506,8 @@ def main():
 
     cascade, driver, stack, p1db_in, p1db_out = model_figures(out)
     records.write(os.path.join(out, "whole.csv"), records.WHOLE, whole_sweep(runner, start_dbm, p1db_in))
-    transistors = transistor_p1db(records.read_whole(os.path.join(out, "whole.csv")))
+    whole = records.read_whole(os.path.join(out, "whole.csv"))
+    transistors = transistor_p1db(whole)
 
     # every record read back as the model code reads it
     small = records.read_small(os.path.join(out, "small.csv"))
@@ -530,7 +531,7 @@ def main():
     # among them, must settle as the sweeps' levels must: a level still moving is a loop that
     # does not.
     moved = [float(level["settle_pct"]) for _, level in levels.driver + levels.stack]
-    moved += [float(value) for value in records.read_whole(os.path.join(out, "whole.csv"))["settle_pct"]]
+    moved += [float(value) for value in whole["settle_pct"]]
     post.emit("settle_max_pct", max(moved))
     extra_figures(out)
     print(f"{runner.decks} decks, {runner.cpu_s:.0f} s of ngspice CPU, {time.monotonic() - started:.0f} s in all")
