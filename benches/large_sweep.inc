@@ -31,6 +31,10 @@ rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.col) v(xdut.xdriver.mid) v(xdut.xstack.n1) v(xdut.xstack.n2) v(xdut.xstack.f2c) v(xdut.xstack.f2) v(xdut.xbias.amplifier) v(vdet)
+* the nodes of benches/large_device_columns.inc
+save v(xdut.foot) v(xdut.xstack.foot2) v(xdut.xstack.foot1) v(xdut.vbd1) v(xdut.xbias.replica_base)
+save v(xdut.xdetector.vdet_lift) v(xdut.xdetector.vdet_diode) v(xdut.xdetector.vdet_zero) v(xdut.xdetector.vdet_collector) v(xdut.xdetector.vdet_follower) v(xdut.xdetector.vdet_emitter)
+save v(xdut.xdetector.limit_floor) v(xdut.xdetector.limit_reference) v(xdut.xdetector.limit_mirror)
 
 * level stepping
 * The second level is 2 dB above the first, then 4 dB steps while the gain has fallen
@@ -59,14 +63,9 @@ while n < 32
   let output = v(rfout)
   let isup = -i(vsup)
   let vsup = v(vsup)
-  let vce_q1 = v(xdut.xstack.n1)
-  let vce_q2 = v(xdut.xstack.n2) - v(xdut.xstack.n1)
-  let vce_q3 = v(xdut.out) - v(xdut.xstack.n2)
-  let vce_f2 = v(xdut.xstack.f2c) - v(xdut.xstack.f2)
-  let vce_d1 = v(xdut.xdriver.mid)
-  let vce_d2 = v(xdut.col) - v(xdut.xdriver.mid)
   let vdet = v(vdet)
-  wrdata level_{$&n}.txt source output isup vsup vsense vdet vce_q1 vce_q2 vce_q3 vce_f2 vce_d1 vce_d2
+  .include benches/large_device_columns.inc
+  wrdata level_{$&n}.txt source output isup vsup vsense vdet vce_q1 vce_q2 vce_q3 vce_f2 vce_foot_replica vce_foot_upper vce_foot_lower vce_d1 vce_d2 vce_driver_reference vce_replica vce_vdet_level vce_vdet_reference vce_vdet_cascode vce_vdet_follower vce_limit_floor vce_limit_reference vce_limit_out vce_limit_col
 
   let oc = output*cos(omega*time)
   let os = output*sin(omega*time)
