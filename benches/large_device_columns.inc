@@ -47,6 +47,6 @@ let vce_limit_floor = v(xdut.xdetector.limit_floor)
 * devices: xdetector xqlimit_reference
 let vce_limit_reference = v(xdut.xdetector.limit_reference) - v(xdut.xdetector.limit_floor)
 * devices: xdetector xqlimit_out
-let vce_limit_out = v(xdut.xdetector.limit_mirror) - v(xdut.xdetector.limit_floor)
+let vce_limit_out = v(xdut.xdetector.limit_collector) - v(xdut.xdetector.limit_floor)
 * devices: xdetector xqlimit_col
-let vce_limit_col = v(xdut.xdetector.limit_mirror) - v(xdut.xdetector.limit_floor)
+let vce_limit_col = v(xdut.xdetector.limit_collector) - v(xdut.xdetector.limit_floor)

@@ -34,7 +34,7 @@ save v(src) v(rfout) i(vsup) v(vsup) v(vdd) v(xdut.vs) v(xdut.out) v(xdut.col) v
 * the nodes of benches/large_device_columns.inc
 save v(xdut.foot) v(xdut.xstack.foot2) v(xdut.xstack.foot1) v(xdut.vbd1) v(xdut.xbias.replica_base)
 save v(xdut.xdetector.vdet_lift) v(xdut.xdetector.vdet_diode) v(xdut.xdetector.vdet_zero) v(xdut.xdetector.vdet_collector) v(xdut.xdetector.vdet_follower) v(xdut.xdetector.vdet_emitter)
-save v(xdut.xdetector.limit_floor) v(xdut.xdetector.limit_reference) v(xdut.xdetector.limit_mirror)
+save v(xdut.xdetector.limit_floor) v(xdut.xdetector.limit_reference) v(xdut.xdetector.limit_collector)
 
 * level stepping
 * The second level is 2 dB above the first, then 4 dB steps while the gain has fallen

@@ -42,7 +42,8 @@ xclimit_floor limit_floor gnd cap_cmim w=20u l=20u ; 0.6 pF: the rectifiers' pul
 * LIMIT REFERENCE
 * Each rectifier's base rests a fixed offset under a matched diode at the same current density,
 * so its threshold is the offset plus terms in VT that nearly cancel.
-xmlimit_reference_feed limit_reference pgate vdd vdd sg13_hv_pmos w=12u l=1u ng=1 as=5.76p ad=5.76p ps=24.96u pd=24.96u ; 0.6 units: 60 uA, 20 uA each to the diode and the two offsets
+xmlimit_reference_feed limit_cascode_gate pgate vdd vdd sg13_hv_pmos w=12u l=1u ng=1 as=5.76p ad=5.76p ps=24.96u pd=24.96u ; 0.6 units: 60 uA, 20 uA each to the diode and the two offsets; 0.52 V of headroom at slow_cold
+xrlimit_lift limit_cascode_gate limit_reference gnd rppd w=0.5u l=25.2u b=0 ; 13 kohm: 0.78 V, the rectifier cascode's gate over the reference diode
 xqlimit_reference limit_reference limit_reference limit_floor gnd npn13G2 Nx=1 ; 20 uA
 xrlimit_offset_out limit_reference limit_bias_out gnd rppd w=0.5u l=70.1u b=0 ; 36.5 kohm: 0.73 V at 20 uA; at 0.75 V Q1 read 1.598 V at 0 dBm at fast_hot with the 4 to 1 drive
 xmlimit_offset_out limit_bias_out iref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u ; 0.2 units: 20 uA, 0.5 V of headroom at 105 C
@@ -56,14 +57,21 @@ xmlimit_offset limit_bias iref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.96p ad=0
 xclimit_out out limit_out_base cap_cmim w=3.75u l=3.75u ; 20.5 fF
 xclimit_out_shunt limit_out_base gnd cap_cmim w=1.4u l=1.4u ; 4 fF with the base capacitance
 xrlimit_out_bias limit_bias_out limit_out_base gnd rppd w=0.5u l=40u b=0 ; 20 kohm
-xqlimit_out limit_mirror limit_out_base limit_floor gnd npn13G2 Nx=1 ; off until the coupled peak passes the offset
+xqlimit_out limit_collector limit_out_base limit_floor gnd npn13G2 Nx=1 ; off until the coupled peak passes the offset
 
 * LIMIT RECTIFIER ON COL
 * It catches the driver's overdrive, which the compressed stack hides from out, within the first
 * cycles of a burst.
 xclimit_col col limit_col_base cap_cmim w=2.3u l=2.3u ; 8 fF: little load on the interstage
 xrlimit_col_bias limit_bias limit_col_base gnd rppd w=0.5u l=40u b=0 ; 20 kohm
-xqlimit_col limit_mirror limit_col_base limit_floor gnd npn13G2 Nx=1 ; off until col passes about 0.5 V of amplitude
+xqlimit_col limit_collector limit_col_base limit_floor gnd npn13G2 Nx=1 ; off until col passes about 0.5 V of amplitude
+
+* LIMIT CASCODE
+* Both rectifiers' collectors hang from an hv nmos cascode whose gate rides the reference diode,
+* so they sit about a Vbe over the floor whatever vdd is: 0.76 to 1.13 V of Vce at rest and
+* 0.37 to 0.72 V at 50 uA over the corners and crossings (DC probe). Straight on the mirror diode
+* they carried vdd less two junctions, 1.7 to 2.7 V, past the 1.6 V that every HBT must hold.
+xmlimit_cascode limit_mirror limit_cascode_gate limit_collector gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=6.7p ad=3.8p ps=32.68u pd=21.52u ; wide: 0.1 V more of Vgs from 12 to 50 uA
 
 * LIMIT DRIVE
 * The rectified current is mirrored four times onto the shunt gate, through a pmos source that
@@ -78,7 +86,9 @@ xrlimit_gate limit gnd gnd rppd w=0.5u l=14.5u b=0 ; 7.5 kohm: 1.2 V at 170 uA w
 * A standing sink holds the gates at gnd until the copy passes 30 uA, so the shunts stay fully off
 * below the threshold.
 * The gates alone rang at 1.3 GHz with the shunts at 0.67 V (fast_hot, 0 dBm), so a cmim makes the gate pole dominant.
-xclimit_gate limit gnd cap_cmim w=18u l=18u ; 0.5 pF: 1 pF with the gates, 7 ns with the gate resistor
+* With the rectifier cascode, whose source sets a pole near 3 GHz at tens of uA, 0.5 pF left
+* the gate ringing at 1.2 GHz at slow_cold (limit_loop growth 0.55); 0.75 pF gives it 0.10.
+xclimit_gate limit gnd cap_cmim w=22u l=22u ; 0.75 pF: 1.25 pF with the gates, 9.4 ns with the gate resistor
 xmlimit_dead limit iref gnd gnd sg13_hv_nmos w=3u l=2u ng=1 as=1.44p ad=1.44p ps=6.96u pd=6.96u ; 0.3 units: 30 uA
 
 * LIMIT PRESET

@@ -5,7 +5,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
 plan in hand. They worked concrete cases through it and reported faults that they could show.
 Findings 1 to 9 came from the first review, 10 to 12 from a second reading, 13 and 14 from
 simulating the first landed stack, 15 to 19 from the netlists and waveforms of the whole first-cut
-amplifier, 20 to 22 from a review of the revised plan, 23 to 26 from a review of the built amplifier, and 27 to 31 from a review of the plan for the output detector and a second drawn block. Each finding is fixed in the plan, and the table names the
+amplifier, 20 to 22 from a review of the revised plan, 23 to 26 from a review of the built amplifier, 27 to 31 from a review of the plan for the output detector and a second drawn block, and 32 from a review of the built detector. Each finding is fixed in the plan, and the table names the
 row, run or test that covers it. A covering row that is not met yet stands in
 ``signoff/pending`` with its last figure.
 
@@ -293,3 +293,8 @@ row, run or test that covers it. A covering row that is not met yet stands in
        outside CI by ``make rugged``.
      - CI time printed by ``.ci/run`` and recorded in the README; the rugged rows stay on
        signoff/pending under ``rugged``, and the matched load runs in CI as vce_limit_held
+   * - 32
+     - The limit rectifiers held 1.7 to 2.7 V of Vce, unrecorded by the sweeps.
+     - row missed unseen
+     - Sweeps record every npn13G2; an hv nmos cascode holds the rectifiers near a Vbe.
+     - vce_high and vce_low at every corner, tests/test_device_columns.py

@@ -2445,3 +2445,82 @@ cores. The planted fault tests/faults/limit_out_cap_on_col.patch was not caught:
 fast_hot run stopped with "timestep too small" on Qd1. The out offset's sink on pgate, probed in
 copies of that run's limit_loop folders, read Q1 1.834 V at tt and 1.886 V at fast_hot and is
 the limit's planted fault now; the other stays as a listed miss on signoff/pending.
+
+The limit rectifiers at 1.7 to 2.7 V of Vce
+-------------------------------------------
+
+The sweeps recorded the Vce of six HBTs alone (Q1 to Q3, the Q2 follower, Qd1 and Qd2), so
+vce_high and vce_low never saw the detector's or pa_bias's devices. With every npn13G2 of the
+macro recorded (benches/large_device_columns.inc, commit 23c39bd), `signoff sim` of large_high
+and large_low at tt (extracted core) read vce_high 2.256 V and vce_low 2.235 V, both set by
+xqlimit_out and xqlimit_col, and balance_low 7.84 %. Cause: both collectors sat on the gate and
+drain of the pmos mirror diode, about a threshold under vdd while the rectifiers carry almost
+nothing, and both emitters on the floor diode, so each rectifier held vdd less two junction
+drops. A DC probe of the whole macro (extracted core, outside the project) read 1.735 V at
+slow_cold to 2.684 V at fast_hot, and 2.33 to 2.46 V at the crossings of 3.6 V and -40 C.
+
+Fix: an hv nmos cascode (20 um, 0.45 um) between the collectors and the mirror, its gate on the
+reference branch's feed, 13 kohm of rppd over the reference diode (0.78 V at 60 uA). The same DC
+probe over the five corners and eight crossings (tt, ss and ff with mixed passives, 3.0 and
+3.6 V, -40 and 105 C), both modes, read the rectifiers at 0.760 to 1.129 V at rest, and with an
+ideal 50 uA sink on the collectors 0.37 to 0.72 V. The reference diode's Vbe moved under 1 mV,
+so the offsets stay where they were. A 4 um cascode with 10 kohm (first probe) gave 0.08 to 0.45 V
+at 50 uA, too little for a rectifier.
+
+The cascode's source then set a pole of its own. limit_loop on the cascode alone (`signoff sim`,
+extracted core) read growth 0.549 at slow_cold (0.096 before the cascode, in a copy of commit
+23c39bd), with a steady 1.2 GHz ripple of about 16 mV peak to peak on the cycle-averaged gate
+before and after the kick (about 4 mV before the cascode), and 0.436 at slow_hot (0.382
+before). Changes in copies, each by `signoff sim` of limit_loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change on the 20 um cascode
+     - growth at slow_cold
+     - growth at slow_hot
+     - Q1 held at fast_hot (V)
+   * - none
+     - 0.549
+     - 0.436
+     - 1.591
+   * - 4 um cascode
+     - 0.723
+     -
+     - 1.591
+   * - 150 fF cmim across the cascode
+     - 0.048
+     - 0.677
+     - 1.592
+   * - 50 fF across the cascode
+     - 0.102
+     - 0.546
+     -
+   * - 20 fF across the cascode
+     - 0.442
+     - 0.463
+     -
+   * - gate cmim 0.5 to 1 pF
+     - 0.118
+     - 0.503
+     - 1.594
+   * - 150 fF across and a 1 pF gate cmim
+     - 0.100
+     - 0.800
+     -
+   * - 20 fF across and a 0.75 pF gate cmim
+     - 0.082
+     - 0.495
+     -
+   * - gate cmim 0.5 to 0.75 pF
+     - 0.102
+     - 0.462
+     -
+
+A narrower cascode has less capacitance but also less gm at the same current, so its pole
+barely moves. A cmim across the cascode hands the rectified pulses to the mirror above a few
+hundred MHz and settles the 1.2 GHz ripple, but it lets the slower mode at slow_hot (about 9 ns
+a period after the kick) ring longer. A larger gate cmim settles the ripple at a smaller cost
+at slow_hot. The macro takes the 0.75 pF gate cmim with no cmim across the cascode. Without avalanche in the rectifiers
+(their Vce had been past BVceo at the fast corners) the limit acts a little later: at fast_hot
+P1dB rose from 10.17 to 10.32 dBm and Q1 held at 0 dBm from 1.585 to 1.591 V (cascode alone).

@@ -37,7 +37,7 @@ mismatch do not take any HBT past 1.6 V.
 | pa_match_inter | circuits/pa_match_inter.sp | interstage coil, series cmim, series damper to the Q1 bases |
 | pa_stack | circuits/pa_stack.sp | Q1 to Q3, C2 and C3, Q2 follower, ladder with Q3 base-current replica, Q1 ballast |
 | pa_match_out | circuits/pa_match_out.sp | sense rppd, shunt coil, series cmim |
-| pa_detector | circuits/pa_detector.sp | cascoded vdet follower on a cmim from the top collector with its matched reference branch; the limit: rectifiers on out and col against a matched diode, a 4 to 1 mirror onto the shunt gates, and a preset that holds the gates from the enable edge |
+| pa_detector | circuits/pa_detector.sp | cascoded vdet follower on a cmim from the top collector with its matched reference branch; the limit: rectifiers on out and col against a matched diode under an hv nmos cascode, a 4 to 1 mirror onto the shunt gates, and a preset that holds the gates from the enable edge |
 | pa_coil | circuits/pa_coil.sp | coil with Q = 15 at 24.125 GHz |
 
 The enable, mode and wake control is transistor logic in pa_ctrl with no clock and no state
@@ -114,7 +114,8 @@ so that no HBT carries more than a tenth of its settled current with over 1.6 V 
 | after it | to about 40 ns | the bleed's gate decays in about 20 ns while Qd1's current, slowed by the input DC block, the limit shunt's coupling cmim and the iref copies, comes up, so the feed is handed over to Qd1 |
 | limit preset | 0 to about 30 ns, then a 100 ns decay | a timer charged over the wake and preset pulses holds a 1 pF hold node at vdd until about 14 ns past the preset pulse; the hold node drives the limit's gates through an nmos follower and 6.5 kohm (0.79 V at slow_cold to 1.14 V at fast_cold), so a burst already running when en rises meets the shunts engaged while the driver and the stack come up; as the hold node decays the gates pass their settled level at about 12 mV/ns and the rectifiers take the level over |
 
-The wake benches record every HBT's Vce and base-emitter voltage, and `measure.post wake` prints
+The wake benches record the Vce and base-emitter voltage of Q1 to Q3, the Q2 follower, the
+foot replica, Qd1 and Qd2, and `measure.post wake` prints
 each device's highest Vce while it carries more than 10 % of its settled current. The current is
 read from Vbe, since the extracted core's devices are renumbered. Against the model's own
 collector current on a schematic probe it reads 8 to 10 % where the model gives 10 %, and about
@@ -228,8 +229,15 @@ in the macro (below).
   offset, 20 uA through rppd, barely moves with temperature. The out threshold is near 1.15 V of
   peak on out; the col rectifier catches the driver's overdrive, which the compressed stack
   hides from out.
+- Cascode: both rectifiers' collectors hang from one hv nmos cascode (20 um) whose gate sits
+  13 kohm over the reference diode on its 60 uA feed, so their Vce stays near a Vbe whatever
+  vdd is: 0.76 to 1.13 V at rest and 0.37 to 0.72 V at 50 uA over the corners and the
+  crossings, in DC probes. Straight on the mirror diode they held vdd less two junction drops,
+  1.7 to 2.7 V with no RF. The cascode's source, at tens of uA, sets a pole near 3 GHz, which
+  left the gate ringing at 1.2 GHz at slow_cold with a 0.5 pF gate cmim; the gate cmim is
+  0.75 pF.
 - Drive: the rectified current is mirrored 4 to 1 onto `limit` through a pmos source that caps
-  it at 200 uA, into 7.5 kohm, 0.5 pF and the shunt gates, so the gates stay within 1.2 V. A
+  it at 200 uA, into 7.5 kohm, 0.75 pF and the shunt gates, so the gates stay within 1.2 V. A
   30 uA sink holds `limit` at gnd until the copy passes it.
 - The knee is not stable at slow_cold. There the limit cuts the drive while the stack, already
   compressed, holds its output on its current, which the stack current loop restores, and the
@@ -251,8 +259,8 @@ in the macro (below).
   in 20 ns (0.3 pF), since Qd1's base comes up later with the coupling cmim to charge.
 
 benches/limit_loop.sp holds a 0 dBm drive into 50 ohm from the first cycle, kicks it 2 dB up for
-1 ns at 36 ns and records `limit` to 50 ns. `measure.post limit` prints every HBT's highest peak
-Vce over the 10 ns before the kick (row vce_limit_held, at most 1.6 V: the rugged bench's
+1 ns at 36 ns and records `limit` to 50 ns. `measure.post limit` prints the highest peak Vce of the
+same seven devices as the wake benches over the 10 ns before the kick (row vce_limit_held, at most 1.6 V: the rugged bench's
 matched case, in CI at every corner) and the growth of the cycle-averaged gate's deviation, 8 to
 12 ns after the kick against 0 to 4 ns after it (row limit_loop_growth, at most 0.5). The model
 bench's levels, which fall in the limit's knee, are held to the sweeps' 0.5 % settling by the
@@ -445,8 +453,13 @@ where it holds pa_stack's schematic. Edit the generator, not this table.
 
 ## Stack and driver at P1dB
 
-The large benches print each device's figures at the P1dB input level. The table gives them for
-large_high at tt and at the corners that set the thin rows, from the same run, extracted core.
+The large benches print each device's figures at the P1dB input level. Each level records the
+Vce of every npn13G2 of the macro, 27 instances in 19 columns (benches/large_device_columns.inc;
+devices that share their three nodes take one column, and tests/test_device_columns.py checks
+the list against the circuits), so vce_max_v, the rows vce_high and vce_low, covers the
+detector's and pa_bias's devices as well as the stack and the driver. The table gives the
+figures for large_high at tt and at the corners that set the thin rows, from the same run,
+extracted core.
 
 | corner | P1dB (dBm) | PAE (%) | Vce fundamental deviation Q1, Q2, Q3 (%) | phase of Q2, Q3 against Q1 (deg) | DC Vce Q1, Q2, Q3 (V) | least Vce Q1, Q2, Q3 (V) | least Vce Qd1, Qd2 (V) | highest peak (V) |
 |---|---|---|---|---|---|---|---|---|
