@@ -152,6 +152,17 @@ def merge(loaded):
     return values, table
 
 
+# The wake rows hold with the bias reference of their benches only.
+IREF_ROWS = ("wake_high", "wake_low", "vce_wake_high", "vce_wake_low", "vce_drive_wake_high", "vce_drive_wake_low")
+IREF_NOTE = ("(a) With iref from 100 uA with 1 Mohm and at most 0.2 pF at the pin, as in the wake benches. "
+             "With more capacitance at the pin, Qd2 conducts above 1.6 V while the driver comes up (failing), "
+             "and the wake takes longer.")
+
+
+def marked(name):
+    return f"{name} (a)" if name in IREF_ROWS else name
+
+
 def figures_table(config, values, table):
     """Every row of a configuration at every corner and sample, with its worst and netlist."""
     corners = [corner["name"] for corner in config["corners"]]
@@ -162,12 +173,14 @@ def figures_table(config, values, table):
         if not found:
             row = table.get(spec["name"])
             status = row["Status"] if row is not None else "not in this run"
-            lines.append(f"| {spec['name']} | {runs.limit(spec)} | {spec.get('unit', '')} | " + " | " * len(wheres) + f"{status} | |")
+            lines.append(f"| {marked(spec['name'])} | {runs.limit(spec)} | {spec.get('unit', '')} | " + " | " * len(wheres) + f"{status} | |")
             continue
         cells = {value["where"]: figure(value["value"]) for value in found}
         least = runs.worst(found, spec)
-        lines.append(f"| {spec['name']} | {runs.limit(spec)} | {spec.get('unit', '')} | " + " | ".join(cells.get(where, "") for where in wheres)
+        lines.append(f"| {marked(spec['name'])} | {runs.limit(spec)} | {spec.get('unit', '')} | " + " | ".join(cells.get(where, "") for where in wheres)
                      + f" | {figure(least['value'])} at {least['where']} | {runs.summary(found)} |")
+    if any(spec["name"] in IREF_ROWS for spec in config["specs"]):
+        lines += ["", IREF_NOTE]
     return "\n".join(lines)
 
 
@@ -180,10 +193,12 @@ def wake_table(config, values, names=("wake_high", "wake_low", "idd_high", "idd_
             fail(f"{config['path']}: no row {name}")
         found = [value for value in values if value["row"] == name]
         if not found:
-            lines.append(f"| {name} | {spec.get('about', '')} | not in this run | {spec.get('unit', '')} | | |")
+            lines.append(f"| {marked(name)} | {spec.get('about', '')} | not in this run | {spec.get('unit', '')} | | |")
             continue
         least = runs.worst(found, spec)
-        lines.append(f"| {name} | {spec.get('about', '')} | {figure(least['value'])} | {spec.get('unit', '')} | {least['where']} | {runs.summary(found)} |")
+        lines.append(f"| {marked(name)} | {spec.get('about', '')} | {figure(least['value'])} | {spec.get('unit', '')} | {least['where']} | {runs.summary(found)} |")
+    if any(name in IREF_ROWS for name in names):
+        lines += ["", IREF_NOTE]
     return "\n".join(lines)
 
 

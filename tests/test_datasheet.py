@@ -76,6 +76,9 @@ def test_datasheet_of_whole_runs(tmp_path):
     assert "| model_p1db | at most 1 | dB |  |  |  |  | not measured | |" in text
     assert "| function | burst gain, high mode | 17.64 | dB | slow_hot | extracted |" in text
     assert "Mismatch rows take 2 fixed seeds at tt." in text
+    # the wake rows carry the bias reference that they hold with
+    assert "| wake_high (a) | " in text
+    assert text.count("(a) With iref from 100 uA with 1 Mohm and at most 0.2 pF at the pin") == 2
 
     # stack division and headroom from post.log
     assert "| tt | extracted | 10.75 | 10.67 | 0.341, 0.336, 0.339 | 0.7, -0.8, 0.1 | 1.2, -2.5 | 0.8 | 3.7 | 1.403, 1.384, 1.402 |" in text

@@ -8,8 +8,10 @@ average current at a multiple of iref, so up to P1dB the stack compresses on cur
 HBT stays at or below 1.6 V peak. The mode pin selects 27 mA (high) or 4.5 mA (low) of stack
 current, and the enable pin powers the macro down between chirp bursts. An output detector,
 pa_detector, gives vdet, a DC level that follows the output power, and a limit that shunts the
-drive ahead of the driver above a threshold, so that a radar's full LO drive and an antenna's
-mismatch do not take any HBT past 1.6 V.
+drive ahead of the driver above a threshold, so that at the five corners a radar's full LO
+drive and an antenna's mismatch do not take any HBT past 1.6 V. At slow process with 3.6 V and
+-40 C, Q1 passes 1.6 V at 0 dBm into 50 ohm (failing), since the limit engages only above P1dB
+there.
 
 ```
                         +------------------------- pa_ctrl <- en, mode
@@ -47,13 +49,13 @@ beyond its two one-shots, so the project has no RTL, synthesis flow or logic fau
 
 | pin | level | notes |
 |---|---|---|
-| rfin | 50 ohm | DC blocked |
+| rfin | 50 ohm | DC blocked; a burst that starts while the macro is on needs a linear envelope rise of at least 0.4 ns for every HBT to stay at or under 1.6 V up to P1dB (the vdet follower's cascode peaks at 1.591 V with 0.4 ns at fast_hot at its P1dB input, -19.85 dBm, probe on commit a74f53f, extracted core); a faster start takes that cascode past 1.6 V in its first carrier cycles at fast_hot (failing): 1.601 V with 0.3 ns, 1.668 V with none |
 | rfout | 50 ohm load | DC blocked |
 | vdd | 3.0 to 3.6 V | |
 | gnd | 0 V | |
 | en | CMOS to vdd | high = active, open = power-down |
 | mode | CMOS to vdd | high = high-power range, ignored in power-down |
-| iref | 100 uA into the pin | sunk to gnd in power-down |
+| iref | 100 uA into the pin, from a source with 1 Mohm and at most 0.2 pF at the pin | sunk to gnd in power-down; the wake figures hold with this source (Wake-up) |
 | vdet | DC, 0.12 to 0.14 V with no RF | output power reading by the transfer formula below, for an ADC input (every bench loads it with 100 kohm and 1 pF); 0.78 V at P1dB at tt (large_high, signoff sim on commit 315e1d3, extracted core) |
 
 pa_stack has one port more than the first plan: `foot`, the ladder foot, into which pa_bias
@@ -103,8 +105,11 @@ The design follows the plan with these differences, each found in simulation.
 ## Wake-up
 
 In power-down Qd2 and Q3 hold the whole supply with their bases low, and the stack's inner
-nodes and the driver's collector feed sit far from their settled levels. The wake is sequenced
-so that no HBT carries more than a tenth of its settled current with over 1.6 V across it.
+nodes and the driver's collector feed sit far from their settled levels. With iref from 100 uA
+with 1 Mohm and at most 0.2 pF at the pin, as in every wake bench, the wake is sequenced so that
+no HBT carries more than a tenth of its settled current with over 1.6 V across it. With more
+capacitance at the pin, Qd1's base feed waits for the pin to charge, so Qd2 conducts above
+1.6 V while the driver comes up (failing), and the wake takes longer.
 
 | phase | from the enable edge | what happens |
 |---|---|---|
@@ -220,7 +225,9 @@ an RF gain ahead of the follower).
 Above a threshold the limit shunts the RF ahead of Qd1, at the driver base b and at rfin. It
 leaves the driver's bias alone, since a lower driver current would raise Qd2's DC Vce by 0.275 V
 a mA. A pull on the stack current loop's reference, the plan's second path, was tried and is not
-in the macro (below).
+in the macro (below). The limit holds every HBT at 1.6 V at 0 dBm into 50 ohm at the five
+corners; at slow process with 3.6 V and -40 C Q1 passes 1.6 V there (failing), since the limit
+engages only above P1dB.
 
 - Rectifiers: two npn13G2 on cmim dividers, one from out (20.5 fF over 4 fF and its base) and
   one from col (8 fF), conduct near the crest once the coupled peak passes a fixed offset under a
@@ -478,7 +485,8 @@ phases. It runs at fast_cold and fast_hot, where the gain is highest and 3.6 V p
 on every device. Its two decks, benches/rugged_matched.sp (50 ohm and 2:1 at 0 and 45 degrees)
 and benches/rugged_reactive.sp (2:1 at 90, 270 and 315 degrees), share benches/rugged.inc and
 simulate the whole amplifier with the extracted pa_stack, and each load is a series R with L or
-C behind rfout.
+C behind rfout. The 1.6 V that it holds is a claim for the five corners: at slow process with
+3.6 V and -40 C, Q1 passes 1.6 V at 0 dBm into 50 ohm (failing).
 
 | load | Gamma | R (ohm) | X (ohm) | L (pH) | C (pF) |
 |---|---|---|---|---|---|
