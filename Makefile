@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # `make` alone runs the main bench.
 .DEFAULT_GOAL := main
 
-.PHONY: main test pytest signoff layout layout-plot crossings-large rugged plots datasheet results linearity chirp clean
+.PHONY: main test pytest signoff layout layout-plot crossings-large crossings-rectifier rugged plots datasheet results linearity chirp clean
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -60,6 +60,9 @@ signoff: layout
 
 crossings-large: layout
 	signoff sim runs/crossings_large.toml large_high --corner fast_hot_low,passives_slow,passives_fast --samples 0 -j 3
+
+crossings-rectifier: layout
+	signoff sim runs/crossings_rectifier.toml large_high large_low limit_loop --corner slow_cold_high,fast_hot_low,tt_cold_high --samples 0 -j 6
 
 # The rugged configuration, outside CI: four runs of about 25 CPU minutes each.
 rugged: layout

@@ -36,7 +36,10 @@ rload rfout 0 50
 .param high_mode=1
 .include benches/operating_point.inc
 
-.option method=gear
+* gmin and rshunt: with the limit's out rectifier disabled (tests/faults/limit_offset_sink_on_pgate.patch)
+* the overdriven Qd2 stopped the fast_hot transient at 4.8 ns with timestep too small at the
+* defaults; 1e-11 S at each junction and 1 Tohm at each node carry it through.
+.option method=gear gmin=1e-11 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

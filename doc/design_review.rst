@@ -5,7 +5,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
 plan in hand. They worked concrete cases through it and reported faults that they could show.
 Findings 1 to 9 came from the first review, 10 to 12 from a second reading, 13 and 14 from
 simulating the first landed stack, 15 to 19 from the netlists and waveforms of the whole first-cut
-amplifier, 20 to 22 from a review of the revised plan, 23 to 26 from a review of the built amplifier, 27 to 31 from a review of the plan for the output detector and a second drawn block, and 32 from a review of the built detector. Each finding is fixed in the plan, and the table names the
+amplifier, 20 to 22 from a review of the revised plan, 23 to 26 from a review of the built amplifier, 27 to 31 from a review of the plan for the output detector and a second drawn block, 32 from a review of the built detector, and 33 from a reading of the documents against the benches. Each finding is fixed in the plan, and the table names the
 row, run or test that covers it. A covering row that is not met yet stands in
 ``signoff/pending`` with its last figure.
 
@@ -298,3 +298,9 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - row missed unseen
      - Sweeps record every npn13G2; an hv nmos cascode holds the rectifiers near a Vbe.
      - vce_high and vce_low at every corner, tests/test_device_columns.py
+   * - 33
+     - Wake and full-drive 1.6 V claims held only with a 0.2 pF iref pin and at the five corners;
+       no burst edge given.
+     - claims wider than runs
+     - Documents narrowed; rfin needs a 0.4 ns envelope rise.
+     - README Ports and Wake-up, datasheet note (a), burst probe at fast_hot

@@ -2524,3 +2524,17 @@ a period after the kick) ring longer. A larger gate cmim settles the ripple at a
 at slow_hot. The macro takes the 0.75 pF gate cmim with no cmim across the cascode. Without avalanche in the rectifiers
 (their Vce had been past BVceo at the fast corners) the limit acts a little later: at fast_hot
 P1dB rose from 10.17 to 10.32 dBm and Q1 held at 0 dBm from 1.585 to 1.591 V (cascode alone).
+
+Clean-clone run of commit b1f48cd
+---------------------------------
+
+The clean-clone `.ci/run` of commit b1f48cd (5,384 s, nothing else running) ended pa in SIGNOFF
+FAIL on its faults check alone: with tests/faults/limit_offset_sink_on_pgate.patch,
+vce_limit_held read 1.871 V at tt, 2.051 V at slow_cold, 1.628 V at slow_hot and 2.205 V at
+fast_cold, but the fast_hot run stopped 4.8 ns in with "timestep too small" on the overdriven
+Qd2, and signoff counts a row with a run that gave no value as not caught. In copies of that
+commit with the fault, the fast_hot run went through with `.option maxord=2` (no: same stop),
+`itl4=100` (no), 0.5 ps steps (yes, Q1 held 1.899 V) and `gmin=1e-11 rshunt=1e12` (yes,
+1.898 V). benches/limit_loop.sp takes the last, which costs no time. Every spec row of that run
+stood where this entry's commit records it: the four rows on signoff/pending missed (with new
+figures there), every other binding row met at every corner.
