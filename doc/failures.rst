@@ -2525,6 +2525,14 @@ at slow_hot. The macro takes the 0.75 pF gate cmim with no cmim across the casco
 (their Vce had been past BVceo at the fast corners) the limit acts a little later: at fast_hot
 P1dB rose from 10.17 to 10.32 dBm and Q1 held at 0 dBm from 1.585 to 1.591 V (cascode alone).
 
+At the crossings of 3.6 V and -40 C (`make crossings-rectifier` on commit f8763d5, extracted
+core) every HBT stays at or under 1.6 V up to P1dB (vce_max_v 1.590 V in high mode at slow
+process, 1.344 V in low mode), but the held 0 dBm drive of limit_loop reads Q1 1.668 V and Qd2
+1.780 V at slow process and Qd2 1.653 V at typical process. Those crossings already passed
+1.6 V before the cascode (1.646, 1.705 and 1.617 V in a copy of commit 23c39bd), and the
+cascode, with the limit acting a little later, adds 0.02 to 0.08 V. No row holds limit_loop at
+the crossings; the README says where the claim stops.
+
 Clean-clone run of commit b1f48cd
 ---------------------------------
 

@@ -9,9 +9,9 @@ HBT stays at or below 1.6 V peak. The mode pin selects 27 mA (high) or 4.5 mA (l
 current, and the enable pin powers the macro down between chirp bursts. An output detector,
 pa_detector, gives vdet, a DC level that follows the output power, and a limit that shunts the
 drive ahead of the driver above a threshold, so that at the five corners a radar's full LO
-drive and an antenna's mismatch do not take any HBT past 1.6 V. At slow process with 3.6 V and
--40 C, Q1 passes 1.6 V at 0 dBm into 50 ohm (failing), since the limit engages only above P1dB
-there.
+drive and an antenna's mismatch do not take any HBT past 1.6 V. At 3.6 V and -40 C it does not
+hold at 0 dBm into 50 ohm (failing): at slow process Q1 passes 1.6 V, since the limit engages
+only above P1dB there, and Qd2 does too, also at typical process (Limit).
 
 ```
                         +------------------------- pa_ctrl <- en, mode
@@ -226,8 +226,12 @@ Above a threshold the limit shunts the RF ahead of Qd1, at the driver base b and
 leaves the driver's bias alone, since a lower driver current would raise Qd2's DC Vce by 0.275 V
 a mA. A pull on the stack current loop's reference, the plan's second path, was tried and is not
 in the macro (below). The limit holds every HBT at 1.6 V at 0 dBm into 50 ohm at the five
-corners; at slow process with 3.6 V and -40 C Q1 passes 1.6 V there (failing), since the limit
-engages only above P1dB.
+corners only. At 3.6 V and -40 C it does not (failing): limit_loop read Q1 1.668 V and Qd2
+1.780 V at slow process (ss MOS, wcs HBT and passives) and Qd2 1.653 V at typical process
+(`make crossings-rectifier` on commit f8763d5, extracted core; 1.646, 1.705 and 1.617 V before
+the rectifier cascode, in a copy of commit 23c39bd), since at slow process the limit engages
+only above P1dB. Up to P1dB every HBT stays at or under 1.6 V at those crossings (vce_max_v
+1.590 V high mode at slow process, 1.344 V low mode).
 
 - Rectifiers: two npn13G2 on cmim dividers, one from out (20.5 fF over 4 fF and its base) and
   one from col (8 fF), conduct near the crest once the coupled peak passes a fixed offset under a
@@ -488,8 +492,9 @@ phases. It runs at fast_cold and fast_hot, where the gain is highest and 3.6 V p
 on every device. Its two decks, benches/rugged_matched.sp (50 ohm and 2:1 at 0 and 45 degrees)
 and benches/rugged_reactive.sp (2:1 at 90, 270 and 315 degrees), share benches/rugged.inc and
 simulate the whole amplifier with the extracted pa_stack, and each load is a series R with L or
-C behind rfout. The 1.6 V that it holds is a claim for the five corners: at slow process with
-3.6 V and -40 C, Q1 passes 1.6 V at 0 dBm into 50 ohm (failing).
+C behind rfout. The 1.6 V that it holds is a claim for the five corners: at 3.6 V and -40 C,
+Q1 and Qd2 pass 1.6 V at 0 dBm into 50 ohm at slow process, and Qd2 at typical process
+(failing; Limit).
 
 | load | Gamma | R (ohm) | X (ohm) | L (pH) | C (pF) |
 |---|---|---|---|---|---|
