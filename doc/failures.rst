@@ -2546,3 +2546,6 @@ commit with the fault, the fast_hot run went through with `.option maxord=2` (no
 1.898 V). benches/limit_loop.sp takes the last, which costs no time. Every spec row of that run
 stood where this entry's commit records it: the four rows on signoff/pending missed (with new
 figures there), every other binding row met at every corner.
+vce_drive_wake_low read 1.787 V at slow_cold in that run against 1.679 V on commit 03b165d
+(fast_cold 1.611 against 1.609 V); the cascode and the 0.75 pF gate both change the handover
+from the preset to the rectifiers, and which of them moved it was not run apart.

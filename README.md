@@ -243,8 +243,11 @@ only above P1dB. Up to P1dB every HBT stays at or under 1.6 V at those crossings
 - Cascode: both rectifiers' collectors hang from one hv nmos cascode (20 um) whose gate sits
   13 kohm over the reference diode on its 60 uA feed, so their Vce stays near a Vbe whatever
   vdd is: 0.76 to 1.13 V at rest and 0.37 to 0.72 V at 50 uA over the corners and the
-  crossings, in DC probes. Straight on the mirror diode they held vdd less two junction drops,
-  1.7 to 2.7 V with no RF. The cascode's source, at tens of uA, sets a pole near 3 GHz, which
+  crossings (DC probes of the whole macro, extracted core: the rest figures on the circuits of
+  commit a74f53f, the 50 uA ones, with an ideal sink, on a copy whose cascode lacked its
+  source and drain areas).
+  Straight on the mirror diode they held vdd less two junction drops, 1.7 to 2.7 V with no RF
+  (the same probe on commit 23c39bd). The cascode's source, at tens of uA, sets a pole near 3 GHz, which
   left the gate ringing at 1.2 GHz at slow_cold with a 0.5 pF gate cmim; the gate cmim is
   0.75 pF.
 - Drive: the rectified current is mirrored 4 to 1 onto `limit` through a pmos source that caps
