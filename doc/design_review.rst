@@ -250,7 +250,7 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - The wake pulse ramps the ladder from a small header, precharges the cascode base and
        bleeds the driver feed with the stack held off. ready releases the stack and the preset
        pulse sets the follower gate. The highest conducting Vce was 1.446 V before the limit, and
-       the wake takes up to 72.6 ns (slow_hot). The limit starts engaged and releases: its
+       the wake takes up to 72.0 ns (slow_hot). The limit starts engaged and releases: its
        preset holds the gates from the edge and decays over about 100 ns, so it does not latch
        on the wake, though a -20 dBm burst 100 ns after the edge still reads about 1 dB under
        the gain with the gates at rest (README, Limit).
@@ -304,3 +304,9 @@ row, run or test that covers it. A covering row that is not met yet stands in
      - claims wider than runs
      - Documents narrowed; rfin needs a 0.4 ns envelope rise.
      - README Ports and Wake-up, datasheet note (a), burst probe at fast_hot
+   * - 34
+     - Wake time read from the sense and feed drops, which settle apart from the collector
+       currents.
+     - figure of another quantity
+     - t_wake_ns from the two feed coils' currents; the drops printed only.
+     - wake_high and wake_low, tests/test_post.py

@@ -221,8 +221,17 @@ def conduction_figures(time, columns, edge, window):
     emit("vce_on_max_v", highest)
 
 
+# The wake record's collector currents, which time the wake, and its supply drops, printed only.
+WAKE_CURRENTS = ("stack_collector", "driver_collector")
+WAKE_DROPS = ("sense_drop", "feed_drop")
+
+
 def wake(folder, settled_from=250e-9):
-    columns = rf.load_columns(os.path.join(folder, "wake.txt"), ["time", "en", "vsup", "isup", "istack", "idriver"] + conduction.columns())
+    """Wake time: from the enable edge until the collector currents of both stages stay within 5 %
+    of their settled values, read from the feed coils (Q3's in pa_match_out's shunt coil, Qd2's in
+    pa_match_inter's). The drops across the stack's sense resistor and the driver's feed also carry
+    pa_bias's ladder and loop and the feed bleed, so their times are printed beside it only."""
+    columns = rf.load_columns(os.path.join(folder, "wake.txt"), ["time", "en", "vsup", "isup"] + list(WAKE_CURRENTS) + list(WAKE_DROPS) + conduction.columns())
     time = columns["time"]
     edge = settle.edge_time(time, columns["en"], 0.5 * columns["vsup"][-1])
     window = time >= settled_from
@@ -231,15 +240,15 @@ def wake(folder, settled_from=250e-9):
     before = time < edge - 2e-9
     if before.sum() < 10:
         raise SystemExit("record holds too little before the enable edge")
-    times = []
-    for name in ("istack", "idriver"):
+    times = {}
+    for name in WAKE_CURRENTS + WAKE_DROPS:
         final = float(np.mean(columns[name][window]))
         idle = float(np.max(np.abs(columns[name][before])))
         if idle > 0.01 * abs(final):
             raise SystemExit(f"{name} is {idle / abs(final) * 100:.1f} % of settled before the enable edge, so the macro was not off")
-        times.append(settle.settling_time(time, columns[name], edge, final))
-        emit(f"t_{name}_ns", times[-1] * 1e9)
-    emit("t_wake_ns", max(times) * 1e9)
+        times[name] = settle.settling_time(time, columns[name], edge, final)
+        emit(f"t_{name}_ns", times[name] * 1e9)
+    emit("t_wake_ns", max(times[name] for name in WAKE_CURRENTS) * 1e9)
     emit("idd_ma", float(np.mean(columns["isup"][window])) * 1e3)
     conduction_figures(time, columns, edge, window)
 

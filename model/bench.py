@@ -257,8 +257,8 @@ def rppd_sizes(netlist, name):
 
 
 def probe_ohms(runner, stack_ma, driver_ma):
-    """The sense and feed resistors alone at the corner, at their own currents, since the wake
-    bench reads the stack and driver currents as the drops across them."""
+    """The sense and feed resistors alone at the corner, at their own currents, since the model
+    takes the stack's and the driver's supply currents from the wake record's drops across them."""
     lines = [f"isense 0 sense dc {stack_ma * 1e-3:.6g}",
              f"xrsense sense 0 0 rppd {rppd_sizes(runner.netlist, 'xrsense')}",
              f"ifeed 0 feed dc {driver_ma * 1e-3:.6g}",
@@ -273,9 +273,9 @@ def probe_ohms(runner, stack_ma, driver_ma):
 def wake(runner, sense_ohm, feed_ohm):
     lines = [include(CIRCUITS, "pa_top.sp"), "vmode mode_s 0 dc {vdd}", include(BENCHES, "wake_edge.inc")]
     folder = runner.run("wake", "edge", "model: enable edge with no RF, high mode", lines, ["wake.txt"])
-    columns = rf.load_columns(os.path.join(folder, "wake.txt"), ["time", "en", "istack", "idriver"])
+    columns = rf.load_columns(os.path.join(folder, "wake.txt"), ["time", "en", "sense_drop", "feed_drop"])
     return [(t, en, driver / feed_ohm * 1e3, stack / sense_ohm * 1e3)
-            for t, en, stack, driver in zip(columns["time"], columns["en"], columns["istack"], columns["idriver"])]
+            for t, en, stack, driver in zip(columns["time"], columns["en"], columns["sense_drop"], columns["feed_drop"])]
 
 
 def noise(runner):

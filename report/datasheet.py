@@ -55,8 +55,8 @@ and imaginary parts), from the sp.txt that sp_high and sp_low leave in their run
 
 ## Wake-up and power-down
 
-wake_high and wake_low step en with RF off and time the stack and driver collector currents
-into 5 % of their settled values. burst_high starts a -20 dBm burst 100 ns after the enable edge
+wake_high and wake_low step en with RF off and time the stack and driver collector currents,
+read in their feed coils, into 5 % of their settled values. burst_high starts a -20 dBm burst 100 ns after the enable edge
 and measures its gain over the first nanosecond (the rows function_tt and function). The off
 bench holds en low with RF off and measures the power-down current at 105 C on the fast corner.
 

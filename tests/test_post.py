@@ -177,17 +177,22 @@ def device_columns(time, edge, celsius=27.0, excursions=None, drop=()):
     return columns
 
 
-def write_wake(folder, tau_stack, tau_driver, idle=0.0, **devices):
+def write_wake(folder, tau_stack, tau_driver, idle=0.0, drops=None, **devices):
+    """A wake record whose collector currents rise with the two time constants, and whose supply
+    drops rise with `drops` (sense, feed), by default the same two."""
     time = np.arange(0, 320e-9, 50e-12)
     edge = 20.5e-9
     en = np.clip((time - 20e-9) / 1e-9, 0, 1) * 3.3
     rise = lambda tau: np.where(time < edge, idle, 1.0 - np.exp(-np.clip(time - edge, 0, None) / tau))
+    tau_sense, tau_feed = drops or (tau_stack, tau_driver)
     columns = {
         "en": en,
         "vsup": np.full_like(time, 3.3),
         "isup": 0.033 * rise(tau_stack),
-        "istack": 0.19 * rise(tau_stack),
-        "idriver": 1.2 * rise(tau_driver),
+        "sense_drop": 0.19 * rise(tau_sense),
+        "feed_drop": 1.2 * rise(tau_feed),
+        "stack_collector": 0.027 * rise(tau_stack),
+        "driver_collector": 0.0045 * rise(tau_driver),
     }
     columns.update(device_columns(time, edge, **devices))
     with open(folder / "wake.txt", "w") as handle:
@@ -211,6 +216,27 @@ def test_wake_takes_the_slower_stage_in_both_orders(tmp_path, capsys, monkeypatc
     figures = run_wake(tmp_path, capsys, monkeypatch)
     assert figures["t_wake_ns"] == pytest.approx(10 * np.log(20), abs=0.1)
     assert figures["idd_ma"] == pytest.approx(33.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("drops", [(2e-9, 3e-9), (20e-9, 25e-9)])
+def test_wake_is_timed_by_the_collector_currents_and_not_by_the_drops(tmp_path, capsys, monkeypatch, drops):
+    write_wake(tmp_path, 10e-9, 4e-9, drops=drops)
+    figures = run_wake(tmp_path, capsys, monkeypatch)
+    assert figures["t_stack_collector_ns"] == pytest.approx(10 * np.log(20), abs=0.1)
+    assert figures["t_driver_collector_ns"] == pytest.approx(4 * np.log(20), abs=0.1)
+    assert figures["t_sense_drop_ns"] == pytest.approx(drops[0] * 1e9 * np.log(20), abs=0.1)
+    assert figures["t_feed_drop_ns"] == pytest.approx(drops[1] * 1e9 * np.log(20), abs=0.1)
+    assert figures["t_wake_ns"] == pytest.approx(10 * np.log(20), abs=0.1)
+
+
+def test_wake_without_a_collector_current_fails(tmp_path, capsys, monkeypatch):
+    write_wake(tmp_path, 10e-9, 4e-9)
+    path = tmp_path / "wake.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace(" driver_collector ", " driver_drop ")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises((SystemExit, ValueError), match="driver_collector"):
+        run_wake(tmp_path, capsys, monkeypatch)
 
 
 def test_wake_fails_when_on_before_the_edge(tmp_path, capsys, monkeypatch):

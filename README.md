@@ -119,6 +119,15 @@ capacitance at the pin, Qd1's base feed waits for the pin to charge, so Qd2 cond
 | after it | to about 40 ns | the bleed's gate decays in about 20 ns while Qd1's current, slowed by the input DC block, the limit shunt's coupling cmim and the iref copies, comes up, so the feed is handed over to Qd1 |
 | limit preset | 0 to about 30 ns, then a 100 ns decay | a timer charged over the wake and preset pulses holds a 1 pF hold node at vdd until about 14 ns past the preset pulse; the hold node drives the limit's gates through an nmos follower and 6.5 kohm (0.79 V at slow_cold to 1.14 V at fast_cold), so a burst already running when en rises meets the shunts engaged while the driver and the stack come up; as the hold node decays the gates pass their settled level at about 12 mV/ns and the rectifiers take the level over |
 
+The wake time, t_wake_ns, runs from the enable edge until the collector currents of both stages
+stay within 5 % of their settled values. The benches read them in the feed coils: Q3's in
+pa_match_out's shunt coil and Qd2's in pa_match_inter's (t_stack_collector_ns and
+t_driver_collector_ns). The post also prints when the drops across the 5 ohm sense resistor
+and the 275 ohm driver feed settle (t_sense_drop_ns and t_feed_drop_ns). These drops also carry
+pa_bias's ladder and loop and the feed bleed, so they settle at other times and do not set the
+wake. The stack's collector current sets it at slow_hot in both modes: 72.0 ns in high mode
+and 59.5 ns in low mode (Results table).
+
 The wake benches record the Vce and base-emitter voltage of Q1 to Q3, the Q2 follower, the
 foot replica, Qd1 and Qd2, and `measure.post wake` prints
 each device's highest Vce while it carries more than 10 % of its settled current. The current is
@@ -132,23 +141,20 @@ attempts):
 |---|---|---|---|---|---|
 | wake_high vce_on_max_v (V) | 1.226 | 1.255 | 1.216 | 1.430 | 1.406 |
 | wake_low vce_on_max_v (V) | 1.340 | 1.257 | 1.234 | 1.446 | 1.396 |
-| wake_high t_wake_ns | 45.1 | 50.8 | 72.6 | 39.0 | 32.2 |
-| wake_low t_wake_ns | 43.3 | 51.2 | 60.9 | 34.9 | 33.1 |
 
 These are the figures before the limit. The Results table gives them with the limit and its
 preset, from the clean-clone run.
 
-At the four crossings of signoff/crossings.toml the highest is 1.446 V (wake_low at
-passives_slow) and the slowest wake 57.4 ns (wake_high at passives_fast).
+On that commit the highest at the four crossings of signoff/crossings.toml was 1.446 V
+(wake_low at passives_slow). doc/crossings.rst gives the crossings' figures with the limit.
 
 Before, the Q2 follower reached 2.5 to 3.1 V and Qd2 2.5 to 2.8 V at every corner while
-conducting. The stack now starts only at the end of the wake pulse, so the wake takes up to
-18 ns longer than the 28 to 58 ns it took before, and slow_hot sets it at 72.6 ns against the
-specification's 100 ns. The power-down current at fast_hot is 0.035 uA.
+conducting. The stack now starts only at the end of the wake pulse, which is why its collector
+current sets the wake. The power-down current at fast_hot is 0.035 uA.
 
 drive_wake_high steps en with a 0 dBm source (50 ohm, 24.125 GHz) already running, in high mode,
 and records 130 ns at 1 ps steps: the edge comes at 4 ns, after two carrier cycles, and the
-record runs 126 ns past it, the slowest wake (72.6 ns at slow_hot) and 50 ns of the burst
+record runs 126 ns past it, the slowest wake (72.0 ns at slow_hot) and 50 ns of the burst
 (benches/drive_wake.inc, shared with drive_wake_low). Its post prints the same vce_on_max_v over
 the whole record, with each device's settled current averaged over the carrier from 116 ns, and
 the limit's engage time, limit_engage_ns: from the edge until the gate first reaches 0.9 of its
