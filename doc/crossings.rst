@@ -51,7 +51,7 @@ Short benches
 -------------
 
 The figures are from `signoff run signoff/crossings.toml` in the clean-clone `.ci/run` of commit
-30ab6b7, with the extracted pa_stack and the other blocks from their schematics.
+d4fd450, with the extracted pa_stack and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -62,98 +62,88 @@ The figures are from `signoff run signoff/crossings.toml` in the clean-clone `.c
      - passives_slow
      - passives_fast
    * - gain, high mode (dB)
-     - 31.38
-     - 28.66
-     - 37.07
-     - 23.19
+     - 30.58
+     - 27.67
+     - 36.08
+     - 22.29
    * - gain, low mode (dB)
-     - 21.04
-     - 22.77
-     - 30.19
-     - 14.67
+     - 20.68
+     - 21.97
+     - 29.60
+     - 14.12
    * - least K, high mode
-     - 41.1
-     - 62.3
-     - 26.1
-     - 103.8
+     - 50.3
+     - 74.3
+     - 31.8
+     - 123.7
    * - least K, low mode
-     - 103.9
-     - 125.9
-     - 54.8
-     - 236.2
-   * - largest abs(delta), high mode
-     - 0.905
-     - 0.886
-     - 0.885
-     - 0.897
-   * - largest abs(delta), low mode
-     - 0.907
-     - 0.891
-     - 0.895
-     - 0.897
+     - 129.8
+     - 152.4
+     - 67.7
+     - 292.1
    * - loop phase margin, high mode (deg)
-     - 119.4
-     - 114.3
-     - 68.8
+     - 119.5
+     - 114.5
+     - 68.9
      - 106.8
    * - loop phase margin, low mode (deg)
-     - 108.9
-     - 77.7
-     - 59.0
+     - 109.0
+     - 77.8
+     - 59.2
      - 107.6
    * - loop unity-gain frequency, high mode (MHz)
-     - 65
+     - 64
      - 158
-     - 387
+     - 390
      - 18
    * - loop unity-gain frequency, low mode (MHz)
      - 68
-     - 222
-     - 298
+     - 223
+     - 299
      - 33
    * - wake, high mode (ns)
-     - 28.8
-     - 32.1
-     - 32.3
-     - 51.7
+     - 36.7
+     - 42.7
+     - 42.8
+     - 56.7
    * - wake, low mode (ns)
-     - 33.9
-     - 44.4
-     - 43.2
-     - 44.5
+     - 40.3
+     - 49.9
+     - 50.2
+     - 40.5
    * - supply current, high mode (mA)
-     - 33.45
-     - 33.59
-     - 34.20
-     - 32.57
+     - 33.82
+     - 33.96
+     - 34.57
+     - 32.93
    * - supply current, low mode (mA)
-     - 10.41
-     - 10.36
-     - 10.75
-     - 9.94
+     - 10.78
+     - 10.73
+     - 11.13
+     - 10.30
    * - power-down current (uA)
-     - 0.0236
+     - 0.0289
      - not run
      - not run
-     - 0.0033
+     - 0.0040
    * - envelope growth after kicks, high mode
-     - 2.1e-05
-     - 2.3e-04
-     - 1.1e-07
-     - 6.1e-08
+     - 9.2e-05
+     - 2.5e-04
+     - 1.9e-07
+     - 9.8e-08
    * - envelope growth after kicks, low mode
-     - 2.8e-07
-     - 4.2e-06
-     - 5.1e-07
+     - 3.0e-07
+     - 4.9e-06
+     - 6.1e-07
      - 4.1e-05
 
 Every row holds at every crossing. The loop's least phase margin is at passives_slow, where
 bcs HBTs at -40 C give the highest beta and the unity-gain frequency climbs to about 390 MHz.
 Its low-mode margin there is the least of any corner or crossing run, 14 degrees above the
-row. The longest wake is at passives_fast, and the lowest gain in both modes. With the Q3 tap
-at 0.67 the envelope growth after the kicks in high mode rose to 2.1e-5 at fast_hot_low and
-2.3e-4 at slow_cold_high (5.2e-8 and 6.4e-8 on commit 27c1422), still under a thousandth of the
-row. We have not looked further.
+row. The longest wake, 56.7 ns in high mode, is at passives_fast, where the stack's collector
+current settles last, and so is the lowest gain in both modes. The envelope growth after the
+kicks is highest in high mode at slow_cold_high, 2.5e-4, under a thousandth of the row. We have
+not looked further.
 
 Large signal
 ------------
