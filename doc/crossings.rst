@@ -140,8 +140,8 @@ d4fd450, with the extracted pa_stack and the other blocks from their schematics.
 Every row holds at every crossing. The loop's least phase margin is at passives_slow, where
 bcs HBTs at -40 C give the highest beta and the unity-gain frequency climbs to about 390 MHz.
 Its low-mode margin there is the least of any corner or crossing run, 14 degrees above the
-row. The longest wake, 56.7 ns in high mode, is at passives_fast, where the stack's collector
-current settles last, and so is the lowest gain in both modes. The envelope growth after the
+row. The longest wake, in high mode, is at passives_fast, where the stack's collector current
+settles last, and so is the lowest gain in both modes. The envelope growth after the
 kicks is highest in high mode at slow_cold_high, 2.5e-4, under a thousandth of the row. We have
 not looked further.
 

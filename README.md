@@ -125,8 +125,8 @@ pa_match_out's shunt coil and Qd2's in pa_match_inter's (t_stack_collector_ns an
 t_driver_collector_ns). The post also prints when the drops across the 5 ohm sense resistor
 and the 275 ohm driver feed settle (t_sense_drop_ns and t_feed_drop_ns). These drops also carry
 pa_bias's ladder and loop and the feed bleed, so they settle at other times and do not set the
-wake. The stack's collector current sets it at slow_hot in both modes: 72.0 ns in high mode
-and 59.5 ns in low mode (Results table).
+wake. At slow_hot, where the wake is longest in both modes, the stack's collector current sets
+it (Results table).
 
 The wake benches record the Vce and base-emitter voltage of Q1 to Q3, the Q2 follower, the
 foot replica, Qd1 and Qd2, and `measure.post wake` prints
