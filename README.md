@@ -593,7 +593,7 @@ crossings-large` the large sweep once.
 
 | command | what it does |
 |---|---|
-| `make` | runs the main bench, large_high at tt, and prints its figures; it exits non-zero while a row of that bench misses (on a fresh clone of commit f8763d5, empty HOME and $PYTHON_EXE unset, it built .venv and the core and exited 0, every level at or under 1.505 V, vdet error 0.06 dB) |
+| `make` | runs the main bench, large_high at tt, and prints its figures; it exits non-zero while a row of that bench misses (on a fresh clone of commit df8b406, empty HOME and $PYTHON_EXE unset, it built .venv and the core and exited 0, every level at or under 1.505 V, vdet error 0.06 dB) |
 | `make test` | runs the measurement tests (pytest), draws the core, then `signoff run` whole on each configuration in signoff/ |
 | `make layout` | draws pa_stack into build/gds/pa_stack.gds |
 | `make layout-plot` | draws pa_stack and renders doc/plots/pa_stack_layout.png |
