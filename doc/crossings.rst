@@ -81,6 +81,16 @@ d4fd450, with the extracted pa_stack and the other blocks from their schematics.
      - 152.4
      - 67.7
      - 292.1
+   * - largest abs(delta), high mode
+     - 0.875
+     - 0.859
+     - 0.856
+     - 0.869
+   * - largest abs(delta), low mode
+     - 0.877
+     - 0.864
+     - 0.867
+     - 0.870
    * - loop phase margin, high mode (deg)
      - 119.5
      - 114.5
@@ -142,8 +152,8 @@ bcs HBTs at -40 C give the highest beta and the unity-gain frequency climbs to a
 Its low-mode margin there is the least of any corner or crossing run, 14 degrees above the
 row. The longest wake, in high mode, is at passives_fast, where the stack's collector current
 settles last, and so is the lowest gain in both modes. The envelope growth after the
-kicks is highest in high mode at slow_cold_high, 2.5e-4, under a thousandth of the row. We have
-not looked further.
+kicks is highest in high mode at slow_cold_high, under a thousandth of the row. We have not
+looked further.
 
 Large signal
 ------------
