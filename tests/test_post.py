@@ -177,9 +177,10 @@ def device_columns(time, edge, celsius=27.0, excursions=None, drop=()):
     return columns
 
 
-def write_wake(folder, tau_stack, tau_driver, idle=0.0, drops=None, **devices):
+def write_wake(folder, tau_stack, tau_driver, idle=0.0, drops=None, drop=(), **devices):
     """A wake record whose collector currents rise with the two time constants, and whose supply
-    drops rise with `drops` (sense, feed), by default the same two."""
+    drops rise with `drops` (sense, feed), by default the same two; the columns in `drop` are left
+    out."""
     time = np.arange(0, 320e-9, 50e-12)
     edge = 20.5e-9
     en = np.clip((time - 20e-9) / 1e-9, 0, 1) * 3.3
@@ -195,6 +196,8 @@ def write_wake(folder, tau_stack, tau_driver, idle=0.0, drops=None, **devices):
         "driver_collector": 0.0045 * rise(tau_driver),
     }
     columns.update(device_columns(time, edge, **devices))
+    for name in drop:
+        del columns[name]
     with open(folder / "wake.txt", "w") as handle:
         handle.write(" time " + " ".join(columns) + "\n")
         for row in zip(time, *columns.values()):
@@ -230,11 +233,7 @@ def test_wake_is_timed_by_the_collector_currents_and_not_by_the_drops(tmp_path, 
 
 
 def test_wake_without_a_collector_current_fails(tmp_path, capsys, monkeypatch):
-    write_wake(tmp_path, 10e-9, 4e-9)
-    path = tmp_path / "wake.txt"
-    lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace(" driver_collector ", " driver_drop ")
-    path.write_text("\n".join(lines) + "\n")
+    write_wake(tmp_path, 10e-9, 4e-9, drop=("driver_collector",))
     with pytest.raises((SystemExit, ValueError), match="driver_collector"):
         run_wake(tmp_path, capsys, monkeypatch)
 
