@@ -154,7 +154,7 @@ current sets the wake. The power-down current at fast_hot is 0.035 uA.
 
 drive_wake_high steps en with a 0 dBm source (50 ohm, 24.125 GHz) already running, in high mode,
 and records 130 ns at 1 ps steps: the edge comes at 4 ns, after two carrier cycles, and the
-record runs 126 ns past it, the slowest wake (72.0 ns at slow_hot) and 50 ns of the burst
+record runs 126 ns past it, the slowest wake (72.0 ns at slow_hot, extracted core, in the Results table) and 50 ns of the burst
 (benches/drive_wake.inc, shared with drive_wake_low). Its post prints the same vce_on_max_v over
 the whole record, with each device's settled current averaged over the carrier from 116 ns, and
 the limit's engage time, limit_engage_ns: from the edge until the gate first reaches 0.9 of its
