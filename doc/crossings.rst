@@ -51,7 +51,7 @@ Short benches
 -------------
 
 The figures are from `signoff run signoff/crossings.toml` in the clean-clone `.ci/run` of commit
-d4fd450, with the extracted pa_stack and the other blocks from their schematics.
+43a4322, with the extracted pa_stack and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
