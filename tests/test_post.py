@@ -177,15 +177,15 @@ def device_columns(time, edge, celsius=27.0, excursions=None, drop=()):
     return columns
 
 
-def write_wake(folder, tau_stack, tau_driver, idle=0.0, drops=None, drop=(), **devices):
+def write_wake(folder, tau_stack, tau_driver, idle=0.0, drop_taus=None, drop=(), **devices):
     """A wake record whose collector currents rise with the two time constants, and whose supply
-    drops rise with `drops` (sense, feed), by default the same two; the columns in `drop` are left
-    out."""
+    drops rise with `drop_taus` (sense, feed), by default the same two; the columns in `drop` are
+    left out."""
     time = np.arange(0, 320e-9, 50e-12)
     edge = 20.5e-9
     en = np.clip((time - 20e-9) / 1e-9, 0, 1) * 3.3
     rise = lambda tau: np.where(time < edge, idle, 1.0 - np.exp(-np.clip(time - edge, 0, None) / tau))
-    tau_sense, tau_feed = drops or (tau_stack, tau_driver)
+    tau_sense, tau_feed = drop_taus or (tau_stack, tau_driver)
     columns = {
         "en": en,
         "vsup": np.full_like(time, 3.3),
@@ -221,14 +221,14 @@ def test_wake_takes_the_slower_stage_in_both_orders(tmp_path, capsys, monkeypatc
     assert figures["idd_ma"] == pytest.approx(33.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("drops", [(2e-9, 3e-9), (20e-9, 25e-9)])
-def test_wake_is_timed_by_the_collector_currents_and_not_by_the_drops(tmp_path, capsys, monkeypatch, drops):
-    write_wake(tmp_path, 10e-9, 4e-9, drops=drops)
+@pytest.mark.parametrize("drop_taus", [(2e-9, 3e-9), (20e-9, 25e-9)])
+def test_wake_is_timed_by_the_collector_currents_and_not_by_the_drops(tmp_path, capsys, monkeypatch, drop_taus):
+    write_wake(tmp_path, 10e-9, 4e-9, drop_taus=drop_taus)
     figures = run_wake(tmp_path, capsys, monkeypatch)
     assert figures["t_stack_collector_ns"] == pytest.approx(10 * np.log(20), abs=0.1)
     assert figures["t_driver_collector_ns"] == pytest.approx(4 * np.log(20), abs=0.1)
-    assert figures["t_sense_drop_ns"] == pytest.approx(drops[0] * 1e9 * np.log(20), abs=0.1)
-    assert figures["t_feed_drop_ns"] == pytest.approx(drops[1] * 1e9 * np.log(20), abs=0.1)
+    assert figures["t_sense_drop_ns"] == pytest.approx(drop_taus[0] * 1e9 * np.log(20), abs=0.1)
+    assert figures["t_feed_drop_ns"] == pytest.approx(drop_taus[1] * 1e9 * np.log(20), abs=0.1)
     assert figures["t_wake_ns"] == pytest.approx(10 * np.log(20), abs=0.1)
 
 
